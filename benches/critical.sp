@@ -1,0 +1,58 @@
+* Curkey critical row and column at every corner: patterns with inputs disturbed at the hold limit
+
+* logic cells and the levels above the leaf cells
+.include $ROOT/build/ctrl/curkey_ctrl.spice
+.include $ROOT/spice/curkey_column.spice
+.include $ROOT/spice/curkey_array_critical.spice
+.include $ROOT/spice/curkey_macro.spice
+
+* pins through their source resistance, changing at the setup limit
+.include $ROOT/build/stimulus/critical.spice
+
+vvdd VDD 0 {vdd}
+xmacro CLK RST_N RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DLY0 DLY1
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 curkey_macro
+
+* output loads
+cq0 Q0 0 20f
+cq1 Q1 0 20f
+cq2 Q2 0 20f
+cq3 Q3 0 20f
+cq4 Q4 0 20f
+cq5 Q5 0 20f
+cq6 Q6 0 20f
+cq7 Q7 0 20f
+cq8 Q8 0 20f
+cq9 Q9 0 20f
+cq10 Q10 0 20f
+cq11 Q11 0 20f
+cq12 Q12 0 20f
+cq13 Q13 0 20f
+cq14 Q14 0 20f
+cq15 Q15 0 20f
+
+.csparam vdd={vdd}
+.csparam tstop={tstop}
+.options klu
+.tran 20p {tstop} 0 100p
+
+.control
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
++ v(q15) v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.rwl2) v(xmacro.rwl3) v(xmacro.rwl4) v(xmacro.rwl5)
++ v(xmacro.rwl6) v(xmacro.rwl7) v(xmacro.rwl8) v(xmacro.rwl9) v(xmacro.rwl10) v(xmacro.rwl11)
++ v(xmacro.rwl12) v(xmacro.rwl13) v(xmacro.rwl14) v(xmacro.rwl15) v(xmacro.wwl0) v(xmacro.wwl1)
++ v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6) v(xmacro.wwl7)
++ v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13)
++ v(xmacro.wwl14) v(xmacro.wwl15) v(xmacro.wbl15) v(xmacro.wblb15)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata critical.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
++ v(q13) v(q14) v(q15) v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.rwl2) v(xmacro.rwl3) v(xmacro.rwl4)
++ v(xmacro.rwl5) v(xmacro.rwl6) v(xmacro.rwl7) v(xmacro.rwl8) v(xmacro.rwl9) v(xmacro.rwl10)
++ v(xmacro.rwl11) v(xmacro.rwl12) v(xmacro.rwl13) v(xmacro.rwl14) v(xmacro.rwl15) v(xmacro.wwl0)
++ v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6)
++ v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12)
++ v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15) v(xmacro.wbl15) v(xmacro.wblb15)
+.endc
+.end

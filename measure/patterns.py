@@ -1,0 +1,135 @@
+"""Cycle sequences of the benches, their expected read data, and the comparison of sampled Q."""
+
+from dataclasses import dataclass
+
+from .wave import MeasureError
+
+WORDS = 16
+BITS = 16
+MASK = (1 << BITS) - 1
+
+
+@dataclass(frozen=True)
+class Cycle:
+    op: str              # write, read, idle (clock runs, no enable) or stop (clock held low)
+    address: int = 0
+    data: int = 0
+    re: int = 0
+    we: int = 0
+    disturb: bool = False  # inputs change 0.3 ns after this cycle's edge
+
+
+def checkerboard(word):
+    return 0xAAAA if word % 2 == 0 else 0x5555
+
+
+def inverse_checkerboard(word):
+    return checkerboard(word) ^ MASK
+
+
+def address_in_data(word):
+    return word | word << 4 | word << 8 | word << 12
+
+
+PATTERNS = (("checkerboard", checkerboard), ("inverse", inverse_checkerboard), ("address_in_data", address_in_data))
+
+
+def pattern_cycles(disturb=False, read_enable_in_writes=(False, False, True)):
+    """Each pattern written to every word and read back.
+
+    The write before a read burst has RE high, so RE rises a whole cycle before the first read
+    (the bias wake-up time). Patterns whose flag in read_enable_in_writes is set keep RE high
+    through their writes, so a read turns into a write with RE held high.
+    """
+    cycles = []
+    for (name, function), held in zip(PATTERNS, read_enable_in_writes):
+        for word in range(WORDS):
+            re = 1 if held or word == WORDS - 1 else 0
+            cycles.append(Cycle("write", word, function(word), re=re, we=1, disturb=disturb))
+        for word in range(WORDS):
+            cycles.append(Cycle("read", word, 0, re=1, we=0, disturb=disturb))
+    return cycles
+
+
+def read_access_cycles():
+    """Reads of the far words of both segments, both data values, each value read twice in a row."""
+    ones = MASK
+    return [
+        Cycle("write", 0, ones, we=1),
+        Cycle("write", 15, ones, re=1, we=1),
+        Cycle("read", 0, re=1),
+        Cycle("read", 15, re=1),
+        Cycle("write", 15, 0, re=1, we=1),
+        Cycle("read", 15, re=1),
+        Cycle("read", 0, re=1),
+        Cycle("read", 0, re=1),
+        Cycle("read", 15, re=1),
+        Cycle("read", 15, re=1),
+        Cycle("idle"),
+    ]
+
+
+def read_power_cycles(reads=10):
+    """Two words of opposite data read in turn, so every output toggles on every read."""
+    cycles = [Cycle("write", 0, 0xAAAA, we=1), Cycle("write", 1, 0x5555, re=1, we=1)]
+    cycles += [Cycle("read", index % 2, re=1) for index in range(reads)]
+    return cycles + [Cycle("idle")]
+
+
+def leakage_cycles(stop_cycles=4):
+    """Clock stopped with the array at all zeros (set by .ic), then all ones written and the clock stopped."""
+    cycles = [Cycle("stop")] * stop_cycles
+    cycles += [Cycle("write", word, MASK, we=1) for word in range(WORDS)]
+    return cycles + [Cycle("stop")] * stop_cycles
+
+
+def expected_reads(cycles):
+    """(cycle index, address, expected word or None when never written) for every read."""
+    memory = {}
+    reads = []
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "write":
+            memory[cycle.address] = cycle.data & MASK
+        elif cycle.op == "read":
+            reads.append((index, cycle.address, memory.get(cycle.address)))
+    return reads
+
+
+def compare(samples, expected, vdd, columns=None):
+    """Errors and bits checked, from sampled Q voltages.
+
+    samples: one sequence of BITS voltages per read; expected: the words; columns: for each read,
+    the bits to compare (all when None). A bit that lies between 20 % and 80 % of the supply
+    counts as wrong whatever its expected value.
+    """
+    if len(samples) != len(expected):
+        raise MeasureError("%d sampled reads against %d expected" % (len(samples), len(expected)))
+    if columns is None:
+        columns = [range(BITS)] * len(expected)
+    if len(columns) != len(expected):
+        raise MeasureError("column sets do not match the reads")
+    if vdd <= 0:
+        raise MeasureError("supply must be positive")
+    errors = 0
+    checked = 0
+    for volts, word, bits in zip(samples, expected, columns):
+        if word is None:
+            continue
+        if len(volts) != BITS:
+            raise MeasureError("a read sample has %d bits" % len(volts))
+        for bit in bits:
+            want = (word >> bit) & 1
+            level = volts[bit] / vdd
+            good = level > 0.8 if want else level < 0.2
+            errors += 0 if good else 1
+            checked += 1
+    return errors, checked
+
+
+SEQUENCES = {
+    "macro": pattern_cycles,
+    "critical": lambda: pattern_cycles(disturb=True),
+    "read_access": read_access_cycles,
+    "read_power": read_power_cycles,
+    "leakage": leakage_cycles,
+}

@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""Turn the Yosys JSON netlist of curkey_ctrl into a SPICE subcircuit of kit cells."""
+
+import argparse
+import json
+import re
+import sys
+
+POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+CONSTANT = {"0": "VSS", "1": "VDD"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_kit(path):
+    """Map each kit subcircuit to its port list and its text."""
+    cells = {}
+    name = None
+    with open(path) as kit:
+        for line in kit:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                name = words[1]
+                ports = words[2:]
+                lines = [line]
+                header = True
+            elif name is not None:
+                lines.append(line)
+                if header and words and words[0] == "+":
+                    ports += words[1:]
+                elif header and line.startswith("+"):
+                    ports += line[1:].split()
+                else:
+                    header = False
+                if words and words[0].lower() == ".ends":
+                    cells[name] = ([port for port in ports if "=" not in port], "".join(lines))
+                    name = None
+    return cells
+
+
+def bit_names(name, port):
+    bits = port["bits"]
+    if len(bits) == 1:
+        return [name]
+    offset = port.get("offset", 0)
+    indices = [offset + i for i in range(len(bits))]
+    if port.get("upto"):
+        indices.reverse()
+    return ["%s%d" % (name, i) for i in indices]
+
+
+def sanitize(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\"))
+
+
+def convert(design, top, kit):
+    modules = design.get("modules")
+    if not isinstance(modules, dict) or top not in modules:
+        raise NetlistError("no module %s in the JSON netlist" % top)
+    module = modules[top]
+
+    # Port nets
+    net_name = {}
+    ports = []
+    for name, port in module["ports"].items():
+        if port["direction"] not in ("input", "output"):
+            raise NetlistError("port %s: direction %s not handled" % (name, port["direction"]))
+        for bit, label in zip(port["bits"], bit_names(name, port)):
+            if not isinstance(bit, int):
+                raise NetlistError("port %s is tied to a constant" % label)
+            if bit in net_name:
+                raise NetlistError("ports %s and %s share one net" % (net_name[bit], label))
+            net_name[bit] = label
+            ports.append(label)
+    for reserved in ("VDD", "VSS"):
+        if reserved in ports:
+            raise NetlistError("port name %s is taken by the supply" % reserved)
+
+    # Internal nets, public names first
+    named = sorted(module.get("netnames", {}).items(), key=lambda item: item[1].get("hide_name", 0))
+    taken = set(ports) | {"VDD", "VSS"}
+    for name, netname in named:
+        bits = netname["bits"]
+        for index, bit in enumerate(bits):
+            if not isinstance(bit, int) or bit in net_name:
+                continue
+            label = sanitize(name) + (str(netname.get("offset", 0) + index) if len(bits) > 1 else "")
+            if label in taken:
+                label = "net%d" % bit
+            net_name[bit] = label
+            taken.add(label)
+
+    def net(bit):
+        if isinstance(bit, int):
+            return net_name.setdefault(bit, "net%d" % bit)
+        if bit in CONSTANT:
+            return CONSTANT[bit]
+        raise NetlistError("undriven constant %r" % bit)
+
+    # Instances
+    instances = []
+    used = set()
+    for name, cell in module.get("cells", {}).items():
+        kind = cell["type"]
+        if kind not in kit:
+            raise NetlistError("cell %s: type %s is not in the kit" % (name, kind))
+        kit_ports = kit[kind][0]
+        connections = cell["connections"]
+        for pin in connections:
+            if pin not in kit_ports:
+                raise NetlistError("cell %s: pin %s is not a port of %s" % (name, pin, kind))
+        nodes = []
+        for pin in kit_ports:
+            if pin in POWER:
+                nodes.append(POWER[pin])
+                continue
+            if pin not in connections:
+                raise NetlistError("cell %s: port %s of %s is not connected" % (name, pin, kind))
+            if len(connections[pin]) != 1:
+                raise NetlistError("cell %s: port %s has %d bits" % (name, pin, len(connections[pin])))
+            nodes.append(net(connections[pin][0]))
+        outputs = [pin for pin, way in cell.get("port_directions", {}).items() if way == "output"]
+        label = net(connections[outputs[0]][0]) if outputs else sanitize(name)
+        instances.append(("X" + label, nodes, kind))
+        used.add(kind)
+    if not instances:
+        raise NetlistError("module %s has no cells" % top)
+    names = [instance[0] for instance in instances]
+    if len(set(names)) != len(names):
+        raise NetlistError("two cells drive one net")
+    return ports, instances, sorted(used)
+
+
+def write_netlist(path, top, ports, instances, source):
+    lines = ["* %s: generated by scripts/ctrl_spice.py from %s, do not edit" % (top, source), ""]
+    lines.append(".subckt %s %s VDD VSS" % (top, " ".join(ports)))
+    for name, nodes, kind in instances:
+        lines.append("%s %s %s" % (name, " ".join(nodes), kind))
+    lines.append(".ends %s" % top)
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+def write_cells(path, kit, used, source):
+    lines = ["* Kit cells used by curkey_ctrl: generated by scripts/ctrl_spice.py from %s" % source, ""]
+    for kind in used:
+        lines.append(kit[kind][1])
+    with open(path, "w") as out:
+        out.write("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("json", help="Yosys write_json output")
+    parser.add_argument("--kit", required=True, help="kit standard-cell SPICE file")
+    parser.add_argument("--out", required=True, help="subcircuit to write")
+    parser.add_argument("--cells", help="file for the used kit cells alone")
+    parser.add_argument("--top", default="curkey_ctrl")
+    args = parser.parse_args(argv)
+
+    try:
+        with open(args.json) as source:
+            design = json.load(source)
+        kit = read_kit(args.kit)
+        ports, instances, used = convert(design, args.top, kit)
+    except (OSError, ValueError, KeyError, TypeError, IndexError, AttributeError, NetlistError) as error:
+        print("ctrl_spice: %s: %s" % (type(error).__name__, error), file=sys.stderr)
+        return 1
+
+    write_netlist(args.out, args.top, ports, instances, args.json)
+    if args.cells:
+        write_cells(args.cells, kit, used, args.kit)
+    print("ctrl_spice: %d cells, %d ports" % (len(instances), len(ports) + 2))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

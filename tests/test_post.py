@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from measure import post, stimulus
+from measure.patterns import Cycle
+from measure.wave import MeasureError
+
+VDD = 1.8
+
+
+def step(time, at, low, high, width=50e-12):
+    return np.interp(time, [at - width / 2, at + width / 2], [low, high], left=low, right=high)
+
+
+def synthetic_reads(access_times, lbl_times):
+    """A write of ones to word 0, then reads of it whose Q settles access_times after each edge."""
+    cycles = [Cycle("write", 0, 0xFFFF, we=1)] + [Cycle("read", 0, re=1) for _ in access_times] + [Cycle("idle")]
+    time = np.linspace(0, stimulus.end_time(cycles), 200001)
+    waves = {"time": time}
+    clock = np.zeros_like(time)
+    word_line = np.zeros_like(time)
+    local = np.full_like(time, VDD)
+    global_line = np.zeros_like(time)
+    replica = np.zeros_like(time)
+    enable = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for index in range(len(cycles) - 1):
+        edge = stimulus.edge_time(index)
+        fall = edge + 5e-9
+        clock += step(time, edge, 0, VDD) - step(time, fall, 0, VDD)
+    for number, (access, discharge) in enumerate(zip(access_times, lbl_times)):
+        edge = stimulus.edge_time(number + 1)
+        fall = edge + 5e-9
+        word_line += step(time, edge + 0.5e-9, 0, VDD) - step(time, fall + 0.2e-9, 0, VDD)
+        replica += step(time, edge + 0.5e-9, 0, VDD) - step(time, fall + 0.2e-9, 0, VDD)
+        enable += step(time, edge + 1.3e-9, 0, VDD) - step(time, fall + 0.6e-9, 0, VDD)
+        local -= step(time, edge + 0.5e-9 + discharge, 0, VDD) - step(time, fall + 0.5e-9, 0, VDD)
+        global_line += step(time, edge + 0.6e-9 + discharge, 0, VDD) - step(time, fall + 0.6e-9, 0, VDD)
+        if number == 0:
+            output += step(time, edge + access, 0, VDD)
+        else:
+            output -= step(time, edge + 0.1e-9, 0, VDD) - step(time, edge + access, 0, VDD)
+    waves["v(clk)"] = clock
+    waves["v(xmacro.rwl0)"] = word_line
+    waves["v(xmacro.xarray.xcolumn15.lbl0)"] = local
+    waves["v(xmacro.gbl15)"] = global_line
+    waves["v(xmacro.rq)"] = replica
+    waves["v(xmacro.t)"] = enable
+    waves["v(q15)"] = output
+    return waves, cycles
+
+
+@pytest.mark.parametrize("order", [(1.0e-9, 1.4e-9), (1.4e-9, 1.0e-9)])
+def test_access_time_is_the_slowest_read_in_either_order(order):
+    waves, cycles = synthetic_reads(order, (0.2e-9, 0.2e-9))
+    figures = post.read_access_figures(waves, cycles, VDD)
+    assert figures["t_access_ns"] == pytest.approx(1.4, abs=0.01)
+    assert figures["read_errors"] == 0
+
+
+@pytest.mark.parametrize("order", [(0.2e-9, 0.35e-9), (0.35e-9, 0.2e-9)])
+def test_stage_and_window_take_the_worst_discharge(order):
+    waves, cycles = synthetic_reads((1.5e-9, 1.5e-9), order)
+    figures = post.read_access_figures(waves, cycles, VDD)
+    assert figures["t_decoder_ns"] == pytest.approx(0.5, abs=0.01)
+    assert figures["t_lbl_ns"] == pytest.approx(0.35, abs=0.01)
+    assert figures["window_ns"] == pytest.approx(0.8, abs=0.01)
+    assert figures["window_ratio"] == pytest.approx(0.8 / 0.35, rel=0.02)
+    assert figures["keeper_margin_ns"] == pytest.approx(1.3 - 0.95, abs=0.01)
+
+
+def test_missing_net_fails():
+    waves, cycles = synthetic_reads((1.0e-9,), (0.2e-9,))
+    del waves["v(xmacro.t)"]
+    with pytest.raises(MeasureError):
+        post.read_access_figures(waves, cycles, VDD)
+
+
+def test_post_without_its_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post", "macro"]) == 1
+    assert post.main(["post", "nosuchbench"]) == 2
+
+
+def test_post_with_no_waveform_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["post", "macro"]) == 1
