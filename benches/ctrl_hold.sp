@@ -16,14 +16,16 @@ vrst rst_src 0 pwl(0 0 2.95n 0 3.05n {vdd})
 rrst rst_src rst_n {rsrc}
 
 * OPEN as the precharge generator makes it, NOR of CLK and the idle replica lines
-xnop1 open clk vgnd vgnd sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnop2 open vgnd vgnd vgnd sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The NOR is kept weak so that OPEN falls about 0.25 ns after CLK at ss_cold, the late end we must survive.
+xnop1 open clk vgnd vgnd sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnop2 open vgnd vgnd vgnd sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpop1 open clk mid vpwr sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpop2 mid vgnd vpwr vpwr sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * OPEN wire estimate
 copen open 0 10f
 
-* pins, pattern V then its inverse, each changed again 0.3 ns after the edge
+* pins: checkerboard set up 1.5 ns before the edges at 10 and 20 ns, inverse latched at 30 and 40 ns,
+* each inverted again 0.3 ns after its edge. WE and RE are high through reset.
 va0 a0_src 0 pwl(0 {vdd} 8.45n {vdd} 8.55n 0 10.25n 0 10.35n {vdd} 18.45n {vdd} 18.55n 0 20.25n 0 20.35n {vdd} 30.25n {vdd} 30.35n 0 38.45n 0 38.55n {vdd} 40.25n {vdd} 40.35n 0)
 ra0 a0_src pa0 {rsrc}
 va1 a1_src 0 pwl(0 0 8.45n 0 8.55n {vdd} 10.25n {vdd} 10.35n 0 18.45n 0 18.55n {vdd} 20.25n {vdd} 20.35n 0 30.25n 0 30.35n {vdd} 38.45n {vdd} 38.55n 0 40.25n 0 40.35n {vdd})
@@ -72,11 +74,13 @@ rre re_src pre {rsrc}
 xdut open rst_n pa0 pa1 pa2 pa3 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pwe pre
 + la0 la1 la2 la3 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 ld9 ld10 ld11 ld12 ld13 ld14 ld15 lwe lre vpwr vgnd curkey_ctrl
 
-* next stages: predecoder inputs, write driver inputs, precharge generator inputs
+* next stages
 .subckt gate_load in vdd vss
 xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gate_load
+
+* address, eight predecoder inputs each, wire estimates 10 fF
 xla0_1 la0 vpwr vgnd gate_load
 xla0_2 la0 vpwr vgnd gate_load
 xla0_3 la0 vpwr vgnd gate_load
@@ -113,54 +117,43 @@ xla3_6 la3 vpwr vgnd gate_load
 xla3_7 la3 vpwr vgnd gate_load
 xla3_8 la3 vpwr vgnd gate_load
 cla3 la3 0 10f
-xld0_1 ld0 vpwr vgnd gate_load
-xld0_2 ld0 vpwr vgnd gate_load
+
+* data, the column write drivers, idle, wire estimates 10 fF
+rwdrv wdrv vgnd {rsrc}
+xwd0 ld0 wdrv wbl0 wblb0 vpwr vgnd curkey_write_driver
 cld0 ld0 0 10f
-xld1_1 ld1 vpwr vgnd gate_load
-xld1_2 ld1 vpwr vgnd gate_load
+xwd1 ld1 wdrv wbl1 wblb1 vpwr vgnd curkey_write_driver
 cld1 ld1 0 10f
-xld2_1 ld2 vpwr vgnd gate_load
-xld2_2 ld2 vpwr vgnd gate_load
+xwd2 ld2 wdrv wbl2 wblb2 vpwr vgnd curkey_write_driver
 cld2 ld2 0 10f
-xld3_1 ld3 vpwr vgnd gate_load
-xld3_2 ld3 vpwr vgnd gate_load
+xwd3 ld3 wdrv wbl3 wblb3 vpwr vgnd curkey_write_driver
 cld3 ld3 0 10f
-xld4_1 ld4 vpwr vgnd gate_load
-xld4_2 ld4 vpwr vgnd gate_load
+xwd4 ld4 wdrv wbl4 wblb4 vpwr vgnd curkey_write_driver
 cld4 ld4 0 10f
-xld5_1 ld5 vpwr vgnd gate_load
-xld5_2 ld5 vpwr vgnd gate_load
+xwd5 ld5 wdrv wbl5 wblb5 vpwr vgnd curkey_write_driver
 cld5 ld5 0 10f
-xld6_1 ld6 vpwr vgnd gate_load
-xld6_2 ld6 vpwr vgnd gate_load
+xwd6 ld6 wdrv wbl6 wblb6 vpwr vgnd curkey_write_driver
 cld6 ld6 0 10f
-xld7_1 ld7 vpwr vgnd gate_load
-xld7_2 ld7 vpwr vgnd gate_load
+xwd7 ld7 wdrv wbl7 wblb7 vpwr vgnd curkey_write_driver
 cld7 ld7 0 10f
-xld8_1 ld8 vpwr vgnd gate_load
-xld8_2 ld8 vpwr vgnd gate_load
+xwd8 ld8 wdrv wbl8 wblb8 vpwr vgnd curkey_write_driver
 cld8 ld8 0 10f
-xld9_1 ld9 vpwr vgnd gate_load
-xld9_2 ld9 vpwr vgnd gate_load
+xwd9 ld9 wdrv wbl9 wblb9 vpwr vgnd curkey_write_driver
 cld9 ld9 0 10f
-xld10_1 ld10 vpwr vgnd gate_load
-xld10_2 ld10 vpwr vgnd gate_load
+xwd10 ld10 wdrv wbl10 wblb10 vpwr vgnd curkey_write_driver
 cld10 ld10 0 10f
-xld11_1 ld11 vpwr vgnd gate_load
-xld11_2 ld11 vpwr vgnd gate_load
+xwd11 ld11 wdrv wbl11 wblb11 vpwr vgnd curkey_write_driver
 cld11 ld11 0 10f
-xld12_1 ld12 vpwr vgnd gate_load
-xld12_2 ld12 vpwr vgnd gate_load
+xwd12 ld12 wdrv wbl12 wblb12 vpwr vgnd curkey_write_driver
 cld12 ld12 0 10f
-xld13_1 ld13 vpwr vgnd gate_load
-xld13_2 ld13 vpwr vgnd gate_load
+xwd13 ld13 wdrv wbl13 wblb13 vpwr vgnd curkey_write_driver
 cld13 ld13 0 10f
-xld14_1 ld14 vpwr vgnd gate_load
-xld14_2 ld14 vpwr vgnd gate_load
+xwd14 ld14 wdrv wbl14 wblb14 vpwr vgnd curkey_write_driver
 cld14 ld14 0 10f
-xld15_1 ld15 vpwr vgnd gate_load
-xld15_2 ld15 vpwr vgnd gate_load
+xwd15 ld15 wdrv wbl15 wblb15 vpwr vgnd curkey_write_driver
 cld15 ld15 0 10f
+
+* enables, precharge generator inputs, wire estimates 5 fF
 xlwe_1 lwe vpwr vgnd gate_load
 xlwe_2 lwe vpwr vgnd gate_load
 clwe lwe 0 5f

@@ -1,40 +1,8 @@
-* Curkey read access time: far words of both segments in the far column, both data values
+* Curkey read access time on the extracted far column
 
-* logic cells and the levels above the leaf cells
-.include $ROOT/build/ctrl/curkey_ctrl.spice
-.include $ROOT/spice/curkey_column.spice
-.include $ROOT/spice/curkey_array_critical.spice
-.include $ROOT/spice/curkey_macro.spice
-
-* pins through their source resistance, changing at the setup limit
-.include $ROOT/build/stimulus/read_access.spice
-
-vvdd VDD 0 {vdd}
-xmacro CLK RST_N RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DLY0 DLY1
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 curkey_macro
-
-* output loads
-cq0 Q0 0 20f
-cq1 Q1 0 20f
-cq2 Q2 0 20f
-cq3 Q3 0 20f
-cq4 Q4 0 20f
-cq5 Q5 0 20f
-cq6 Q6 0 20f
-cq7 Q7 0 20f
-cq8 Q8 0 20f
-cq9 Q9 0 20f
-cq10 Q10 0 20f
-cq11 Q11 0 20f
-cq12 Q12 0 20f
-cq13 Q13 0 20f
-cq14 Q14 0 20f
-cq15 Q15 0 20f
-
-.csparam vdd={vdd}
-.csparam tstop={tstop}
-.options klu
-.tran 5p {tstop} 0 20p
+* The limit is for the extracted column, so this deck fails while its layout is missing
+.include $ROOT/build/extracted/curkey_column.spice
+.include $ROOT/benches/read_access_netlist.spice
 
 .control
 save v(clk) v(q15) v(xmacro.rwl0) v(xmacro.rwl15) v(xmacro.xarray.xcolumn15.lbl0)

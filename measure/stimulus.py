@@ -124,13 +124,15 @@ def write_include(cycles, path, title, initial=()):
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.stderr.write("usage: python3 -m measure.stimulus FOLDER\n")
+    """python3 -m measure.stimulus FOLDER [--cycles N]; N cuts every sequence short, for timing runs."""
+    if len(argv) not in (2, 4) or (len(argv) == 4 and argv[2] != "--cycles"):
+        sys.stderr.write("usage: python3 -m measure.stimulus FOLDER [--cycles N]\n")
         return 2
+    limit = int(argv[3]) if len(argv) == 4 else None
     os.makedirs(argv[1], exist_ok=True)
     for name, sequence in SEQUENCES.items():
         initial = zero_contents() if name == "leakage" else ()
-        write_include(sequence(), os.path.join(argv[1], "%s.spice" % name), name, initial)
+        write_include(sequence()[:limit], os.path.join(argv[1], "%s.spice" % name), name, initial)
     return 0
 
 

@@ -28,9 +28,7 @@ def read_kit(path):
                 header = True
             elif name is not None:
                 lines.append(line)
-                if header and words and words[0] == "+":
-                    ports += words[1:]
-                elif header and line.startswith("+"):
+                if header and line.startswith("+"):
                     ports += line[1:].split()
                 else:
                     header = False
@@ -44,11 +42,10 @@ def bit_names(name, port):
     bits = port["bits"]
     if len(bits) == 1:
         return [name]
-    offset = port.get("offset", 0)
-    indices = [offset + i for i in range(len(bits))]
     if port.get("upto"):
-        indices.reverse()
-    return ["%s%d" % (name, i) for i in indices]
+        raise NetlistError("port %s is declared ascending, give it a [msb:lsb] range" % name)
+    offset = port.get("offset", 0)
+    return ["%s%d" % (name, offset + i) for i in range(len(bits))]
 
 
 def sanitize(name):

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {curkey_bitcell: 8T cell, decoupled read stack} -200 -1400 0 0 0.5 0.5 {}
+T {PMOS are high-threshold: a minimum-length standard PMOS leaks about 0.2 uA/um at ff, 1.98 V, 125 C} -200 -1360 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -1200 0 0 {name=p1 lab=RWL}
 C {devices/ipin.sym} -200 -1160 0 0 {name=p2 lab=WWL}
 C {devices/iopin.sym} -200 -1120 0 0 {name=p3 lab=WBL}
@@ -12,13 +13,13 @@ C {devices/iopin.sym} -200 -1080 0 0 {name=p4 lab=WBLB}
 C {devices/iopin.sym} -200 -1040 0 0 {name=p5 lab=LBL}
 C {devices/iopin.sym} -200 -1000 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -200 -960 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1200 0 0 {name=MPU0 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -1200 0 0 {name=MPU0 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1170 0 1 {name=l8 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 220 -1230 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 -1200 0 0 {name=l10 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 220 -1200 0 1 {name=l11 sig_type=std_logic lab=VDD}
 T {pull-up, weakest so writes win} 310 -1220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1000 0 0 {name=MPU1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -1000 0 0 {name=MPU1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -970 0 1 {name=l12 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 220 -1030 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l14 sig_type=std_logic lab=S}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {curkey_precharge_gen: clock qualification, precharge, latch and input timing} -200 -1400 0 0 0.5 0.5 {}
+T {PMOS are high-threshold: a minimum-length standard PMOS leaks about 0.2 uA/um at ff, 1.98 V, 125 C} -200 -1360 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -1200 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -200 -1160 0 0 {name=p2 lab=REL}
 C {devices/ipin.sym} -200 -1120 0 0 {name=p3 lab=WEL}
@@ -18,7 +19,7 @@ C {devices/opin.sym} -200 -840 0 0 {name=p10 lab=WDRV}
 C {devices/opin.sym} -200 -800 0 0 {name=p11 lab=OPEN}
 C {devices/iopin.sym} -200 -760 0 0 {name=p12 lab=VDD}
 C {devices/iopin.sym} -200 -720 0 0 {name=p13 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1200 0 0 {name=MPWRITEB L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -1200 0 0 {name=MPWRITEB L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1170 0 1 {name=l14 sig_type=std_logic lab=WELB}
 C {devices/lab_pin.sym} 220 -1230 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 -1200 0 0 {name=l16 sig_type=std_logic lab=WEL}
@@ -30,19 +31,19 @@ C {devices/lab_pin.sym} 220 -970 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 -1000 0 0 {name=l20 sig_type=std_logic lab=WEL}
 C {devices/lab_pin.sym} 220 -1000 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {static input, minimum} 310 -1020 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -800 0 0 {name=MPREADB0 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -800 0 0 {name=MPREADB0 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -770 0 1 {name=l22 sig_type=std_logic lab=RCLKB}
 C {devices/lab_pin.sym} 220 -830 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 -800 0 0 {name=l24 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 220 -800 0 1 {name=l25 sig_type=std_logic lab=VDD}
 T {precharge-phase rise only} 310 -820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MPREADB1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -600 0 0 {name=MPREADB1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -570 0 1 {name=l26 sig_type=std_logic lab=RCLKB}
 C {devices/lab_pin.sym} 220 -630 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l28 sig_type=std_logic lab=REL}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l29 sig_type=std_logic lab=VDD}
 T {precharge-phase rise only} 310 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPREADB2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -400 0 0 {name=MPREADB2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l30 sig_type=std_logic lab=RCLKB}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l32 sig_type=std_logic lab=WELB}
@@ -66,7 +67,7 @@ C {devices/lab_pin.sym} 220 230 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l44 sig_type=std_logic lab=WELB}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {3-stack, fast RCLK rise} 310 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -1200 0 0 {name=MPREAD L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -1200 0 0 {name=MPREAD L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 -1170 0 1 {name=l46 sig_type=std_logic lab=RCLK}
 C {devices/lab_pin.sym} 740 -1230 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 -1200 0 0 {name=l48 sig_type=std_logic lab=RCLKB}
@@ -78,13 +79,13 @@ C {devices/lab_pin.sym} 740 -970 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 700 -1000 0 0 {name=l52 sig_type=std_logic lab=RCLKB}
 C {devices/lab_pin.sym} 740 -1000 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {RCLK fall, not critical} 830 -1020 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -800 0 0 {name=MPWRITEA0 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -800 0 0 {name=MPWRITEA0 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 -770 0 1 {name=l54 sig_type=std_logic lab=WCLKB}
 C {devices/lab_pin.sym} 740 -830 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 -800 0 0 {name=l56 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 740 -800 0 1 {name=l57 sig_type=std_logic lab=VDD}
 T {precharge-phase rise only} 830 -820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -600 0 0 {name=MPWRITEA1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -600 0 0 {name=MPWRITEA1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 -570 0 1 {name=l58 sig_type=std_logic lab=WCLKB}
 C {devices/lab_pin.sym} 740 -630 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 -600 0 0 {name=l60 sig_type=std_logic lab=WEL}
@@ -102,7 +103,7 @@ C {devices/lab_pin.sym} 740 -170 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l68 sig_type=std_logic lab=WEL}
 C {devices/lab_pin.sym} 740 -200 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {2-stack, fast WCLK rise} 830 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPWRITE L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 0 0 0 {name=MPWRITE L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l70 sig_type=std_logic lab=WCLK}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l72 sig_type=std_logic lab=WCLKB}
@@ -114,7 +115,7 @@ C {devices/lab_pin.sym} 740 230 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l76 sig_type=std_logic lab=WCLKB}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l77 sig_type=std_logic lab=VSS}
 T {WCLK fall, not critical} 830 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -1200 0 0 {name=MPLATCH L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -1200 0 0 {name=MPLATCH L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -1170 0 1 {name=l78 sig_type=std_logic lab=LE}
 C {devices/lab_pin.sym} 1260 -1230 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 -1200 0 0 {name=l80 sig_type=std_logic lab=RCLKB}
@@ -126,13 +127,13 @@ C {devices/lab_pin.sym} 1260 -970 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -1000 0 0 {name=l84 sig_type=std_logic lab=RCLKB}
 C {devices/lab_pin.sym} 1260 -1000 0 1 {name=l85 sig_type=std_logic lab=VSS}
 T {16 latch enables + 15 fF} 1350 -1020 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -800 0 0 {name=MPPRECHARGE0 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -800 0 0 {name=MPPRECHARGE0 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -770 0 1 {name=l86 sig_type=std_logic lab=PREBN}
 C {devices/lab_pin.sym} 1260 -830 0 1 {name=l87 sig_type=std_logic lab=PREBN_stack1}
 C {devices/lab_pin.sym} 1220 -800 0 0 {name=l88 sig_type=std_logic lab=RCLK}
 C {devices/lab_pin.sym} 1260 -800 0 1 {name=l89 sig_type=std_logic lab=VDD}
 T {series pair, 2x for stack} 1350 -820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -600 0 0 {name=MPPRECHARGE1 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -600 0 0 {name=MPPRECHARGE1 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -570 0 1 {name=l90 sig_type=std_logic lab=PREBN_stack1}
 C {devices/lab_pin.sym} 1260 -630 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l92 sig_type=std_logic lab=RQ}
@@ -150,7 +151,7 @@ C {devices/lab_pin.sym} 1260 -170 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l100 sig_type=std_logic lab=RQ}
 C {devices/lab_pin.sym} 1260 -200 0 1 {name=l101 sig_type=std_logic lab=VSS}
 T {fast PREB rise, 12 um load} 1350 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=MPPRECHARGE L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 0 0 0 {name=MPPRECHARGE L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l102 sig_type=std_logic lab=PREB}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l104 sig_type=std_logic lab=PREBN}
@@ -162,13 +163,13 @@ C {devices/lab_pin.sym} 1260 230 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l108 sig_type=std_logic lab=PREBN}
 C {devices/lab_pin.sym} 1260 200 0 1 {name=l109 sig_type=std_logic lab=VSS}
 T {fall after replica, 80 fF} 1350 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 -1200 0 0 {name=MPDRIVE0 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 -1200 0 0 {name=MPDRIVE0 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -1170 0 1 {name=l110 sig_type=std_logic lab=WDRVN}
 C {devices/lab_pin.sym} 1780 -1230 0 1 {name=l111 sig_type=std_logic lab=WDRVN_stack1}
 C {devices/lab_pin.sym} 1740 -1200 0 0 {name=l112 sig_type=std_logic lab=WCLK}
 C {devices/lab_pin.sym} 1780 -1200 0 1 {name=l113 sig_type=std_logic lab=VDD}
 T {series pair, 2x for stack} 1870 -1220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 -1000 0 0 {name=MPDRIVE1 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 -1000 0 0 {name=MPDRIVE1 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -970 0 1 {name=l114 sig_type=std_logic lab=WDRVN_stack1}
 C {devices/lab_pin.sym} 1780 -1030 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1740 -1000 0 0 {name=l116 sig_type=std_logic lab=WQ}
@@ -186,7 +187,7 @@ C {devices/lab_pin.sym} 1780 -570 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1740 -600 0 0 {name=l124 sig_type=std_logic lab=WQ}
 C {devices/lab_pin.sym} 1780 -600 0 1 {name=l125 sig_type=std_logic lab=VSS}
 T {fast WDRV rise} 1870 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 -400 0 0 {name=MPDRIVE L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 -400 0 0 {name=MPDRIVE L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -370 0 1 {name=l126 sig_type=std_logic lab=WDRV}
 C {devices/lab_pin.sym} 1780 -430 0 1 {name=l127 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1740 -400 0 0 {name=l128 sig_type=std_logic lab=WDRVN}
@@ -198,19 +199,19 @@ C {devices/lab_pin.sym} 1780 -170 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1740 -200 0 0 {name=l132 sig_type=std_logic lab=WDRVN}
 C {devices/lab_pin.sym} 1780 -200 0 1 {name=l133 sig_type=std_logic lab=VSS}
 T {16 write drivers + 15 fF} 1870 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=MPOPEN0 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 0 0 0 {name=MPOPEN0 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 30 0 1 {name=l134 sig_type=std_logic lab=OPEN}
 C {devices/lab_pin.sym} 1780 -30 0 1 {name=l135 sig_type=std_logic lab=OPEN_stack1}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l136 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l137 sig_type=std_logic lab=VDD}
 T {3-stack, rises in precharge} 1870 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 200 0 0 {name=MPOPEN1 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 200 0 0 {name=MPOPEN1 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 230 0 1 {name=l138 sig_type=std_logic lab=OPEN_stack1}
 C {devices/lab_pin.sym} 1780 170 0 1 {name=l139 sig_type=std_logic lab=OPEN_stack2}
 C {devices/lab_pin.sym} 1740 200 0 0 {name=l140 sig_type=std_logic lab=RQ}
 C {devices/lab_pin.sym} 1780 200 0 1 {name=l141 sig_type=std_logic lab=VDD}
 T {3-stack, rises in precharge} 1870 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -1200 0 0 {name=MPOPEN2 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2280 -1200 0 0 {name=MPOPEN2 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -1170 0 1 {name=l142 sig_type=std_logic lab=OPEN_stack2}
 C {devices/lab_pin.sym} 2300 -1230 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2260 -1200 0 0 {name=l144 sig_type=std_logic lab=WQ}

@@ -1,0 +1,15 @@
+* Curkey read access time and its stages on the schematic far column
+
+.include $ROOT/spice/curkey_column.spice
+.include $ROOT/benches/read_access_netlist.spice
+
+.control
+save v(clk) v(q15) v(xmacro.rwl0) v(xmacro.rwl15) v(xmacro.xarray.xcolumn15.lbl0)
++ v(xmacro.xarray.xcolumn15.lbl1) v(xmacro.gbl15) v(xmacro.rq) v(xmacro.t)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata read_access.txt v(clk) v(q15) v(xmacro.rwl0) v(xmacro.rwl15) v(xmacro.xarray.xcolumn15.lbl0)
++ v(xmacro.xarray.xcolumn15.lbl1) v(xmacro.gbl15) v(xmacro.rq) v(xmacro.t)
+.endc
+.end
