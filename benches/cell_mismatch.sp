@@ -15,13 +15,15 @@ rt t_src t {rsrc}
 vtb tb_src 0 pwl(0n {vdd} 12.7n {vdd} 12.8n 0 17.5n 0 17.6n {vdd} 32.7n {vdd} 32.8n 0 37.5n 0 37.6n {vdd} 52.7n {vdd} 52.8n 0 57.5n 0 57.6n {vdd})
 rtb tb_src tb {rsrc}
 
-* write word line and bit lines, 1k source impedance
+* write word line, 1k source impedance
 vwwl0 wwl0_src 0 pwl(0n 0 2.2n 0 2.3n {vdd} 7n {vdd} 7.1n 0 22.2n 0 22.3n {vdd} 27n {vdd} 27.1n 0 42.2n 0 42.3n {vdd} 47n {vdd} 47.1n 0)
 rwwl0 wwl0_src wwl0 {rsrc}
-vwbl wbl_src 0 pwl(0n {vdd} 2n {vdd} 2.1n 0 7.5n 0 7.6n {vdd} 42n {vdd} 42.1n 0 47.5n 0 47.6n {vdd})
-rwbl wbl_src wbl {rsrc}
-vwblb wblb_src 0 pwl(0n {vdd} 22n {vdd} 22.1n 0 27.5n 0 27.6n {vdd})
-rwblb wblb_src wblb {rsrc}
+* write driver with its latched data: writes 0, then 1, then 0
+vdata data_src 0 pwl(0n 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0)
+rdata data_src data {rsrc}
+vwdrv wdrv_src 0 pwl(0n 0 2n 0 2.1n {vdd} 7.5n {vdd} 7.6n 0 22n 0 22.1n {vdd} 27.5n {vdd} 27.6n 0 42n 0 42.1n {vdd} 47.5n {vdd} 47.6n 0)
+rwdrv wdrv_src wdrv {rsrc}
+xwrite data wdrv wbl wblb vdd vss curkey_write_driver
 
 * idle words
 rrwl1 rwl1 0 {rsrc}

@@ -78,25 +78,25 @@ C {devices/lab_pin.sym} 740 -830 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 -800 0 0 {name=l50 sig_type=std_logic lab=ENABLEB}
 C {devices/lab_pin.sym} 740 -800 0 1 {name=l51 sig_type=std_logic lab=VDD}
 T {enable switch, small drop} 830 -820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -600 0 0 {name=MNTOP L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -600 0 0 {name=MNTOP L=0.5 W=3.33 nf=1 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 -630 0 1 {name=l52 sig_type=std_logic lab=REFERENCE_TOP}
 C {devices/lab_pin.sym} 740 -570 0 1 {name=l53 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 700 -600 0 0 {name=l54 sig_type=std_logic lab=REFERENCE_TOP}
 C {devices/lab_pin.sym} 740 -600 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {upper diode, sets VBN} 830 -620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -400 0 0 {name=MNBOTTOM L=0.5 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {low-threshold, keeps cold current} 830 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -400 0 0 {name=MNBOTTOM L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -430 0 1 {name=l56 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 740 -370 0 1 {name=l57 sig_type=std_logic lab=REFERENCE_SINK}
 C {devices/lab_pin.sym} 700 -400 0 0 {name=l58 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 740 -400 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {mirror diode, 6 chain units} 830 -420 0 0 0.25 0.25 {}
+T {mirror diode, 4 chain units} 830 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -200 0 0 {name=MNREFERENCE L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -230 0 1 {name=l60 sig_type=std_logic lab=REFERENCE_SINK}
 C {devices/lab_pin.sym} 740 -170 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l62 sig_type=std_logic lab=ENABLE}
 C {devices/lab_pin.sym} 740 -200 0 1 {name=l63 sig_type=std_logic lab=VSS}
 T {enable switch, small drop} 830 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNMIRROR L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNMIRROR L=0.5 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l64 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l65 sig_type=std_logic lab=MIRROR_SINK}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l66 sig_type=std_logic lab=VBN}
@@ -108,12 +108,12 @@ C {devices/lab_pin.sym} 740 230 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l70 sig_type=std_logic lab=ENABLE}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {enable switch, small drop} 830 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -1200 0 0 {name=MPDIODE L=0.5 W=4.2 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -1200 0 0 {name=MPDIODE L=0.25 W=1.575 nf=1 ad=0.4567 as=0.4567 pd=3.73 ps=3.73 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -1170 0 1 {name=l72 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1260 -1230 0 1 {name=l73 sig_type=std_logic lab=DIODE_SOURCE}
 C {devices/lab_pin.sym} 1220 -1200 0 0 {name=l74 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1260 -1200 0 1 {name=l75 sig_type=std_logic lab=VDD}
-T {PMOS diode, 4 chain units} 1350 -1220 0 0 0.25 0.25 {}
+T {PMOS diode, 3 chain units} 1350 -1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -1000 0 0 {name=MPDIODESWITCH L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -970 0 1 {name=l76 sig_type=std_logic lab=DIODE_SOURCE}
 C {devices/lab_pin.sym} 1260 -1030 0 1 {name=l77 sig_type=std_logic lab=VDD}
@@ -131,10 +131,10 @@ C {devices/lab_pin.sym} 1260 -570 0 1 {name=l84 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1260 -630 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l86 sig_type=std_logic lab=ENABLE}
 C {devices/lab_pin.sym} 1260 -600 0 1 {name=l87 sig_type=std_logic lab=VDD}
-T {VBN to VDD, 16 gates} 1350 -620 0 0 0.25 0.25 {}
+T {VBN to VDD, 24 gates} 1350 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -400 0 0 {name=MNOFFP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -430 0 1 {name=l88 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1260 -370 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l90 sig_type=std_logic lab=ENABLEB}
 C {devices/lab_pin.sym} 1260 -400 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {VBP to VSS, 16 gates} 1350 -420 0 0 0.25 0.25 {}
+T {VBP to VSS, 24 gates} 1350 -420 0 0 0.25 0.25 {}
