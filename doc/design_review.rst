@@ -29,7 +29,8 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
      - critical
      - fs is taken as the corner of the hardest write and the slowest read stack, sf as that of the strongest
        leakage against the weakest keeper.
-     - ``cell_mismatch`` at fs_cold with 40 samples, run by hand; the locked mismatch row at ss_cold.
+     - ``cell_mismatch`` at fs_cold with 40 samples, run by hand (no failure, schematic); the locked mismatch
+       row at ss_cold. The write at fs and ss at 125 C is among the crossing runs, not yet made.
    * - 3
      - At the end of a write, the drivers release and the input latches reopen while the far write word line is
        still high, so the next data or address reaches the old word.
@@ -56,12 +57,13 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
      - Decoder and latch budgets were too small for ss, 1.62 V.
      - major
      - Re-budgeted: decoder 1.2 ns, latch 0.6 ns, schematic path 2.8 ns, reserve 0.7 ns.
-     - ``read_access`` prints every stage, held by the ``stage_*`` rows and a goal on their sum.
+     - ``read_access_schematic`` prints every stage at every corner and both temperature ends, held by the
+       ``stage_*`` rows and a goal on their sum.
    * - 8
      - Reading the discharging value twice in a row dips Q, and a first-crossing measure reports the dip.
      - minor
      - Q is valid from the access time to the next rising edge; the access time is Q's last crossing.
-     - ``read_access`` reads each value twice in a row.
+     - ``read_access_schematic`` reads each value twice in a row.
    * - 9
      - Clock stopped high after a read: a bias held on by the latched read enable draws current with RE low.
      - minor
@@ -77,10 +79,11 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
      - Inputs changing 0.3 ns after the edge pass the input latches, which close only after the clock has gone
        through the open-signal gate and its driver, so a write also lands in the next word.
      - critical
-     - The open signal falls in one strong stage from CLK, and the latch inputs are delayed to match the
-       closing path within the setup time.
-     - ``critical`` changes A, D and WE 0.3 ns after every edge at every corner; row ``input_hold`` on the
-       input latches alone.
+     - The open signal falls in one strong stage from CLK, and each latch input passes a kit delay cell, so
+       the latches hold with the open signal falling up to 0.39 ns after CLK at ss_cold and still settle within
+       1.0 ns of the input.
+     - ``critical`` changes A, D and WE 0.3 ns after every edge at every corner; rows ``input_hold``,
+       ``input_setup`` and ``open_close``.
    * - 12
      - A resistor-set bias current at low resistance and slow transistors shortens the forced-off window below
        the local bit line's discharge.
@@ -90,11 +93,20 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
    * - 13
      - The access-time row could pass on the schematic column although its limit is for the extracted one.
      - major
-     - The access-time and model rows use the extracted column; until it is drawn both stay open.
-     - ``access_time`` stays in ``signoff/pending`` with its schematic figure.
+     - ``read_access`` includes the extracted column and fails while it is missing. The same netlist with the
+       schematic column is ``read_access_schematic``, which carries the stage rows and a schematic row of
+       2.8 ns, the plan's schematic budget.
+     - ``access_time`` and ``model_agreement`` stay in ``signoff/pending`` until the column is drawn.
    * - 14
      - Leakage depends on the stored data, and a bench that leaves the contents unset can pass at 18.5 uA and
        draw 21 uA with other data.
      - major
      - The leakage bench measures the array at all zeros and at all ones and reports the larger.
      - ``leakage`` prints both and judges the larger.
+   * - 15
+     - Every PMOS of the first cut was the kit's standard device at minimum length, which leaks about
+       0.2 uA/um at ff, 1.98 V, 125 C, so the macro drew 67 uA with the clock stopped (found by the leakage
+       bench, not by the review).
+     - major
+     - The cells and the periphery use the high-threshold PMOS, as the kit's standard cells do.
+     - ``leakage``.

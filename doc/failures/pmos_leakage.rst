@@ -11,5 +11,8 @@ of the decoder hold about 190 um of off PMOS while every word line is low, and e
 0.42 um. The kit's standard cells avoid this by using the high-threshold PMOS, which leaks 1.2 nA/um at the
 same length and corner.
 
-Fix. Every PMOS of the cells, the column and the periphery is the high-threshold device, as in the kit's
-standard cells. The delay chain and its bias follow once their wake-up rework is done.
+Fix. Every PMOS of the cells, the column, the decoder, the precharge generator, the write driver and the
+output latch is the high-threshold device, as in the kit's standard cells. The same bench then gave 2.34 uA.
+The delay chain and its bias keep the standard PMOS, because their window was set with it. Their starving
+devices are at L = 0.25 um, and a run of one bias and chain alone drew 1.6 uA disabled at ff_hot, which is most
+of what remains.
