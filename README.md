@@ -29,7 +29,30 @@ T and TB are copies of the decoder's replica word line, delayed by a current-sta
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists with estimated wire loads, from one whole run of
+`.ci/run` (`signoff run signoff/curkey.toml`) in a clean clone. Nothing is drawn yet, so no figure is from an
+extracted layout, and the model does not exist yet. The worst value is over the corners that the row names.
+
+| Row of the specification | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Read access time, clock to latched Q, extracted column | at most 3.5 ns | not measured | | open: the column is not drawn |
+| Read access time, schematic column (project row) | at most 2.8 ns | 1.22 ns | ss_cold, -40 C | met on the schematic |
+| All bits written and read, critical row and column, every corner | 0 errors, 93 bits | 0 errors, 93 bits | every corner, 1.62 and 1.98 V | met on the schematic |
+| Whole macro at 100 MHz, three patterns | 0 errors, 768 bits | 0 errors, 768 bits | tt | met on the schematic |
+| Droop of a line that must stay high, 50 ns | at most 150 mV | 30.2 mV | ff_hot | met on the schematic |
+| Mismatch, single-cell write and read, 40 samples | no failure | no failure | ss_cold | met on the schematic |
+| Read power, 100 MHz, alternating data | at most 0.8 mW | 0.532 mW | tt | met on the schematic |
+| Macro leakage, clock stopped, RE low | at most 20 uA | 2.32 uA | ff_hot | met on the schematic |
+| Macro leakage, stretch | at most 5 uA | 2.32 uA | ff_hot | met on the schematic |
+| Delay-bias wake-up | at most 5 ns | 2.87 ns | fs_cold | met on the schematic |
+| Model access time against the extracted column | within 15 % | not measured | | open: no model yet |
+| Logic bench and reset test, flow slack and routing | | not measured | | open: not built yet |
+
+The read path against the plan's budget, worst corner on the schematic: decoder 0.55 ns of 1.20, local bit
+line 0.12 of 0.65, global bit line 0.27 of 0.35, latch 0.30 of 0.60. The forced-off window is at least 5.2
+times the local bit line stage. In doc/, "Timing and run time" has the stages at tt and at the worst corner,
+the read waveform and the run times, "Design review" the faults found in the plan and what covers each, and
+failures/ a short note on each design failure met so far.
 
 ## Set-up
 
