@@ -22,7 +22,7 @@ BENCHES := macro critical read_access read_power leakage droop cell_mismatch bia
 STIMULI := $(addprefix build/stimulus/,macro.spice critical.spice read_access.spice read_power.spice leakage.spice)
 MEASURE := $(wildcard measure/*.py)
 
-.PHONY: all netlists ctrl stimulus signoff timing plots clean $(BENCHES:%=bench-%)
+.PHONY: all netlists ctrl stimulus signoff timing plots delay-sweep clean $(BENCHES:%=bench-%)
 
 all: netlists ctrl stimulus
 
@@ -66,6 +66,12 @@ timing: netlists ctrl
 	-/usr/bin/time -f "macro, 4 cycles: %e s, %M kB" signoff sim $(CONFIG) macro --corner tt --out build/timing/macro
 	-/usr/bin/time -f "critical, 4 cycles: %e s, %M kB" signoff sim $(CONFIG) critical --corner tt --out build/timing/critical
 	python3 -m measure.stimulus build/stimulus
+
+# Forced-off window at the four delay codes: tt and ss_cold at -40 C, fs_cold taken to 125 C
+delay-sweep: all
+	signoff sim $(CONFIG) read_access_schematic --corner tt --at temp=-40 --at delay_code=0,1,2,3 --out build/sweep/tt
+	signoff sim $(CONFIG) read_access_schematic --corner ss_cold --at temp=-40 --at delay_code=0,1,2,3 --out build/sweep/ss_cold
+	signoff sim $(CONFIG) read_access_schematic --corner fs_cold --at temp=125 --at delay_code=0,1,2,3 --out build/sweep/fs_hot
 
 # Read waveform of the datasheet, from a read_access run at tt
 plots:

@@ -42,12 +42,14 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
        nodes float in the leakage state.
      - major
      - A disabled bias drives VBN to VDD and VBP to VSS, so the chain follows RQ as plain CMOS.
-     - ``bias_wake`` starts from the frozen state at every corner.
+     - ``bias_wake`` starts from the frozen state at every corner; ``leakage`` starts the chain's stages at
+       half supply.
    * - 5
      - DLY with binary-weighted legs only: code 00 has no leg and T sticks.
      - major
      - An always-on base leg; 00 gives the longest window and the default 01 the next.
-     - Open: the sweep of ``read_access`` over the four codes is not yet a make target.
+     - ``make delay-sweep`` runs ``read_access_schematic`` at the four codes at tt and ss_cold (-40 C) and at
+       fs_cold taken to 125 C; the figures are in "Timing and run time".
    * - 6
      - CPU time of a 96-cycle whole-macro transient could pass the 30 minutes of one run.
      - critical

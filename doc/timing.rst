@@ -67,6 +67,39 @@ falls and the global bit line switches well before T rises, so the selected stac
 
 .. image:: read_access_tt.png
 
+Delay codes
+-----------
+
+DLY selects the legs of the delay chain, and the window must outlast the local bit line at every code.
+``make delay-sweep`` runs ``read_access_schematic`` at the four codes at tt and ss_cold at -40 C and at
+fs_cold taken to 125 C. The figures below are from that target's run on the schematic, the window first and
+its ratio to the local bit line stage after it. Every code keeps more than 5.7 times the stage, so none has
+to be marked unusable. The span between codes is narrow, about 16 % of the default window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt, -40 C
+     - ss_cold, -40 C
+     - fs_cold, 125 C
+   * - 00
+     - 0.545 ns, 8.3
+     - 1.434 ns, 13.2
+     - 0.758 ns, 6.9
+   * - 01 (default)
+     - 0.510 ns, 7.7
+     - 1.293 ns, 11.8
+     - 0.696 ns, 6.3
+   * - 10
+     - 0.479 ns, 7.3
+     - 1.163 ns, 10.6
+     - 0.668 ns, 6.1
+   * - 11
+     - 0.463 ns, 7.0
+     - 1.107 ns, 10.1
+     - 0.638 ns, 5.8
+
 Run time
 --------
 

@@ -70,3 +70,19 @@ def test_disturbance_comes_at_the_hold_limit_and_read_enable_follows_the_next_cy
     assert late["A0"] == 0 and late["A2"] == 1
     assert late["WE"] == 1
     assert late["RE"] == 0
+
+
+def test_delay_code_is_a_parameter_with_the_default_code(tmp_path):
+    path = tmp_path / "drive.spice"
+    stimulus.write_include([Cycle("idle")], str(path), "probe")
+    text = path.read_text()
+    assert ".param delay_code=1" in text
+    assert "vdrive_dly0 drive_dly0 0 {vdd*(delay_code-2*floor(delay_code/2))}" in text
+    assert "vdrive_dly1 drive_dly1 0 {vdd*floor(delay_code/2)}" in text
+
+
+def test_leakage_start_puts_the_chain_at_mid_rail():
+    lines = stimulus.chain_mid_rail()
+    assert ".ic v(xmacro.xchain.t_stage1)={vdd/2}" in lines
+    assert ".ic v(xmacro.xchain.tb_buffer)={vdd/2}" in lines
+    assert len(lines) == 11
