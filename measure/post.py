@@ -9,7 +9,7 @@ import sys
 
 from . import patterns, stimulus
 from .patterns import BITS
-from .wave import MeasureError, column, first_crossing, last_crossing, read_wrdata, value_at, window_max
+from .wave import MeasureError, first_crossing, last_crossing, read_wrdata, value_at, window_max
 
 CRITICAL_COLUMN = BITS - 1
 CRITICAL_WORD = 0
@@ -44,26 +44,27 @@ def _environment():
     return folder, vdd
 
 
-def _named(waves, net):
+def _named(waves, name):
     """A saved net by its name, written by wrdata as v(net) or as the bare name."""
-    for key in ("v(%s)" % net.lower(), net.lower()):
+    for key in ("v(%s)" % name.lower(), name.lower()):
         if key in waves:
             return waves[key]
-    raise MeasureError("vector %s missing" % net)
+    raise MeasureError("vector %s missing" % name)
+
+
+def _time(waves):
+    """The scale, which wrdata writes first."""
+    return next(iter(waves.values()))
 
 
 def read_samples(waves, cycles):
-    time = column(waves, waves_time_key(waves))
+    time = _time(waves)
     reads = patterns.expected_reads(cycles)
     samples = []
     for index, _, _ in reads:
         instant = stimulus.sample_time(index)
         samples.append([value_at(time, _named(waves, net("output", bit=bit)), instant) for bit in range(BITS)])
     return reads, samples
-
-
-def waves_time_key(waves):
-    return next(iter(waves))
 
 
 def function_figures(waves, cycles, vdd, critical_only):
@@ -79,7 +80,7 @@ def function_figures(waves, cycles, vdd, critical_only):
 
 def unselected_word_line_max(waves, cycles):
     """Highest voltage reached by any word line that its cycle does not select, in volts."""
-    time = column(waves, waves_time_key(waves))
+    time = _time(waves)
     highest = 0.0
     for index, cycle in enumerate(cycles):
         start = stimulus.edge_time(index)
@@ -95,7 +96,7 @@ def unselected_word_line_max(waves, cycles):
 
 def write_release_margin(waves, cycles, vdd):
     """Least time from the selected WWL falling to the critical column's low bit line leaving ground."""
-    time = column(waves, waves_time_key(waves))
+    time = _time(waves)
     bit_line = _named(waves, net("bit_line", bit=CRITICAL_COLUMN))
     bit_line_bar = _named(waves, net("bit_line_bar", bit=CRITICAL_COLUMN))
     margins = []
@@ -116,7 +117,7 @@ def write_release_margin(waves, cycles, vdd):
 
 def read_access_figures(waves, cycles, vdd):
     """Access time of every read of the critical column and the stages of each discharging read."""
-    time = column(waves, waves_time_key(waves))
+    time = _time(waves)
     half = vdd / 2
     clock = _named(waves, net("clock"))
     output = _named(waves, net("output", bit=CRITICAL_COLUMN))
@@ -143,13 +144,13 @@ def read_access_figures(waves, cycles, vdd):
             access.append(settle - clock_rise)
         if not want:
             continue
+        if settle is None:
+            raise MeasureError("Q never crossed in the read of word %d" % address)
         segment = 0 if address < 8 else 1
         word_line = first_crossing(time, _named(waves, net("read_word_line", word=address)), half, "rise", clock_rise, clock_fall)
         local_line = _named(waves, net("local_bit_line", bit=CRITICAL_COLUMN, segment=segment))
         bit_line = first_crossing(time, local_line, half, "fall", word_line, clock_fall)
         global_rise = first_crossing(time, global_line, half, "rise", bit_line, clock_fall)
-        if settle is None:
-            raise MeasureError("Q never crossed in the read of word %d" % address)
         replica_rise = first_crossing(time, replica, half, "rise", clock_rise, clock_fall)
         enable_rise = first_crossing(time, keeper_enable, half, "rise", replica_rise, clock_fall + 1e-9)
         stages["t_decoder_ns"].append(word_line - clock_rise)
@@ -173,6 +174,7 @@ def read_access_figures(waves, cycles, vdd):
 
 
 BENCHES = ("macro", "critical", "read_access")
+
 
 def figures_for(bench, folder, vdd):
     cycles = patterns.SEQUENCES[bench]()

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from .patterns import BITS, SEQUENCES
+from .patterns import BITS, SEQUENCES, Cycle
 
 PERIOD = 10e-9
 SETUP = 1.5e-9
@@ -50,7 +50,7 @@ def _disturbed(cycle, following):
 
 def pin_events(cycles):
     """(time, pin, level) events, each the centre of a 100 ps edge."""
-    idle = _pin_levels(type(cycles[0])("idle"))
+    idle = _pin_levels(Cycle("idle"))
     events = [(0.0, name, level) for name, level in idle.items()]
     events += [(0.0, "RST_N", 0), (RESET_RELEASE, "RST_N", 1)]
     events.append((0.0, "CLK", 0))

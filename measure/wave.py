@@ -29,13 +29,6 @@ def read_wrdata(path):
     return {name.lower(): rows[:, index] for index, name in enumerate(header)}
 
 
-def column(waves, name):
-    key = name.lower()
-    if key not in waves:
-        raise MeasureError("vector %s missing" % name)
-    return waves[key]
-
-
 def crossings(time, values, level, edge):
     """Times at which values cross level, rising or falling, interpolated."""
     if edge not in ("rise", "fall"):
