@@ -17,7 +17,7 @@ CTRL_SYNTH := read_liberty -lib $(CELL_LIBERTY); read_verilog -sv rtl/curkey_ctr
 	abc -liberty $(CELL_LIBERTY); opt_clean; check -assert; stat -liberty $(CELL_LIBERTY); \
 	write_json build/ctrl/curkey_ctrl.json
 
-BENCHES := macro critical read_access read_power leakage droop cell_mismatch bias_wake \
+BENCHES := macro critical read_access read_access_schematic read_power leakage droop cell_mismatch bias_wake \
 	lbl periphery ctrl_hold out_latch
 STIMULI := $(addprefix build/stimulus/,macro.spice critical.spice read_access.spice read_power.spice leakage.spice)
 MEASURE := $(wildcard measure/*.py)
