@@ -1,4 +1,4 @@
-* Curkey leakage: clock stopped low, read enable low, array at all zeros and then at all ones
+* Curkey leakage: clock stopped low with all zeros and all ones written, or stopped high after a read
 
 * logic cells and the levels above the leaf cells
 .include $ROOT/build/ctrl/curkey_ctrl.spice
@@ -6,8 +6,13 @@
 .include $ROOT/spice/curkey_array.spice
 .include $ROOT/spice/curkey_macro.spice
 
-* pins through their source resistance; the array starts at all zeros
+* pins through their source resistance, with the windows of the leakage states
 .include $ROOT/build/stimulus/leakage.spice
+
+* The run stops after the all-ones stretch. With clock_high=1 (signoff sim ... --at clock_high=1) it goes
+* on through a read of word 0 and the clock left high, a hand run that no row judges.
+.param clock_high=0
+.param tend={clock_high > 0.5 ? high_to + 0.5n : ones_to + 0.5n}
 
 vvdd VDD 0 {vdd}
 xmacro CLK RST_N RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DLY0 DLY1
@@ -32,21 +37,44 @@ cq14 Q14 0 20f
 cq15 Q15 0 20f
 
 .csparam vdd={vdd}
-.csparam tstop={tstop}
+.csparam tend={tend}
+.csparam clock_high={clock_high}
+.csparam zeros_from={zeros_from} zeros_to={zeros_to}
+.csparam ones_from={ones_from} ones_to={ones_to}
+.csparam high_from={high_from} high_to={high_to}
 .options klu
-.tran 20p {tstop} 0 200p
+.tran 20p {tend} 0 200p
 
 .control
-save i(vvdd)
+save i(vvdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 run
-* zeros: clock stopped from the start; ones: after sixteen writes
-meas tran current_zeros avg i(vvdd) from=30n to=45n
-meas tran current_ones avg i(vvdd) from=225n to=240n
+
+* clock stopped low and RE low
+meas tran current_zeros avg i(vvdd) from=$&zeros_from to=$&zeros_to
+meas tran current_ones avg i(vvdd) from=$&ones_from to=$&ones_to
 let i_leak_zeros_ua = -current_zeros * 1e6
 let i_leak_ones_ua = -current_ones * 1e6
 let i_leak_ua = max(i_leak_zeros_ua, i_leak_ones_ua)
 echo "i_leak_zeros_ua = $&i_leak_zeros_ua"
 echo "i_leak_ones_ua = $&i_leak_ones_ua"
 echo "i_leak_ua = $&i_leak_ua"
+
+* clock stopped high after a read, RE low
+if clock_high > 0.5
+  meas tran current_high avg i(vvdd) from=$&high_from to=$&high_to
+  let i_leak_high_ua = -current_high * 1e6
+  echo "i_leak_high_ua = $&i_leak_high_ua"
+
+* word 0 must have read back as all ones, or the array was not written
+  let high_read_errors = 0
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let q_end = 0
+    meas tran q_end find v(q$bit) at=$&high_to
+    if q_end < 0.8*vdd
+      let high_read_errors = high_read_errors + 1
+    end
+  end
+  echo "high_read_errors = $&high_read_errors"
+end
 .endc
 .end

@@ -30,7 +30,8 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
      - fs is taken as the corner of the hardest write and the slowest read stack, sf as that of the strongest
        leakage against the weakest keeper.
      - ``cell_mismatch`` at fs_cold with 40 samples, run by hand (no failure, schematic); the locked mismatch
-       row at ss_cold. The write at fs and ss at 125 C is among the crossing runs, not yet made.
+       row at ss_cold. ``make crossings`` writes and reads with 40 samples at fs and at ss, both at 125 C, with
+       no failure.
    * - 3
      - At the end of a write, the drivers release and the input latches reopen while the far write word line is
        still high, so the next data or address reaches the old word.
@@ -48,8 +49,8 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
      - DLY with binary-weighted legs only: code 00 has no leg and T sticks.
      - major
      - An always-on base leg; 00 gives the longest window and the default 01 the next.
-     - ``make delay-sweep`` runs ``read_access_schematic`` at the four codes at tt and ss_cold (-40 C) and at
-       fs_cold taken to 125 C; the figures are in "Timing and run time".
+     - ``make delay-sweep`` runs the schematic reference of ``read_access`` at the four codes at tt and
+       ss_cold (-40 C) and at fs_cold taken to 125 C; the figures are in "Timing and run time".
    * - 6
      - CPU time of a 96-cycle whole-macro transient could pass the 30 minutes of one run.
      - critical
@@ -59,18 +60,19 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
      - Decoder and latch budgets were too small for ss, 1.62 V.
      - major
      - Re-budgeted: decoder 1.2 ns, latch 0.6 ns, schematic path 2.8 ns, reserve 0.7 ns.
-     - ``read_access_schematic`` prints every stage at every corner and both temperature ends, held by the
-       ``stage_*`` rows and a goal on their sum.
+     - ``read_access`` prints every stage on the extracted column at every corner and both temperature ends,
+       held by the ``stage_*`` rows and a goal on their sum.
    * - 8
      - Reading the discharging value twice in a row dips Q, and a first-crossing measure reports the dip.
      - minor
      - Q is valid from the access time to the next rising edge; the access time is Q's last crossing.
-     - ``read_access_schematic`` reads each value twice in a row.
+     - ``read_access`` reads each value twice in a row.
    * - 9
      - Clock stopped high after a read: a bias held on by the latched read enable draws current with RE low.
      - minor
      - The bias is enabled by the RE pin, or by the latched read enable only while T is low (row 10).
-     - Open: the clock-stopped-high leakage case is not yet run.
+     - ``make crossings`` stops the clock high after a read at ff, 1.98 V, 125 C: 2.03 uA, and the read
+       returns its data.
    * - 10
      - RE falls 0.3 ns after the edge of the last read of a burst. With the bias enabled by the pin alone, the
        chain becomes plain CMOS during that read, T rises early, and the keeper fights the selected stack.
@@ -91,14 +93,14 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
        the local bit line's discharge.
      - major
      - The bias current is set by transistors only, so no resistor corner moves it.
-     - Open: the crossing runs at ss and fs, -40 C with low resistance are not yet made.
+     - No kit resistor or capacitor is in the bias or the column, so the res corners have nothing to move;
+       the crossings document says so. The window is held at every corner by ``keeper_window``.
    * - 13
      - The access-time row could pass on the schematic column although its limit is for the extracted one.
      - major
-     - ``read_access`` includes the extracted column and fails while it is missing. The same netlist with the
-       schematic column is ``read_access_schematic``, which carries the stage rows and a schematic row of
-       2.8 ns, the plan's schematic budget.
-     - ``access_time`` and ``model_agreement`` stay in ``signoff/pending`` until the column is drawn.
+     - The column is drawn and listed with its layout, so every bench that reaches it simulates the
+       extraction. The schematic column survives only as a reference under another name (row 17).
+     - ``access_time`` on ``read_access`` at every corner and both temperature ends, extracted column.
    * - 14
      - Leakage depends on the stored data, and a bench that leaves the contents unset can pass at 18.5 uA and
        draw 21 uA with other data.
@@ -112,3 +114,53 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
      - major
      - The cells and the periphery use the high-threshold PMOS, as the kit's standard cells do.
      - ``leakage``.
+
+Review of the drawn column, the model and the logic flow
+--------------------------------------------------------
+
+Before the column was drawn, the plan's new sections and the first cut as built were read once more, by
+reading only, for faults in the drawn column, the model and the logic flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The model at tt through d_cosim's default interface: 1 ns of output delay, a DAC high level of 1.0 V with
+       1 ns edges and ADC thresholds of 0.1 and 0.9 V put a model Q due 0.8 ns after the edge near 2.7 ns, and
+       every stored 1 reads as 0.
+     - major
+     - Every interface element gets explicit values: d_cosim delay 1 ps, ADC threshold at half supply, DAC high
+       level at the supply with a stated edge.
+     - Open: the model and a stub of known 500 ps delay through the same interface are the next piece of
+       work.
+   * - 17
+     - Once the column is listed with its layout, signoff simulates the extraction in every deck that names
+       curkey_column, so a schematic access bench silently compares the extracted column with itself and costs
+       ten runs of CI for nothing.
+     - major
+     - The schematic access bench left CI. Its stage, window, keeper and data rows moved onto ``read_access``.
+       The schematic reference is ``make reference``, which builds a copy of the column with its wire
+       estimates under the name curkey_column_reference.
+     - ``read_access`` at every corner and both temperature ends on the extracted column, and the reference
+       table beside it in :doc:`timing`.
+   * - 18
+     - The leakage bench set the all-zeros contents with ``.ic`` on cell nodes. The flat extracted column
+       renames them, ngspice warns of an initial condition on a missing node, and the run is void, so the met
+       leakage row fails on the landing that draws the column.
+     - major
+     - The contents are written through the pins before the clock stops, so one deck serves the schematic
+       and the extracted column.
+     - ``leakage`` on the extracted column, both contents.
+   * - 19
+     - Global placement in the stock flow removes every buffer not marked dont-touch, so the 22 delay cells
+       ahead of the input latches vanish and the flow times a netlist that is not the block.
+     - major
+     - The flow script sets dont-touch on the 22 delay instances after synthesis and fails unless the routed
+       netlist holds all 22.
+     - Open: the flow is the next piece of work.

@@ -11,7 +11,8 @@ MASK = (1 << BITS) - 1
 
 @dataclass(frozen=True)
 class Cycle:
-    op: str              # write, read, idle (clock runs, no enable) or stop (clock held low)
+    op: str              # write, read, idle (clock runs, no enable), stop (clock held low),
+                         # or stop_high (clock held high after a clocked cycle, only at the end)
     address: int = 0
     data: int = 0
     re: int = 0
@@ -76,11 +77,24 @@ def read_power_cycles(reads=10):
     return cycles + [Cycle("idle")]
 
 
-def leakage_cycles(stop_cycles=4):
-    """Clock stopped with the array at all zeros (set by .ic), then all ones written and the clock stopped."""
-    cycles = [Cycle("stop")] * stop_cycles
-    cycles += [Cycle("write", word, MASK, we=1) for word in range(WORDS)]
-    return cycles + [Cycle("stop")] * stop_cycles
+def leakage_cycles(stop_cycles=3):
+    """All zeros and then all ones written through the pins, each held with the clock stopped low and RE low."""
+    cycles = []
+    for data in (0, MASK):
+        cycles += [Cycle("write", word, data, we=1) for word in range(WORDS)]
+        cycles += [Cycle("stop")] * stop_cycles
+    return cycles
+
+
+def leakage_clock_high_cycles(stop_cycles=3):
+    """The leakage sequence, then a read of word 0 (all ones) with the clock left high and RE low.
+
+    RE rises in a stopped cycle ahead of the read, so the bias is awake by the read's edge, as in a
+    read burst.
+    """
+    cycles = leakage_cycles(stop_cycles)
+    cycles += [Cycle("stop", re=1), Cycle("read", 0, re=1)]
+    return cycles + [Cycle("stop_high")] * stop_cycles
 
 
 def expected_reads(cycles):
@@ -131,5 +145,5 @@ SEQUENCES = {
     "critical": lambda: pattern_cycles(disturb=True),
     "read_access": read_access_cycles,
     "read_power": read_power_cycles,
-    "leakage": leakage_cycles,
+    "leakage": leakage_clock_high_cycles,
 }

@@ -25,17 +25,18 @@ module curkey_ctrl (
     // Hold delay on every latch input
     // Pins may change 0.3 ns after CLK rises while OPEN, one gate after CLK, is
     // still closing the latches. A kit delay cell ahead of each latch keeps the
-    // late change out, and keep stops synthesis from removing it.
+    // late change out, and keep stops synthesis from removing it. The sd2 cell is
+    // used because sd3 settles too late for the setup time at sf and -40 C.
     for (genvar i = 0; i < 4; i++) begin : address_hold
-        (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(A[i]), .X(address_delayed[i]));
+        (* keep *) sky130_fd_sc_hd__dlygate4sd2_1 delay (.A(A[i]), .X(address_delayed[i]));
     end
 
     for (genvar i = 0; i < 16; i++) begin : data_hold
-        (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(D[i]), .X(data_delayed[i]));
+        (* keep *) sky130_fd_sc_hd__dlygate4sd2_1 delay (.A(D[i]), .X(data_delayed[i]));
     end
 
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 write_hold (.A(WE), .X(write_delayed));
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 read_hold (.A(RE), .X(read_delayed));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd2_1 write_hold (.A(WE), .X(write_delayed));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd2_1 read_hold (.A(RE), .X(read_delayed));
 
     // Address and data
     always_latch begin

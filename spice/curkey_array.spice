@@ -56,42 +56,43 @@ xcolumn15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RW
 + WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL15 WBLB15 PREB
 + T TB GBL15 VDD VSS curkey_column
 
-* word-line wires, 16 column pitches of 4 um at about 0.2 fF/um
-crwl0 RWL0 VSS 13f
-crwl1 RWL1 VSS 13f
-crwl2 RWL2 VSS 13f
-crwl3 RWL3 VSS 13f
-crwl4 RWL4 VSS 13f
-crwl5 RWL5 VSS 13f
-crwl6 RWL6 VSS 13f
-crwl7 RWL7 VSS 13f
-crwl8 RWL8 VSS 13f
-crwl9 RWL9 VSS 13f
-crwl10 RWL10 VSS 13f
-crwl11 RWL11 VSS 13f
-crwl12 RWL12 VSS 13f
-crwl13 RWL13 VSS 13f
-crwl14 RWL14 VSS 13f
-crwl15 RWL15 VSS 13f
-cwwl0 WWL0 VSS 13f
-cwwl1 WWL1 VSS 13f
-cwwl2 WWL2 VSS 13f
-cwwl3 WWL3 VSS 13f
-cwwl4 WWL4 VSS 13f
-cwwl5 WWL5 VSS 13f
-cwwl6 WWL6 VSS 13f
-cwwl7 WWL7 VSS 13f
-cwwl8 WWL8 VSS 13f
-cwwl9 WWL9 VSS 13f
-cwwl10 WWL10 VSS 13f
-cwwl11 WWL11 VSS 13f
-cwwl12 WWL12 VSS 13f
-cwwl13 WWL13 VSS 13f
-cwwl14 WWL14 VSS 13f
-cwwl15 WWL15 VSS 13f
+* Each drawn column carries its own stretch of every word line, PREB, T and TB in its
+* extraction, so only the lead-in from the periphery is added, one 6.9 um column pitch
+crwl0 RWL0 VSS 2f
+crwl1 RWL1 VSS 2f
+crwl2 RWL2 VSS 2f
+crwl3 RWL3 VSS 2f
+crwl4 RWL4 VSS 2f
+crwl5 RWL5 VSS 2f
+crwl6 RWL6 VSS 2f
+crwl7 RWL7 VSS 2f
+crwl8 RWL8 VSS 2f
+crwl9 RWL9 VSS 2f
+crwl10 RWL10 VSS 2f
+crwl11 RWL11 VSS 2f
+crwl12 RWL12 VSS 2f
+crwl13 RWL13 VSS 2f
+crwl14 RWL14 VSS 2f
+crwl15 RWL15 VSS 2f
+cwwl0 WWL0 VSS 2f
+cwwl1 WWL1 VSS 2f
+cwwl2 WWL2 VSS 2f
+cwwl3 WWL3 VSS 2f
+cwwl4 WWL4 VSS 2f
+cwwl5 WWL5 VSS 2f
+cwwl6 WWL6 VSS 2f
+cwwl7 WWL7 VSS 2f
+cwwl8 WWL8 VSS 2f
+cwwl9 WWL9 VSS 2f
+cwwl10 WWL10 VSS 2f
+cwwl11 WWL11 VSS 2f
+cwwl12 WWL12 VSS 2f
+cwwl13 WWL13 VSS 2f
+cwwl14 WWL14 VSS 2f
+cwwl15 WWL15 VSS 2f
 
-* precharge and keeper-enable wires across the middle of the array
-cpreb PREB VSS 15f
-ct T VSS 15f
-ctb TB VSS 15f
+* precharge and keeper-enable lead-in, one column pitch
+cpreb PREB VSS 6f
+ct T VSS 5f
+ctb TB VSS 7f
 .ends curkey_array

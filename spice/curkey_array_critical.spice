@@ -18,12 +18,12 @@ xstack1 LBL1 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32
 xaccess0 WBL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.25 nf=1 ad=2.3925 as=2.3925 pd=17.08 ps=17.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 xaccess1 WBLB VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.25 nf=1 ad=2.3925 as=2.3925 pd=17.08 ps=17.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
-* wire estimates as in curkey_column
-clbl0 LBL0 VSS 4f
-clbl1 LBL1 VSS 4f
-cgbl GBL VSS 6f
-cwbl WBL VSS 10f
-cwblb WBLB VSS 10f
+* wiring of a drawn column, from its extraction
+clbl0 LBL0 VSS 10f
+clbl1 LBL1 VSS 10f
+cgbl GBL VSS 10.4f
+cwbl WBL VSS 12.5f
+cwblb WBLB VSS 16.3f
 .ends curkey_column_row0
 
 .subckt curkey_array RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14
@@ -114,42 +114,43 @@ xwritegate13 VSS WWL13 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16.5 nf=1 ad=4.7
 xwritegate14 VSS WWL14 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16.5 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 xwritegate15 VSS WWL15 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16.5 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
-* word-line wires, 16 column pitches of 4 um at about 0.2 fF/um
-crwl0 RWL0 VSS 13f
-crwl1 RWL1 VSS 13f
-crwl2 RWL2 VSS 13f
-crwl3 RWL3 VSS 13f
-crwl4 RWL4 VSS 13f
-crwl5 RWL5 VSS 13f
-crwl6 RWL6 VSS 13f
-crwl7 RWL7 VSS 13f
-crwl8 RWL8 VSS 13f
-crwl9 RWL9 VSS 13f
-crwl10 RWL10 VSS 13f
-crwl11 RWL11 VSS 13f
-crwl12 RWL12 VSS 13f
-crwl13 RWL13 VSS 13f
-crwl14 RWL14 VSS 13f
-crwl15 RWL15 VSS 13f
-cwwl0 WWL0 VSS 13f
-cwwl1 WWL1 VSS 13f
-cwwl2 WWL2 VSS 13f
-cwwl3 WWL3 VSS 13f
-cwwl4 WWL4 VSS 13f
-cwwl5 WWL5 VSS 13f
-cwwl6 WWL6 VSS 13f
-cwwl7 WWL7 VSS 13f
-cwwl8 WWL8 VSS 13f
-cwwl9 WWL9 VSS 13f
-cwwl10 WWL10 VSS 13f
-cwwl11 WWL11 VSS 13f
-cwwl12 WWL12 VSS 13f
-cwwl13 WWL13 VSS 13f
-cwwl14 WWL14 VSS 13f
-cwwl15 WWL15 VSS 13f
+* Wires across the fifteen undrawn columns and the lead-in, 16 pitches of the extracted
+* column: 1.9 fF a pitch on a read word line and 2.0 fF on a write word line
+crwl0 RWL0 VSS 30f
+crwl1 RWL1 VSS 30f
+crwl2 RWL2 VSS 30f
+crwl3 RWL3 VSS 30f
+crwl4 RWL4 VSS 30f
+crwl5 RWL5 VSS 30f
+crwl6 RWL6 VSS 30f
+crwl7 RWL7 VSS 30f
+crwl8 RWL8 VSS 30f
+crwl9 RWL9 VSS 30f
+crwl10 RWL10 VSS 30f
+crwl11 RWL11 VSS 30f
+crwl12 RWL12 VSS 30f
+crwl13 RWL13 VSS 30f
+crwl14 RWL14 VSS 30f
+crwl15 RWL15 VSS 30f
+cwwl0 WWL0 VSS 32f
+cwwl1 WWL1 VSS 32f
+cwwl2 WWL2 VSS 32f
+cwwl3 WWL3 VSS 32f
+cwwl4 WWL4 VSS 32f
+cwwl5 WWL5 VSS 32f
+cwwl6 WWL6 VSS 32f
+cwwl7 WWL7 VSS 32f
+cwwl8 WWL8 VSS 32f
+cwwl9 WWL9 VSS 32f
+cwwl10 WWL10 VSS 32f
+cwwl11 WWL11 VSS 32f
+cwwl12 WWL12 VSS 32f
+cwwl13 WWL13 VSS 32f
+cwwl14 WWL14 VSS 32f
+cwwl15 WWL15 VSS 32f
 
-* precharge and keeper-enable wires across the middle of the array
-cpreb PREB VSS 15f
-ct T VSS 15f
-ctb TB VSS 15f
+* precharge and keeper-enable wires, 16 pitches of 5.7, 5.1 and 6.5 fF
+cpreb PREB VSS 91f
+ct T VSS 82f
+ctb TB VSS 104f
 .ends curkey_array

@@ -27,11 +27,4 @@ xcell15 RWL15 WWL15 WBL WBLB LBL1 VDD VSS curkey_bitcell
 xlbl0 PREB T TB LBL0 VDD VSS curkey_lbl
 xlbl1 PREB T TB LBL1 VDD VSS curkey_lbl
 xgbl LBL0 LBL1 GBL VDD VSS curkey_gbl_driver
-
-* wire estimates, removed once the column is drawn
-cwire_lbl0 LBL0 VSS 4f
-cwire_lbl1 LBL1 VSS 4f
-cwire_gbl GBL VSS 6f
-cwire_wbl WBL VSS 10f
-cwire_wblb WBLB VSS 10f
 .ends curkey_column

@@ -1,7 +1,9 @@
-* Curkey read access time and its stages on the schematic far column
+* Curkey read access time and its stages on the schematic reference column
 
-.include $ROOT/spice/curkey_column.spice
-.include $ROOT/benches/read_access_netlist.spice
+* The column with its estimated wires keeps its own name, so signoff never swaps in the extracted netlist.
+* make reference builds both files.
+.include $ROOT/build/reference/curkey_column_reference.spice
+.include $ROOT/build/reference/read_access_netlist.spice
 
 .control
 save v(clk) v(q15) v(xmacro.rwl0) v(xmacro.rwl15) v(xmacro.xarray.xcolumn15.lbl0)
