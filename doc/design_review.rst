@@ -49,8 +49,8 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
      - DLY with binary-weighted legs only: code 00 has no leg and T sticks.
      - major
      - An always-on base leg; 00 gives the longest window and the default 01 the next.
-     - ``make delay-sweep`` runs the schematic reference of ``read_access`` at the four codes at tt and
-       ss_cold (-40 C) and at fs_cold taken to 125 C; the figures are in "Timing and run time".
+     - ``make delay-sweep`` runs ``read_access`` on the extracted column at the four codes at tt and ss_cold
+       (-40 C) and at fs_cold taken to 125 C; the figures are in "Timing and run time".
    * - 6
      - CPU time of a 96-cycle whole-macro transient could pass the 30 minutes of one run.
      - critical

@@ -8,18 +8,20 @@ The read path is the clock to the far-end read word line, the word line to the l
 the NAND2 to the global bit line, and the latch to Q. The forced-off window runs beside it, from the replica
 word line RQ to T at the far column, and must outlast the local bit line's discharge.
 
-We judge the drawn column against a schematic reference. The reference is curkey_column with estimated wire
-loads of 4 fF on each local bit line, 6 fF on the global bit line and 10 fF on each write bit line, placed in
-column 15 of the critical array under the name curkey_column_reference. Because of that name, signoff never
-puts the extracted netlist in its place, so the reference stays a schematic after the layout is listed.
-``make reference`` builds the reference column and array from the plain column and its estimates, and runs the
-read_access deck on them at the five locked corners, each at -40 C and 125 C. It is a hand run and not part of
-CI.
+``read_access`` simulates the extracted column in place 15 of the critical array, with every other block on
+its schematic, and prints every stage. We compare it with a schematic reference, which is curkey_column with
+estimated wire loads of 4 fF on each local bit line, 6 fF on the global bit line and 10 fF on each write bit
+line, placed in the same array under the name curkey_column_reference. Because of that name, signoff never
+puts the extracted netlist in its place. ``make reference`` builds the reference column and array from the
+plain column and its estimates and runs the same deck at the five locked corners, each at -40 C and 125 C.
+It is a hand run and not part of CI. Both netlists carry the same array loads, which follow the drawn pitch
+(see "Array wiring" below), so the difference between them is the column's own wiring.
 
-The table holds the plan's budget, the schematic reference and the extracted column. The reference figures are
-from one run of ``make reference`` (build/reference/, one folder per corner, at most three simulations at
-once), each the worse of -40 C and 125 C. The extracted figures will come from read_access in CI once the
-configuration lists the column's layout, and the stage rows of the specification judge those.
+The extracted figures are from ``read_access`` in the signoff run of the last whole ``.ci/run`` in a clean
+clone. The reference figures are from one run of ``make reference`` (one folder per corner under
+build/reference/), made before the input delay cells were shortened. That change does not reach the read
+path after the clock edge: the extracted figures before and after it agree to the fifth digit. Each tt figure
+is the worse of -40 C and 125 C, and the worst is over every corner and both temperature ends.
 
 .. list-table::
    :header-rows: 1
@@ -27,71 +29,111 @@ configuration lists the column's layout, and the stage rows of the specification
    * - Stage
      - Budget, worst corner (ns)
      - Typical target (ns)
-     - Schematic reference, tt (ns)
-     - Schematic reference, worst (ns)
-     - Worst at
+     - Reference, tt (ns)
      - Extracted, tt (ns)
+     - Reference, worst (ns)
      - Extracted, worst (ns)
+     - Worst at
    * - decoder, clock to far-end read word line
      - 1.20
      - 0.60
-     - 0.39
-     - 0.55
+     - 0.408
+     - 0.410
+     - 0.586
+     - 0.590
      - ss_cold, -40 C
-     - to be measured
-     - to be measured
    * - local bit line
      - 0.65
      - 0.25
-     - 0.08
-     - 0.12
+     - 0.089
+     - 0.121
+     - 0.132
+     - 0.175
      - ss_cold, 125 C
-     - to be measured
-     - to be measured
    * - global bit line
      - 0.35
      - 0.15
-     - 0.16
-     - 0.27
+     - 0.142
+     - 0.192
+     - 0.238
+     - 0.318
      - ss_cold, -40 C
-     - to be measured
-     - to be measured
    * - latch into 20 fF
      - 0.60
      - 0.30
-     - 0.19
-     - 0.30
+     - 0.181
+     - 0.193
+     - 0.277
+     - 0.304
      - ss_cold, -40 C
-     - to be measured
-     - to be measured
    * - read path, clock to latched Q
      - 2.80
      - 1.30
-     - 0.80
-     - 1.22
+     - 0.807
+     - 0.895
+     - 1.228
+     - 1.372
      - ss_cold, -40 C
-     - to be measured
-     - to be measured
-   * - forced-off window over the local bit line stage
+   * - forced-off window over the local bit line stage (least)
      - at least 1.3
      -
-     - 5.6 (least)
-     - 5.2 (least)
+     - 5.76
+     - 4.27
+     - 5.51
+     - 3.95
      - ff_hot, 125 C
-     - to be measured
-     - to be measured
 
-The global bit line is the stage with the least room on the reference: its NAND2 pulls up through
-high-threshold PMOS, and at ss_cold it takes 0.27 of its 0.35 ns before the drawn wiring replaces the
-estimates. The window is long against the local bit line (0.51 ns against 0.07 ns at tt and -40 C), which
-costs nothing in speed, because the read path does not wait for T, and little in droop. In the same run every
-read returned its data at all ten points, T rose at least 0.19 ns after the global bit line had switched
-(ff_hot, -40 C), and at least 3.0 ns before the clock fell (ss_cold, -40 C).
+At the worst corner the extracted column costs 0.144 ns over the reference, a fifth of the 0.7 ns reserve
+for extraction. Stage by stage at ss_cold and -40 C the differences are 0.004 ns in the decoder, 0.038 ns on
+the local bit line, 0.081 ns on the global bit line and 0.027 ns in the latch, which sees the slower global
+bit line edge. The global bit line stage is the one with the least room. Its NAND2 pulls up through
+high-threshold PMOS, and the first drawing put it over its budget (the failure note "Global bit line stage
+over budget on the extracted column"). The drawn lines carry more than the estimates:
 
-A read of a stored 1 after a 0 at tt and -40 C is shown below. It was drawn from an earlier CI run of the same
-schematic column with its estimated wires, and ``make reference plots`` draws it again from the reference run.
-The local bit line falls and the global bit line switches well before T rises, so the selected stack never
-meets the keeper.
+.. list-table::
+   :header-rows: 1
+
+   * - Net of one column
+     - Estimate (fF)
+     - Extracted (fF)
+   * - each local bit line
+     - 4
+     - 10.0
+   * - global bit line
+     - 6
+     - 8.6
+   * - write bit line, WBL and WBLB
+     - 10
+     - 12.5 and 16.2
+   * - each read word line, one column pitch
+     -
+     - 1.9
+   * - each write word line, one column pitch
+     -
+     - 2.0
+   * - PREB, T and TB, one column pitch
+     -
+     - 5.7, 5.1 and 6.5
+
+The window stays long against the local bit line, at least 3.95 times it, which costs nothing in speed
+because the read path does not wait for T. In the same CI run every read returned its data at all ten
+points, T rose at least 0.16 ns after the global bit line had switched (ff_hot, 125 C), and at least 2.93 ns
+before the clock fell (ss_cold, -40 C).
+
+Array wiring
+------------
+
+The array is not drawn, so its wires stay estimates, now taken from the drawn column. Each extracted column
+already holds its own stretch of every word line, PREB, T and TB, so the full array adds only a lead-in of
+one column pitch. The critical view has real cells in column 15 only, so it adds the stretch of the other
+fifteen columns and the lead-in, sixteen pitches of the extracted figures above (30 fF on a read word line,
+32 fF on a write word line, and 91, 82 and 104 fF on PREB, T and TB). Its stand-ins for the undrawn columns
+carry the extracted bit-line loads. The heavier T and TB slow the edges of T, which can be seen in the read
+below, but T still rises at least 2.93 ns before the clock falls.
+
+A read of a stored 1 after a 0 at tt and -40 C on the extracted column, from the same CI run, is shown below
+(``make plots`` draws it from the files of a signoff run). The local bit line falls and the global bit line
+switches well before T rises, so the selected stack never meets the keeper.
 
 .. image:: read_access_tt.png
 
@@ -99,11 +141,11 @@ Delay codes
 -----------
 
 DLY selects the legs of the delay chain, and the window must outlast the local bit line at every code.
-``make delay-sweep`` runs the schematic reference at the four codes at tt and ss_cold at -40 C and at fs_cold
-taken to 125 C. The figures below are from an earlier run of that target on the same schematic column with its
-estimated wires, and the sweep has not been run again on the reference. The window comes first and its ratio to
-the local bit line stage after it. Every code keeps more than 5.7 times the stage, so none has
-to be marked unusable. The span between codes is narrow, about 16 % of the default window.
+``make delay-sweep`` runs ``read_access`` on the extracted column at the four codes at tt and ss_cold at
+-40 C and at fs_cold taken to 125 C. The figures below are from one run of that target, the window first and
+its ratio to the local bit line stage after it. Every code keeps more than 4.3 times the stage, so none has
+to be marked unusable. The span between codes is narrow, from 15 % to 24 % of the default window, and the
+access time does not move with the code.
 
 .. list-table::
    :header-rows: 1
@@ -113,32 +155,35 @@ to be marked unusable. The span between codes is narrow, about 16 % of the defau
      - ss_cold, -40 C
      - fs_cold, 125 C
    * - 00
-     - 0.545 ns, 8.3
-     - 1.434 ns, 13.2
-     - 0.758 ns, 6.9
+     - 0.620 ns, 6.1
+     - 1.548 ns, 9.4
+     - 0.829 ns, 5.1
    * - 01 (default)
-     - 0.510 ns, 7.7
-     - 1.293 ns, 11.8
-     - 0.696 ns, 6.3
+     - 0.586 ns, 5.8
+     - 1.407 ns, 8.5
+     - 0.766 ns, 4.7
    * - 10
-     - 0.479 ns, 7.3
-     - 1.163 ns, 10.6
-     - 0.668 ns, 6.1
+     - 0.554 ns, 5.4
+     - 1.277 ns, 7.7
+     - 0.739 ns, 4.5
    * - 11
-     - 0.463 ns, 7.0
-     - 1.107 ns, 10.1
-     - 0.638 ns, 5.8
+     - 0.538 ns, 5.3
+     - 1.221 ns, 7.4
+     - 0.708 ns, 4.4
 
 Read mismatch
 -------------
 
 Mismatch moves the read stack, the keeper and the delay chain of a column apart, so the window must stay at
 least 1.3 times the local bit line stage in every sample, not only at the nominal corners.
-``make read-mismatch`` runs read_access with 20 mismatch samples at fixed seeds (10001 to 10020) at ss_cold
-and at fs_cold, with one run folder per corner under build/mismatch/read_access/. Its configuration holds the window
-of every sample to that ratio, and the target then prints the spread of the access time and the least window
-ratio over the samples (``python3 -m measure.spread``). The figures must come from the extracted column, so the
-target will not start until the configuration lists the column's layout.
+``make read-mismatch`` runs read_access on the extracted column with 20 mismatch samples at fixed seeds
+(10001 to 10020) at ss_cold and at fs_cold, both at -40 C, with one run folder per corner under
+build/mismatch/read_access/. Its configuration holds the window of every sample to that ratio, and
+``python3 -m measure.spread`` then prints the spread of the access time and the least window ratio. The
+figures below are from one run of that target (the spread script labels them "schematic", as signoff does for
+any run in which some block is a schematic; the column in them is the extracted one). It was made while the
+stand-ins for the undrawn columns still carried 10.4 fF on their global bit lines, a load that column 15
+does not see.
 
 .. list-table::
    :header-rows: 1
@@ -152,22 +197,21 @@ target will not start until the configuration lists the column's layout.
      - Least window ratio
    * - ss_cold, -40 C
      - 20
-     - to be measured
-     - to be measured
-     - to be measured
-     - to be measured
-     - to be measured
+     - 1.381
+     - 0.023
+     - 1.333
+     - 1.438
+     - 7.41
    * - fs_cold, -40 C
      - 20
-     - to be measured
-     - to be measured
-     - to be measured
-     - to be measured
-     - to be measured
+     - 1.035
+     - 0.014
+     - 1.005
+     - 1.068
+     - 7.76
 
-The target was tried on the schematic reference with two samples at ss_cold
-(``make read-mismatch MISMATCH_BENCH=read_access_reference MISMATCH_SAMPLES=2 MISMATCH_CORNERS=ss_cold``). That
-run checks the target and its seeds, and gives no figure for this table.
+The slowest sample is 1.44 ns, 2.06 ns inside the specification's 3.5 ns, and no sample brings the window
+near 1.3 times the local bit line stage.
 
 Run time
 --------

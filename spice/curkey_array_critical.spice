@@ -21,9 +21,9 @@ xaccess1 WBLB VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.25 nf=1 ad=2.3925 a
 * wiring of a drawn column, from its extraction
 clbl0 LBL0 VSS 10f
 clbl1 LBL1 VSS 10f
-cgbl GBL VSS 10.4f
+cgbl GBL VSS 8.6f
 cwbl WBL VSS 12.5f
-cwblb WBLB VSS 16.3f
+cwblb WBLB VSS 16.2f
 .ends curkey_column_row0
 
 .subckt curkey_array RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14

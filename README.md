@@ -29,37 +29,44 @@ T and TB are copies of the decoder's replica word line, delayed by a current-sta
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire loads, from one whole run of
-`.ci/run` (`signoff run signoff/curkey.toml`) in a clean clone. Nothing is drawn yet, so no figure is from an
-extracted layout, and the model does not exist yet. The worst value is over the corners that the row names.
+The bit column (sixteen cells, both local bit lines with their forced keepers and the NAND2) is drawn in
+Magic from the kit's device generators and passes DRC in the kit's KLayout deck and in Magic's full rules,
+and LVS against its schematic. Every bench that reaches the column simulates its extracted netlist, and the
+other blocks are simulated on their schematics with estimated wire loads. Every figure below is from one whole
+run of `.ci/run` in a clean clone (`signoff run` on `signoff/curkey.toml` and `signoff/column.toml`). The worst
+value is over the corners that the row names.
 
-| Row of the specification | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Read access time, clock to latched Q, extracted column | at most 3.5 ns | not measured | | open: the column is not drawn |
-| Read access time, schematic column (project row) | at most 2.8 ns | 1.22 ns | ss_cold, -40 C | met on the schematic |
-| All bits written and read, critical row and column, every corner | 0 errors, 93 bits | 0 errors, 93 bits | every corner, 1.62 and 1.98 V | met on the schematic |
-| Whole macro at 100 MHz, three patterns | 0 errors, 768 bits | 0 errors, 768 bits | tt | met on the schematic |
-| Droop of a line that must stay high, 50 ns | at most 150 mV | 30.2 mV | ff_hot | met on the schematic |
-| Mismatch, single-cell write and read, 40 samples | no failure | no failure | ss_cold | met on the schematic |
-| Read power, 100 MHz, alternating data | at most 0.8 mW | 0.532 mW | tt | met on the schematic |
-| Macro leakage, clock stopped, RE low | at most 20 uA | 2.32 uA | ff_hot | met on the schematic |
-| Macro leakage, stretch | at most 5 uA | 2.32 uA | ff_hot | met on the schematic |
-| Delay-bias wake-up | at most 5 ns | 2.87 ns | fs_cold | met on the schematic |
-| Model access time against the extracted column | within 15 % | not measured | | open: no model yet |
-| Logic bench and reset test, flow slack and routing | | not measured | | open: not built yet |
+| Row of the specification | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Read access time, clock to latched Q | at most 3.5 ns | 1.37 ns | ss_cold, -40 C | extracted column | met |
+| All bits written and read, critical row and column, every corner | 0 errors, 93 bits | 0 errors, 93 bits | every corner, 1.62 and 1.98 V | extracted column | met |
+| Whole macro at 100 MHz, three patterns | 0 errors, 768 bits | 0 errors, 768 bits | tt | 16 extracted columns | met |
+| Droop of a line that must stay high, 50 ns | at most 150 mV | 42.7 mV | ff_hot (column alone: every corner) | extracted column | met |
+| Mismatch, single-cell write and read, 40 samples | no failure | no failure | ss_cold | schematic cell on its loaded line | met |
+| Read power, 100 MHz, alternating data | at most 0.8 mW | 0.657 mW | tt | 16 extracted columns | met |
+| Macro leakage, clock stopped, RE low | at most 20 uA | 2.50 uA | ff_hot | 16 extracted columns | met |
+| Macro leakage, stretch | at most 5 uA | 2.50 uA | ff_hot | 16 extracted columns | met |
+| Delay-bias wake-up | at most 5 ns | 2.87 ns | fs_cold | schematic | met |
+| Column DRC and LVS | clean, match | clean, match | | drawn column | met |
+| Model access time against the extracted column | within 15 % | not measured | | | open: no model yet |
+| Logic bench and reset test, flow slack and routing | | not measured | | | open: not built yet |
 
-The read path against the plan's budget, worst corner on the schematic: decoder 0.55 ns of 1.20, local bit
-line 0.12 of 0.65, global bit line 0.27 of 0.35, latch 0.30 of 0.60. The forced-off window is at least 5.2
-times the local bit line stage. In doc/, "Timing and run time" has the stages at tt and at the worst corner,
-the read waveform and the run times, "Design review" the faults found in the plan and what covers each, and
-failures/ a short note on each design failure met so far.
+The read path against the plan's budget, worst corner, extracted column: decoder 0.59 ns of 1.20, local bit
+line 0.17 of 0.65, global bit line 0.32 of 0.35, latch 0.30 of 0.60. The column's wiring costs 0.14 ns over
+its schematic reference at the worst corner, against a reserve of 0.7 ns. The forced-off window is at least
+3.95 times the local bit line stage. In doc/, "Timing and run time" has the stages on the reference and the
+extracted column, the wire loads, the read waveform, the read mismatch and the run times, "Crossings of the
+corners" the hand runs where a process meets the other end of a range, "Design review" the faults found in
+the plan and what covers each, and failures/ a short note on each design failure met so far.
+
+![The drawn column, bottom to the left, drawn by make layout-png](doc/curkey_column.png)
 
 ## Set-up
 
 `signoff` is a tool this project needs: it runs the benches at the locked corners and judges every row of the
 specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on
-the list of open items, `signoff/pending`. The kit (sky130A under `PDK_ROOT`), ngspice, xschem and Yosys must
-be installed; `.ci/run` installs the Python packages and the rest from the package registries.
+the list of open items, `signoff/pending`. The kit (sky130A under `PDK_ROOT`), ngspice, xschem, Yosys, Magic
+and KLayout must be installed; `.ci/run` installs the Python packages and the rest from the package registries.
 
 Run the main job, the whole macro writing and reading its patterns at the typical corner:
 
@@ -77,11 +84,12 @@ tests and then `signoff run` on every configuration in `signoff/`.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
-| spice/ | the levels above them: column, array (and its critical view) and macro |
+| spice/ | the levels above them: column, array (and its critical view) and macro, and the column's wire estimates for the schematic reference |
+| layout/ | the Magic script that draws the bit column (`make layout` writes build/layout/curkey_column.gds) |
 | rtl/ | input latches and reset in SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells |
-| benches/ | ngspice decks, one for each bench of `signoff/curkey.toml` |
-| measure/ | measurement code: waveforms, crossings, patterns, pin drive |
-| scripts/ | the netlist writer for the synthesised logic |
+| benches/ | ngspice decks, one for each bench of `signoff/curkey.toml`, and the configuration of the hand runs (reference, read mismatch) |
+| measure/ | measurement code: waveforms, crossings, patterns, pin drive, mismatch spread |
+| scripts/ | the netlist writer for the synthesised logic and the plot scripts (`make plots`, `make layout-png`) |
 | tests/ | tests of the measurement and netlist code, their inputs, and the planted faults |
-| doc/ | design review, timing, design notes |
-| signoff/ | the configuration, the locked limits and the open items |
+| doc/ | design review, timing, crossings, design notes |
+| signoff/ | the configurations of the macro and of the drawn column, the locked limits and the open items |
