@@ -248,10 +248,12 @@ combined model library is used and only the needed nodes are saved. A cycle of t
 CI time
 -------
 
-The table is from one whole run of ``.ci/run`` in a clean clone on this 8-core machine, in which signoff ran up
-to eight simulations side by side. Each run's time is its wall time there, so it includes the slowing of a
-shared machine. The whole of ``.ci/run`` took 24 minutes, 2 s of it for the build and the tests and 1442 s
-for ``signoff run``.
+The table is from one whole run of ``.ci/run`` in a clean clone of the commit that records the extracted
+read path, on this 8-core machine, in which signoff ran up to eight simulations side by side. Each run's time
+is its wall time there, so it includes the slowing of a shared machine. The whole of ``.ci/run`` took 34
+minutes: 2 s for the build and the tests, 12 s for ``signoff run`` on signoff/column.toml and 2016 s for
+``signoff run`` on signoff/curkey.toml. The run before it, on the commit that drew the column, took 31
+minutes with 1766 s for signoff/curkey.toml; each bench there was 10 to 20 % faster, with the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -260,41 +262,40 @@ for ``signoff run``.
      - Runs
      - Wall time of one run
      - CPU minutes in all
-   * - macro (96 cycles, 3970 devices)
+   * - macro (96 cycles, 16 extracted columns)
      - 1
-     - 919 s
-     - 15.3
-   * - critical (96 cycles, critical view of 2260 devices)
+     - 1230 s
+     - 20.5
+   * - critical (96 cycles, critical view with the extracted column)
      - 10
-     - 497 to 678 s
-     - 94.8
-   * - read_access_schematic
+     - 546 to 785 s
+     - 106.6
+   * - read_access (extracted column)
      - 10
-     - 157 to 182 s
-     - 27.4
-   * - read_access (needs the extracted column)
-     - 10
-     - fails at once while the column is not drawn
-     - 0
+     - 171 to 188 s
+     - 29.7
    * - read_power, leakage
      - 1, 1
-     - 146 s, 219 s
-     - 6.0
-   * - bias_wake, periphery, ctrl_hold, out_latch
-     - 5 each
-     - 16 to 94 s
-     - 17.1
+     - 180 s, 380 s
+     - 9.3
+   * - bias_wake, ctrl_hold, periphery, out_latch
+     - 5, 6, 5, 5
+     - 21 to 114 s
+     - 21.2
    * - droop, lbl
      - 1, 5
-     - 7 s
+     - 7 to 8 s
      - 0.7
    * - cell_mismatch
      - 40
-     - 13 to 17 s
-     - 9.7
+     - 16 to 32 s
+     - 14.6
 
-Since that run, read_access_schematic has left CI, and read_access runs at the same ten corners and
-temperatures in its place. The time of read_access on the extracted column has not been measured.
+The runs add up to 203 CPU minutes, 25 minutes on eight cores, but CI takes 34, past its aim of 30. signoff
+starts the runs in the order of the specification's rows, so the macro run, which serves the third row,
+starts only when the first of the ten critical runs ends, 774 s into the run, and its 1230 s make the tail in
+which fewer than eight runs are left.
 
-The critical runs set the length of CI: ten of them at eight to eleven minutes each. The whole-macro benches
+The critical and macro runs set the length of CI: ten critical runs at nine to thirteen minutes each, then
+the macro run at 20 minutes. The whole-macro benches
 peak at about 3 GB each and the critical ones at 1.7 GB, so eight side by side stay well inside 24 GB.
