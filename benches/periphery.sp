@@ -37,84 +37,86 @@ xdecoder a0 a1 a2 a3 rclk wclk rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9
 xbias re rel t vbn vbp vdd vss curkey_delay_bias
 xchain rq rqb vbn vbp dly0 dly1 t tb vdd vss curkey_delay_chain
 
-* word lines: 16 read word gates or 32 write access gates, and 13 fF of wire
+* word lines: 16 read word gates or 32 write access gates, and the wire of 16 drawn column pitches
 xrwlgate0 vss rwl0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl0 rwl0 vss 13f
+crwl0 rwl0 vss 31.9f
 xrwlgate1 vss rwl1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl1 rwl1 vss 13f
+crwl1 rwl1 vss 31.9f
 xrwlgate2 vss rwl2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl2 rwl2 vss 13f
+crwl2 rwl2 vss 31.9f
 xrwlgate3 vss rwl3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl3 rwl3 vss 13f
+crwl3 rwl3 vss 31.9f
 xrwlgate4 vss rwl4 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl4 rwl4 vss 13f
+crwl4 rwl4 vss 31.9f
 xrwlgate5 vss rwl5 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl5 rwl5 vss 13f
+crwl5 rwl5 vss 31.9f
 xrwlgate6 vss rwl6 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl6 rwl6 vss 13f
+crwl6 rwl6 vss 31.9f
 xrwlgate7 vss rwl7 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl7 rwl7 vss 13f
+crwl7 rwl7 vss 31.9f
 xrwlgate8 vss rwl8 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl8 rwl8 vss 13f
+crwl8 rwl8 vss 31.9f
 xrwlgate9 vss rwl9 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl9 rwl9 vss 13f
+crwl9 rwl9 vss 31.9f
 xrwlgate10 vss rwl10 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl10 rwl10 vss 13f
+crwl10 rwl10 vss 31.9f
 xrwlgate11 vss rwl11 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl11 rwl11 vss 13f
+crwl11 rwl11 vss 31.9f
 xrwlgate12 vss rwl12 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl12 rwl12 vss 13f
+crwl12 rwl12 vss 31.9f
 xrwlgate13 vss rwl13 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl13 rwl13 vss 13f
+crwl13 rwl13 vss 31.9f
 xrwlgate14 vss rwl14 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl14 rwl14 vss 13f
+crwl14 rwl14 vss 31.9f
 xrwlgate15 vss rwl15 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl15 rwl15 vss 13f
+crwl15 rwl15 vss 31.9f
 xwwlgate0 vss wwl0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl0 wwl0 vss 13f
+cwwl0 wwl0 vss 34f
 xwwlgate1 vss wwl1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl1 wwl1 vss 13f
+cwwl1 wwl1 vss 34f
 xwwlgate2 vss wwl2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl2 wwl2 vss 13f
+cwwl2 wwl2 vss 34f
 xwwlgate3 vss wwl3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl3 wwl3 vss 13f
+cwwl3 wwl3 vss 34f
 xwwlgate4 vss wwl4 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl4 wwl4 vss 13f
+cwwl4 wwl4 vss 34f
 xwwlgate5 vss wwl5 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl5 wwl5 vss 13f
+cwwl5 wwl5 vss 34f
 xwwlgate6 vss wwl6 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl6 wwl6 vss 13f
+cwwl6 wwl6 vss 34f
 xwwlgate7 vss wwl7 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl7 wwl7 vss 13f
+cwwl7 wwl7 vss 34f
 xwwlgate8 vss wwl8 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl8 wwl8 vss 13f
+cwwl8 wwl8 vss 34f
 xwwlgate9 vss wwl9 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl9 wwl9 vss 13f
+cwwl9 wwl9 vss 34f
 xwwlgate10 vss wwl10 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl10 wwl10 vss 13f
+cwwl10 wwl10 vss 34f
 xwwlgate11 vss wwl11 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl11 wwl11 vss 13f
+cwwl11 wwl11 vss 34f
 xwwlgate12 vss wwl12 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl12 wwl12 vss 13f
+cwwl12 wwl12 vss 34f
 xwwlgate13 vss wwl13 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl13 wwl13 vss 13f
+cwwl13 wwl13 vss 34f
 xwwlgate14 vss wwl14 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl14 wwl14 vss 13f
+cwwl14 wwl14 vss 34f
 xwwlgate15 vss wwl15 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl15 wwl15 vss 13f
+cwwl15 wwl15 vss 34f
 
-* 32 precharge gates of curkey_lbl and 15 fF of wire
+* 32 precharge gates of curkey_lbl and the wire of 16 drawn column pitches
 xprebgate vdd preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=26.88 nf=1 ad=7.8 as=7.8 pd=54.34 ps=54.34
-cpreb preb vss 15f
+cpreb preb vss 91f
 
-* T and TB: 32 curkey_lbl inputs each and 15 fF of wire
+* T and TB: 32 curkey_lbl inputs each and the wire of 16 drawn column pitches
 xtn vss t vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtp vdd t vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtbp vdd tb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct t vss 15f
-ctb tb vss 15f
+ct t vss 82f
+ctb tb vss 104f
 
-* estimated inputs: 16 latch enables, 16 write drivers, 22 input-latch gates, with their wires
+* estimated inputs: 16 latch enables, 16 write drivers, the input latches, with their wires
+* OPEN keeps the 22 latch gates of the first cut (11 um), more than the inverter and two enable
+* latches that it now drives.
 xlen vss le vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlep vdd le vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cle le vss 15f

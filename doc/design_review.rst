@@ -72,7 +72,9 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
      - minor
      - The bias is enabled by the RE pin, or by the latched read enable only while T is low (row 10).
      - ``make crossings`` stops the clock high after a read at ff, 1.98 V, 125 C: 2.03 uA, and the read
-       returns its data.
+       returns its data. In CI the model bench takes the bias at the worse of the clock stopped low and
+       stopped high after a read, and its row ``model_leakage`` at ff_hot catches the planted fault
+       ``bias_enable_latched``, whose bias follows the latched read enable.
    * - 10
      - RE falls 0.3 ns after the edge of the last read of a burst. With the bias enabled by the pin alone, the
        chain becomes plain CMOS during that read, T rises early, and the keeper fights the selected stack.
@@ -84,8 +86,10 @@ covers it. Rows marked "open" are listed in ``signoff/pending``.
        through the open-signal gate and its driver, so a write also lands in the next word.
      - critical
      - The open signal falls in one strong stage from CLK, and each latch input passes a kit delay cell, so
-       the latches hold with the open signal falling up to 0.39 ns after CLK at ss_cold and still settle within
-       1.0 ns of the input.
+       the latches hold with the open signal falling up to 0.28 ns after CLK at ss_cold and fs_cold and still
+       settle within 0.71 ns of the input. (The first cut, with dlygate4sd3 and dlxtp latches, held to 0.39 ns
+       and settled within 1.0 ns. It was changed to meet setup in the slow Liberty view, see the failure note
+       "Routed input latches miss setup and hold at the slow corner".)
      - ``critical`` changes A, D and WE 0.3 ns after every edge at every corner; rows ``input_hold``,
        ``input_setup`` and ``open_close``.
    * - 12
@@ -137,8 +141,10 @@ reading only, for faults in the drawn column, the model and the logic flow.
      - major
      - Every interface element gets explicit values: d_cosim delay 1 ps, ADC threshold at half supply, DAC high
        level at the supply with a stated edge.
-     - Open: the model and a stub of known 500 ps delay through the same interface are the next piece of
-       work.
+     - ``tests/test_cosim_interface.py`` runs a stub of known 500 ps clock-to-output delay through the
+       interface models that the model bench uses (measure/model.py) at 1.62, 1.8 and 1.98 V, and must
+       measure 507 ps within 3 ps: 1 ps in the ADC bridge, 1 ps in d_cosim and half of the DAC bridge's
+       10 ps edge. The model bench's row ``model_agreement`` at tt.
    * - 17
      - Once the column is listed with its layout, signoff simulates the extraction in every deck that names
        curkey_column, so a schematic access bench silently compares the extracted column with itself and costs
@@ -163,4 +169,6 @@ reading only, for faults in the drawn column, the model and the logic flow.
      - major
      - The flow script sets dont-touch on the 22 delay instances after synthesis and fails unless the routed
        netlist holds all 22.
-     - Open: the flow is the next piece of work.
+     - ``flow``: flow/dont_touch.tcl marks the 22 delay cells (and the inverter of OPEN) dont-touch right
+       after synthesis, and benches/flow.py fails unless the routed netlist still holds all 22. In a scratch
+       copy without the hook the flow removed all 22 and the bench exited with an error.

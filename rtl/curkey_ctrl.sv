@@ -21,29 +21,38 @@ module curkey_ctrl (
     logic [15:0] data_delayed;
     logic        write_delayed;
     logic        read_delayed;
+    logic        open_n;
 
     // Hold delay on every latch input
     // Pins may change 0.3 ns after CLK rises while OPEN, one gate after CLK, is
     // still closing the latches. A kit delay cell ahead of each latch keeps the
-    // late change out, and keep stops synthesis from removing it. The sd2 cell is
-    // used because sd3 settles too late for the setup time at sf and -40 C.
+    // late change out, and keep stops synthesis from removing it. dlymetal6s2s is
+    // the shortest delay cell in the library. The dlygate4 cells hold longer but
+    // leave no room for the pin setup time in the slow Liberty view.
     for (genvar i = 0; i < 4; i++) begin : address_hold
-        (* keep *) sky130_fd_sc_hd__dlygate4sd2_1 delay (.A(A[i]), .X(address_delayed[i]));
+        (* keep *) sky130_fd_sc_hd__dlymetal6s2s_1 delay (.A(A[i]), .X(address_delayed[i]));
     end
 
     for (genvar i = 0; i < 16; i++) begin : data_hold
-        (* keep *) sky130_fd_sc_hd__dlygate4sd2_1 delay (.A(D[i]), .X(data_delayed[i]));
+        (* keep *) sky130_fd_sc_hd__dlymetal6s2s_1 delay (.A(D[i]), .X(data_delayed[i]));
     end
 
-    (* keep *) sky130_fd_sc_hd__dlygate4sd2_1 write_hold (.A(WE), .X(write_delayed));
-    (* keep *) sky130_fd_sc_hd__dlygate4sd2_1 read_hold (.A(RE), .X(read_delayed));
+    (* keep *) sky130_fd_sc_hd__dlymetal6s2s_1 write_hold (.A(WE), .X(write_delayed));
+    (* keep *) sky130_fd_sc_hd__dlymetal6s2s_1 read_hold (.A(RE), .X(read_delayed));
 
     // Address and data
-    always_latch begin
-        if (OPEN) begin
-            AL = address_delayed;
-            DL = data_delayed;
-        end
+    // The only positive latch without reset in the library is dlxtp_1, too weak for
+    // the 25 fF of decoder gates on each address bit. These bits use the strong
+    // negative latch on an inverted OPEN instead, and one inverter drives all twenty
+    // gates so that they close together.
+    sky130_fd_sc_hd__clkinv_4 open_invert (.A(OPEN), .Y(open_n));
+
+    for (genvar i = 0; i < 4; i++) begin : address_latch
+        sky130_fd_sc_hd__dlxtn_4 latch (.D(address_delayed[i]), .GATE_N(open_n), .Q(AL[i]));
+    end
+
+    for (genvar i = 0; i < 16; i++) begin : data_latch
+        sky130_fd_sc_hd__dlxtn_4 latch (.D(data_delayed[i]), .GATE_N(open_n), .Q(DL[i]));
     end
 
     // Enables with reset

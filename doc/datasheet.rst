@@ -1,0 +1,233 @@
+Curkey datasheet
+================
+
+Curkey is a 16-word by 16-bit register file for SKY130 at 1.8 V, with one write port and one read port on a
+shared clock. The read path is dynamic. Each bit column has two local bit lines of eight 8T read stacks, each
+line with a forced keeper, and a static NAND2 that drives the global bit line into a transparent output latch.
+The forced keeper is held off while T is low, so a selected stack discharges its line with no contention. T
+and TB come from a current-starved delay chain that follows the decoder's replica word line, and the chain's
+bias runs only while RE is high.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - clock, 100 MHz nominal. The high phase reads or writes, the low phase precharges.
+   * - RST_N
+     - in
+     - asynchronous reset, active low. It clears the latched WE and RE, so nothing is written or read
+       while it is low.
+   * - RE
+     - in
+     - read enable. It also enables the delay-chain bias, so it must rise one precharge phase (5 ns)
+       before the rising edge of the first read.
+   * - WE
+     - in
+     - write enable. WE wins when both enables are high.
+   * - A[3:0]
+     - in
+     - word address
+   * - D[15:0]
+     - in
+     - write data
+   * - DLY[1:0]
+     - in
+     - static forced-off window setting, 2'b01 by default. Every figure below is at 2'b01.
+   * - Q[15:0]
+     - out
+     - read data, characterised into 20 fF each
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+Timing
+------
+
+Every input is latched at the rising edge of CLK. A read cycle puts the addressed word on Q at the access
+time after that edge, and Q holds it through the following write and idle cycles until the next read.
+
+::
+
+                        |----tSU----|--tH--|
+                         __________________
+        A D WE RE ______X___  valid  ______X______________________
+                                     ____________________
+        CLK       __________________|                    |________
+                                    |-----tACC-----|
+        Q         =================================X= word read ==
+
+Q is a transparent latch on a global bit line that returns to 0 in precharge. When the value that
+discharges the local bit line is read twice in a row, Q dips at the start of the second read and settles
+again by the access time, so Q is valid from the access time until the next rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Symbol
+     - Value
+   * - clock period, nominal
+     - tCYC
+     - 10 ns
+   * - input setup before the rising edge of CLK
+     - tSU
+     - at least 1.5 ns
+   * - input hold after the rising edge of CLK
+     - tH
+     - at least 0.3 ns
+   * - RE high before the rising edge of the first read
+     - tWAKE
+     - at least 5 ns
+   * - read access time, CLK rising 50 % to Q 50 %, into 20 fF
+     - tACC
+     - at most 3.5 ns (1.37 ns worst, see Results)
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - supply VDD
+     - 1.62 to 1.98 V
+   * - junction temperature
+     - -40 to 125 C
+   * - process corners signed off
+     - tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 125 C), sf_hot (1.62 V, 125 C) and
+       fs_cold (1.62 V, -40 C). The access-time rows run every corner at both temperature ends, and the
+       function rows at both supply ends.
+
+In this PDK the skewed corners are the reverse of their names: sf has fast NMOS and slow PMOS, fs slow NMOS
+and fast PMOS. So fs_cold is the hardest write and the slowest read stack against a strong keeper, and
+sf_hot the strongest NMOS leakage against the weakest keeper and precharge.
+
+Results
+-------
+
+The worst figure of each main row over the corners that it names. The figures are from the signoff run
+named in the table of rows below, on the extracted column unless the source says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - read access time, CLK to Q
+     - at most 3.5 ns
+     - 1.374 ns
+     - ss_cold, -40 C
+     - extracted column
+   * - function, three patterns, critical row and column
+     - 0 errors
+     - 0 errors, 93 bits
+     - every corner, 1.62 and 1.98 V
+     - extracted column
+   * - function, whole macro at 100 MHz
+     - 0 errors
+     - 0 errors, 768 bits
+     - tt
+     - 16 extracted columns
+   * - droop of a line that must stay high, 50 ns
+     - at most 150 mV
+     - 42.7 mV
+     - ff_hot
+     - extracted column
+   * - read power, 100 MHz, alternating data
+     - at most 0.8 mW
+     - 0.657 mW
+     - tt
+     - 16 extracted columns
+   * - leakage, clock stopped low, RE low
+     - at most 20 uA (5 uA stretch)
+     - 2.50 uA
+     - ff_hot
+     - 16 extracted columns
+   * - delay-bias wake-up
+     - at most 5 ns
+     - 2.87 ns
+     - fs_cold
+     - schematic
+   * - model access time against the transistors
+     - within 15 %
+     - 0.08 %
+     - tt
+     - model and extracted column
+
+The model (rtl/curkey_model.sv) is a real-number SystemVerilog model of the macro for system simulation. It
+takes its stage delays, forced-off windows and leakages from block runs at one corner, which the model bench
+makes on the transistors and writes as a parameter file, and it runs in ngspice through d_cosim with Icarus.
+Every interface element has explicit values (d_cosim delay 1 ps, ADC threshold at half supply with 1 ps
+delay, DAC high level at the supply with 10 ps edges), and a stub of known 500 ps delay must measure
+507 ps within 3 ps through the same interface.
+
+Access time against temperature
+-------------------------------
+
+.. image:: access_time.png
+
+Each corner is simulated at both temperature ends on the extracted column (``read_access`` in the signoff
+run named in the table of rows). ``make access-plot`` draws it from that run's values.
+
+Forced-off window against the delay code
+----------------------------------------
+
+.. image:: delay_window.png
+
+``make delay-sweep`` runs ``read_access`` on the extracted column at the four codes at tt and ss_cold, both
+at -40 C, and at fs_cold taken to 125 C, and ``make window-plot`` draws the window over the local bit line
+stage from those runs. Every code keeps the window more than 4.3 times the stage, against the 1.3 that a
+read needs, so every code is usable. The window shortens by 15 to 24 % from code 00 to code 11, and the
+access time does not move with the code.
+
+Leakage against temperature
+---------------------------
+
+.. image:: leakage.png
+
+``make leakage-sweep`` runs the leakage bench on the whole macro with 16 extracted columns, clock stopped low
+and RE low, at ff (1.98 V) at -40, 27, 85 and 125 C and at tt (1.8 V) at 27 and 125 C. ``make leakage-plot``
+draws it. The leakage is 0.048, 0.084, 0.779 and 2.50 uA at ff from -40 to 125 C, and 0.064 and 0.379 uA at
+tt, so the macro stays under the 5 uA stretch goal across the range.
+
+Read waveform
+-------------
+
+.. image:: read_access_tt.png
+
+One read of a discharging value at tt on the extracted column, drawn by ``make plots`` from the waveforms
+of a ``read_access`` run. The local bit line falls and the global bit line rises while T is still low, and
+T rises well after the global bit line has switched.
+
+The drawn column
+----------------
+
+.. image:: curkey_column.png
+
+The bit column is drawn in Magic from the PDK's own device generators (layout/curkey_column.tcl, 6.90 by
+77.70 um, bottom to the left). ``make layout-png`` draws the picture with KLayout.
+
+.. include:: keeper_comparison.rst
+
+Rows of the specification
+-------------------------
+
+Every row of signoff/curkey.toml and signoff/column.toml at every corner and condition at which it runs,
+with the source of each figure. "Extracted column" means the bench simulates the Magic extraction of
+curkey_column with every other block on its schematic. "Model" means the real-number model in d_cosim,
+"RTL" the logic in Icarus, and "routed layout" the Liberty timing of curkey_ctrl after the stock flow.
+``make datasheet-rows`` writes the tables from the values of a signoff run, and each table names its run.
+
+.. include:: datasheet_rows.rst

@@ -1,0 +1,408 @@
+"""Plots and the table of rows of the datasheet, from the values.csv files that signoff leaves in spec/."""
+
+import argparse
+import collections
+import csv
+import io
+import math
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+FIGURE_SIZE = (5, 3.5)
+DPI = 100
+TEMPERATURE_TICKS = (-40, 0, 27, 85, 125)
+
+# What each bench simulates. Every bench that reaches curkey_column simulates its Magic extraction,
+# with every other block on its schematic.
+SOURCES = {
+    "read_access": "extracted column",
+    "critical": "extracted column",
+    "macro": "extracted column",
+    "read_power": "extracted column",
+    "leakage": "extracted column",
+    "droop": "extracted column",
+    "lbl": "schematic",
+    "cell_mismatch": "schematic",
+    "out_latch": "schematic",
+    "periphery": "schematic",
+    "ctrl_hold": "schematic",
+    "bias_wake": "schematic",
+    "model": "model",
+    "logic_bench": "RTL in Icarus",
+    "flow": "routed layout of curkey_ctrl",
+}
+
+Value = collections.namedtuple("Value", "row where corner settings sample value unit netlist line")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# values.csv
+
+def parse_where(where):
+    """Corner, overrides and sample of a place such as 'tt temp=-40.0' or 'ss_cold sample 3'."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise DatasheetError("no corner in %r" % where)
+    corner, rest = words[0], words[1:]
+    if len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit():
+        return corner, {}, int(rest[1])
+    settings = {}
+    for word in rest:
+        name, equals, text = word.partition("=")
+        if not equals or not name or name in settings:
+            raise DatasheetError("unparsed setting %r in %r" % (word, where))
+        try:
+            settings[name] = float(text)
+        except ValueError as error:
+            raise DatasheetError("setting %r in %r is not a number" % (word, where)) from error
+    return corner, settings, None
+
+
+def read_values(path):
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except (OSError, csv.Error, UnicodeDecodeError) as error:
+        raise DatasheetError("cannot read %s: %s" % (path, error)) from error
+    if not lines or lines[0] != COLUMNS:
+        raise DatasheetError("%s does not begin with the header %s" % (path, ",".join(COLUMNS)))
+    values = []
+    seen = set()
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(COLUMNS):
+            raise DatasheetError("%s:%d: %d fields where %d were expected" % (path, number, len(fields), len(COLUMNS)))
+        row, where, text, unit, netlist = fields
+        if not row or not where:
+            raise DatasheetError("%s:%d: no row or no place" % (path, number))
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise DatasheetError("%s:%d: value %r is not a number" % (path, number, text)) from error
+        if not math.isfinite(value):
+            raise DatasheetError("%s:%d: value is %s" % (path, number, text))
+        if (row, where) in seen:
+            raise DatasheetError("%s:%d: row %s appears twice at %s" % (path, number, row, where))
+        seen.add((row, where))
+        try:
+            corner, settings, sample = parse_where(where)
+        except DatasheetError as error:
+            raise DatasheetError("%s:%d: %s" % (path, number, error)) from error
+        values.append(Value(row, where, corner, settings, sample, value, unit, netlist, number))
+    if not values:
+        raise DatasheetError("%s holds no values" % path)
+    return values
+
+
+def series(values, row, axis, path):
+    """Points of one row against one override, a list of (x, value) for each corner and the other overrides."""
+    found = collections.defaultdict(list)
+    for value in values:
+        if value.row != row:
+            continue
+        if value.sample is not None or axis not in value.settings:
+            raise DatasheetError("%s:%d: row %s at %s has no %s" % (path, value.line, row, value.where, axis))
+        others = tuple(sorted((name, setting) for name, setting in value.settings.items() if name != axis))
+        found[(value.corner, others)].append((value.settings[axis], value.value))
+    if not found:
+        raise DatasheetError("%s holds no row %s" % (path, row))
+    return {key: sorted(points) for key, points in found.items()}
+
+
+# configurations
+
+def _tables(path, seen=()):
+    """The [[spec]] and [[corner]] tables of a configuration and of the files it includes, included ones first."""
+    if path in seen:
+        raise DatasheetError("%s includes itself" % path)
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError("cannot read %s: %s" % (path, error)) from error
+    included = config.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    tables = {"spec": [], "corner": []}
+    for other in included:
+        for key, found in _tables(other, seen + (path,)).items():
+            tables[key] += found
+    for key in tables:
+        tables[key] += config.get(key, [])
+    return tables
+
+
+def load_config(path):
+    rows = _tables(path)["spec"]
+    for spec in rows:
+        if "name" not in spec or "figure" not in spec:
+            raise DatasheetError("%s: a row lacks its name or figure" % path)
+        if "statistic" in spec:
+            raise DatasheetError("%s: row %s has a statistic, which this table cannot show" % (path, spec["name"]))
+    return rows
+
+
+def corner_label(path, name):
+    """Process and supply of a locked corner, for a plot whose runs override its temperature."""
+    for corner in _tables(path)["corner"]:
+        if corner.get("name") == name:
+            try:
+                return "%s, %g V" % (corner["process"], corner["vdd"])
+            except (KeyError, TypeError) as error:
+                raise DatasheetError("%s: corner %s lacks its process or supply" % (path, name)) from error
+    raise DatasheetError("no corner %s in %s" % (name, path))
+
+
+def row_limits(rows, name):
+    for spec in rows:
+        if spec["name"] == name:
+            return spec.get("min"), spec.get("max")
+    raise DatasheetError("no row %s in the configuration" % name)
+
+
+# plots
+
+def _figure():
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.grid(True, linewidth=0.3)
+    return figure, axis
+
+
+def _save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def access_points(path):
+    values = read_values(path)
+    found = series(values, "access_time", "temp", path)
+    points = {}
+    for (corner, others), line in found.items():
+        if others:
+            raise DatasheetError("%s: access_time at %s carries other overrides %s" % (path, corner, others))
+        points[corner] = line
+    temperatures = {tuple(temp for temp, _ in line) for line in points.values()}
+    if len(temperatures) != 1:
+        raise DatasheetError("%s: the corners hold access_time at different temperatures" % path)
+    return points
+
+
+def plot_access(path, out):
+    points = access_points(path)
+    figure, axis = _figure()
+    for corner, line in points.items():
+        axis.plot([temp for temp, _ in line], [value for _, value in line], marker="o", label=corner)
+    axis.set_xticks(TEMPERATURE_TICKS)
+    axis.set_xlabel("temperature (°C)")
+    axis.set_ylabel("access time, clock to Q (ns)")
+    axis.set_ylim(bottom=0)
+    axis.set_title("Read access time, extracted column", fontsize=10)
+    axis.legend(fontsize=8)
+    _save(figure, out)
+    return points
+
+
+CODES = (0, 1, 2, 3)
+
+
+def window_points(paths):
+    points = {}
+    for path in paths:
+        for (corner, others), line in series(read_values(path), "keeper_window", "delay_code", path).items():
+            settings = dict(others)
+            if set(settings) != {"temp"}:
+                raise DatasheetError("%s: keeper_window at %s is not at one temperature" % (path, corner))
+            if tuple(code for code, _ in line) != CODES:
+                raise DatasheetError("%s: keeper_window at %s lacks a delay code" % (path, corner))
+            label = "%s, %g °C" % (corner, settings["temp"])
+            if label in points:
+                raise DatasheetError("%s: %s appears twice" % (path, label))
+            points[label] = line
+    return points
+
+
+def plot_window(config, paths, out):
+    points = window_points(paths)
+    least, _ = row_limits(load_config(config), "keeper_window")
+    figure, axis = _figure()
+    for label, line in points.items():
+        axis.plot([code for code, _ in line], [value for _, value in line], marker="o", label=label)
+    if least is not None:
+        axis.axhline(least, color="black", linestyle="--", linewidth=1, label="least allowed")
+    axis.set_xticks(CODES, ["%d%d" % (code >> 1, code & 1) for code in CODES])
+    axis.set_xlabel("delay code DLY[1:0]")
+    axis.set_ylabel("window over local bit line stage")
+    axis.set_ylim(bottom=0)
+    axis.set_title("Forced-off window, extracted column", fontsize=10)
+    axis.legend(fontsize=8)
+    _save(figure, out)
+    return points
+
+
+def leakage_points(paths):
+    points = {}
+    for path in paths:
+        for (corner, others), line in series(read_values(path), "leakage", "temp", path).items():
+            if others:
+                raise DatasheetError("%s: leakage at %s carries other overrides %s" % (path, corner, others))
+            if corner in points:
+                raise DatasheetError("%s: corner %s appears in two files" % (path, corner))
+            points[corner] = line
+    return points
+
+
+def plot_leakage(config, paths, out):
+    points = leakage_points(paths)
+    rows = load_config(config)
+    _, limit = row_limits(rows, "leakage")
+    _, stretch = row_limits(rows, "leakage_stretch")
+    figure, axis = _figure()
+    for corner, line in points.items():
+        axis.plot([temp for temp, _ in line], [value for _, value in line], marker="o",
+                  label=corner_label(config, corner))
+    if limit is not None:
+        axis.axhline(limit, color="black", linestyle="--", linewidth=1, label="limit")
+    if stretch is not None:
+        axis.axhline(stretch, color="grey", linestyle=":", linewidth=1, label="stretch goal")
+    axis.set_yscale("log")
+    axis.set_xticks(TEMPERATURE_TICKS)
+    axis.set_xlabel("temperature (°C)")
+    axis.set_ylabel("macro leakage (µA)")
+    axis.set_title("Macro leakage, clock stopped low, RE low", fontsize=10)
+    axis.legend(fontsize=8)
+    _save(figure, out)
+    return points
+
+
+# table of rows
+
+def number(value):
+    return "%.4g" % value
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = "%s to %s" % (number(low), number(high))
+    elif low is not None:
+        text = "at least %s" % number(low)
+    elif high is not None:
+        text = "at most %s" % number(high)
+    else:
+        text = "recorded only"
+    if unit and (low is not None or high is not None):
+        text += " " + unit
+    if spec.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def status(spec, value):
+    low, high = spec.get("min"), spec.get("max")
+    if low is None and high is None:
+        return "recorded"
+    met = (low is None or value >= low) and (high is None or value <= high)
+    if met:
+        return "met"
+    return "missed (stretch)" if spec.get("stretch") else "missed"
+
+
+def source_of(spec):
+    bench = spec["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise DatasheetError("row %s: no source is known for bench %s" % (spec["name"], bench))
+    return SOURCES[bench]
+
+
+def table_rows(config, path):
+    rows = load_config(config)
+    sources = [source_of(spec) for spec in rows]
+    values = read_values(path)
+    names = {spec["name"] for spec in rows}
+    for value in values:
+        if value.row not in names:
+            raise DatasheetError("%s:%d: row %s is not in %s" % (path, value.line, value.row, config))
+    lines = []
+    for spec, source in zip(rows, sources):
+        unit = spec.get("unit", "")
+        found = [value for value in values if value.row == spec["name"]]
+        if not found:
+            where = ", ".join(spec.get("corners", [])) or "every corner"
+            lines.append([spec["name"], limit_text(spec), where, "", "not measured", source])
+            continue
+        for value in found:
+            if value.unit != unit:
+                raise DatasheetError("%s:%d: row %s in %r, configured in %r" % (path, value.line, value.row,
+                                                                                value.unit, unit))
+            shown = number(value.value) + (" " + unit if unit else "")
+            lines.append([spec["name"], limit_text(spec), value.where, shown, status(spec, value.value), source])
+    return lines
+
+
+HEADER = ["Row", "Limit", "Where", "Value", "Status", "Source"]
+
+
+def rows_document(tables):
+    inputs = ", ".join("%s with %s" % (config, path) for config, path, _ in tables)
+    parts = [".. Generated by scripts/datasheet.py rows from %s, do not edit." % inputs, ""]
+    for config, path, run in tables:
+        buffer = io.StringIO()
+        writer = csv.writer(buffer, lineterminator="\n")
+        writer.writerow(HEADER)
+        writer.writerows(table_rows(config, path))
+        parts.append(".. csv-table:: %s, %s" % (config, run))
+        parts.append("   :header-rows: 1")
+        parts.append("")
+        parts += ["   " + line for line in buffer.getvalue().splitlines()]
+        parts.append("")
+    return "\n".join(parts)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="scripts/datasheet.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+    access = commands.add_parser("access", help="access time against temperature")
+    access.add_argument("values")
+    access.add_argument("out")
+    for name, about in (("window", "forced-off window against the delay code"),
+                        ("leakage", "leakage against temperature")):
+        command = commands.add_parser(name, help=about)
+        command.add_argument("--config", required=True, help="configuration that holds the row's limits")
+        command.add_argument("out")
+        command.add_argument("values", nargs="+")
+    rows = commands.add_parser("rows", help="table of every row at every corner")
+    rows.add_argument("--out", required=True)
+    rows.add_argument("--table", nargs=3, action="append", required=True, metavar=("CONFIG", "VALUES", "RUN"))
+    options = parser.parse_args(argv[1:])
+    try:
+        if options.command == "access":
+            plot_access(options.values, options.out)
+        elif options.command == "window":
+            plot_window(options.config, options.values, options.out)
+        elif options.command == "leakage":
+            plot_leakage(options.config, options.values, options.out)
+        else:
+            for _, _, run in options.table:
+                if not run.strip():
+                    raise DatasheetError("every table needs the run that made its values")
+            document = rows_document(options.table)
+            with open(options.out, "w") as handle:
+                handle.write(document)
+    except DatasheetError as error:
+        sys.stderr.write("datasheet: %s\n" % error)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

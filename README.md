@@ -48,8 +48,12 @@ value is over the corners that the row names.
 | Macro leakage, stretch | at most 5 uA | 2.50 uA | ff_hot | 16 extracted columns | met |
 | Delay-bias wake-up | at most 5 ns | 2.87 ns | fs_cold | schematic | met |
 | Column DRC and LVS | clean, match | clean, match | | drawn column | met |
-| Model access time against the extracted column | within 15 % | not measured | | | open: no model yet |
-| Logic bench and reset test, flow slack and routing | | not measured | | | open: not built yet |
+| Model access time against the extracted column | within 15 % | 0.08 % (0.865 against 0.866 ns) | tt | model, extracted column | met |
+| Model reads in d_cosim | 0 errors | 0 errors, 112 bits | tt | model | met |
+| Model standby leakage, worse of clock stopped low and high | at most 20 uA | 2.43 uA | ff_hot | model | met |
+| Logic bench, three patterns, and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL | RTL in Icarus | met |
+| Stock flow on curkey_ctrl, routed | 0 violations | 0 | | routed layout | met |
+| Flow setup and hold slack, 5 % derate | at least 0 ns | setup 0.058, hold 0.166 ns | slow (setup), fast (hold) Liberty | routed layout | met |
 
 The read path against the plan's budget, worst corner, extracted column: decoder 0.59 ns of 1.20, local bit
 line 0.17 of 0.65, global bit line 0.32 of 0.35, latch 0.30 of 0.60. The column's wiring costs 0.14 ns over
@@ -57,7 +61,8 @@ its schematic reference at the worst corner, against a reserve of 0.7 ns. The fo
 3.95 times the local bit line stage. In doc/, "Timing and run time" has the stages on the reference and the
 extracted column, the wire loads, the read waveform, the read mismatch and the run times, "Crossings of the
 corners" the hand runs where a process meets the other end of a range, "Design review" the faults found in
-the plan and what covers each, and failures/ a short note on each design failure met so far.
+the plan and what covers each, "Datasheet" the pins, timing, operating range, plots, the keeper comparison and
+every row at every corner, and failures/ a short note on each design failure met so far.
 
 ![The drawn column, bottom to the left, drawn by make layout-png](doc/curkey_column.png)
 
@@ -65,8 +70,9 @@ the plan and what covers each, and failures/ a short note on each design failure
 
 `signoff` is a tool this project needs: it runs the benches at the locked corners and judges every row of the
 specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on
-the list of open items, `signoff/pending`. The kit (sky130A under `PDK_ROOT`), ngspice, xschem, Yosys, Magic
-and KLayout must be installed; `.ci/run` installs the Python packages and the rest from the package registries.
+the list of open items, `signoff/pending`. The kit (sky130A under `PDK_ROOT`), ngspice with its d_cosim
+code model, xschem, Yosys, Magic, KLayout, Icarus Verilog and OpenROAD-flow-scripts (under `FLOW_HOME`) must
+be installed; `.ci/run` installs the Python packages and the rest from the package registries.
 
 Run the main job, the whole macro writing and reading its patterns at the typical corner:
 
@@ -86,10 +92,11 @@ tests and then `signoff run` on every configuration in `signoff/`.
 | xschem/ | leaf cells as xschem schematics |
 | spice/ | the levels above them: column, array (and its critical view) and macro, and the column's wire estimates for the schematic reference |
 | layout/ | the Magic script that draws the bit column (`make layout` writes build/layout/curkey_column.gds) |
-| rtl/ | input latches and reset in SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells |
-| benches/ | ngspice decks, one for each bench of `signoff/curkey.toml`, and the configuration of the hand runs (reference, read mismatch) |
-| measure/ | measurement code: waveforms, crossings, patterns, pin drive, mismatch spread |
-| scripts/ | the netlist writer for the synthesised logic and the plot scripts (`make plots`, `make layout-png`) |
+| rtl/ | the input latches and reset in SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells, and the real-number model of the macro |
+| benches/ | ngspice decks for the benches of `signoff/curkey.toml`, the command benches of the model, the logic and the flow with the logic testbenches, and the configurations of the hand runs (reference, read mismatch, keeper comparison) |
+| measure/ | measurement code: waveforms, crossings, patterns, pin drive, mismatch spread, the model's interface and block figures, the keeper comparison, logic and timing reports |
+| scripts/ | the netlist writer for the synthesised logic, the plot scripts and the datasheet's plots and table of rows (`make datasheet-plots`, `make datasheet-rows`) |
+| flow/ | the stock OpenROAD flow's configuration, constraints and hooks for curkey_ctrl |
 | tests/ | tests of the measurement and netlist code, their inputs, and the planted faults |
-| doc/ | design review, timing, crossings, design notes |
+| doc/ | datasheet, design review, timing, crossings, design notes |
 | signoff/ | the configurations of the macro and of the drawn column, the locked limits and the open items |
