@@ -21,7 +21,7 @@ BENCHES := macro critical read_access read_power leakage droop cell_mismatch bia
 	lbl periphery ctrl_hold out_latch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STIMULI := $(addprefix build/stimulus/,macro.spice critical.spice read_access.spice read_power.spice leakage.spice)
-MEASURE := $(wildcard measure/*.py)
+STIMULUS_CODE := measure/stimulus.py measure/patterns.py measure/wave.py
 
 .PHONY: all netlists ctrl stimulus layout layout-png signoff timing plots delay-sweep crossings clean $(BENCHES:%=bench-%)
 
@@ -66,7 +66,7 @@ build/ctrl/curkey_ctrl.spice: build/ctrl/curkey_ctrl.json scripts/ctrl_spice.py
 
 stimulus: $(STIMULI)
 
-$(STIMULI) &: $(MEASURE)
+$(STIMULI) &: $(STIMULUS_CODE)
 	python3 -m measure.stimulus build/stimulus
 
 # One bench at one corner: make bench-macro CORNER=tt

@@ -147,12 +147,12 @@ named in the table of rows below, on the extracted column unless the source says
      - extracted column
    * - read power, 100 MHz, alternating data
      - at most 0.8 mW
-     - 0.657 mW
+     - 0.674 mW
      - tt
      - 16 extracted columns
    * - leakage, clock stopped low, RE low
      - at most 20 uA (5 uA stretch)
-     - 2.50 uA
+     - 2.63 uA
      - ff_hot
      - 16 extracted columns
    * - delay-bias wake-up

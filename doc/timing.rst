@@ -248,6 +248,12 @@ combined model library is used and only the needed nodes are saved. A cycle of t
 CI time
 -------
 
+The last whole run of ``.ci/run`` in a clean clone, on the commit that adds the model, the logic bench and
+the flow, took 35 minutes: 9 s for the build and the tests, 13 s for signoff/column.toml and 2148 s for
+signoff/curkey.toml, of which 185 s went to the three planted faults. Its new runs took 182 s (model, tt),
+149 s (model, ff_hot), 51 s (flow) and 1 s (logic bench), and the macro run 1148 s. The table below is from
+the run before it.
+
 The table is from one whole run of ``.ci/run`` in a clean clone of the commit that records the extracted
 read path, on this 8-core machine, in which signoff ran up to eight simulations side by side. Each run's time
 is its wall time there, so it includes the slowing of a shared machine. The whole of ``.ci/run`` took 34

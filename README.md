@@ -43,14 +43,14 @@ value is over the corners that the row names.
 | Whole macro at 100 MHz, three patterns | 0 errors, 768 bits | 0 errors, 768 bits | tt | 16 extracted columns | met |
 | Droop of a line that must stay high, 50 ns | at most 150 mV | 42.7 mV | ff_hot (column alone: every corner) | extracted column | met |
 | Mismatch, single-cell write and read, 40 samples | no failure | no failure | ss_cold | schematic cell on its loaded line | met |
-| Read power, 100 MHz, alternating data | at most 0.8 mW | 0.657 mW | tt | 16 extracted columns | met |
-| Macro leakage, clock stopped, RE low | at most 20 uA | 2.50 uA | ff_hot | 16 extracted columns | met |
-| Macro leakage, stretch | at most 5 uA | 2.50 uA | ff_hot | 16 extracted columns | met |
+| Read power, 100 MHz, alternating data | at most 0.8 mW | 0.674 mW | tt | 16 extracted columns | met |
+| Macro leakage, clock stopped, RE low | at most 20 uA | 2.63 uA | ff_hot | 16 extracted columns | met |
+| Macro leakage, stretch | at most 5 uA | 2.63 uA | ff_hot | 16 extracted columns | met |
 | Delay-bias wake-up | at most 5 ns | 2.87 ns | fs_cold | schematic | met |
 | Column DRC and LVS | clean, match | clean, match | | drawn column | met |
 | Model access time against the extracted column | within 15 % | 0.08 % (0.865 against 0.866 ns) | tt | model, extracted column | met |
 | Model reads in d_cosim | 0 errors | 0 errors, 112 bits | tt | model | met |
-| Model standby leakage, worse of clock stopped low and high | at most 20 uA | 2.43 uA | ff_hot | model | met |
+| Model standby leakage, worse of clock stopped low and high | at most 20 uA | 2.54 uA | ff_hot | model | met |
 | Logic bench, three patterns, and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL | RTL in Icarus | met |
 | Stock flow on curkey_ctrl, routed | 0 violations | 0 | | routed layout | met |
 | Flow setup and hold slack, 5 % derate | at least 0 ns | setup 0.058, hold 0.166 ns | slow (setup), fast (hold) Liberty | routed layout | met |
@@ -58,7 +58,7 @@ value is over the corners that the row names.
 The read path against the plan's budget, worst corner, extracted column: decoder 0.59 ns of 1.20, local bit
 line 0.17 of 0.65, global bit line 0.32 of 0.35, latch 0.30 of 0.60. The column's wiring costs 0.14 ns over
 its schematic reference at the worst corner, against a reserve of 0.7 ns. The forced-off window is at least
-3.95 times the local bit line stage. In doc/, "Timing and run time" has the stages on the reference and the
+4.03 times the local bit line stage. In doc/, "Timing and run time" has the stages on the reference and the
 extracted column, the wire loads, the read waveform, the read mismatch and the run times, "Crossings of the
 corners" the hand runs where a process meets the other end of a range, "Design review" the faults found in
 the plan and what covers each, "Datasheet" the pins, timing, operating range, plots, the keeper comparison and
