@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from .wave import MeasureError, crossings, read_wrdata
+from .wave import MeasureError, crossings, integral, read_wrdata
 
 WAVES = "keeper.txt"
 
@@ -43,16 +43,6 @@ def _edge(time, values, level, edge, start, number=1):
     if found.size < number:
         raise MeasureError("%s crossing %d of %.3g V not found after %.4g s" % (edge, number, level, start))
     return float(found[number - 1])
-
-
-def integral(time, values, start, stop):
-    """Trapezoidal integral over [start, stop], ends interpolated."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError("window %.4g to %.4g s lies outside the waveform" % (start, stop))
-    inside = (time > start) & (time < stop)
-    t = np.concatenate([[start], time[inside], [stop]])
-    v = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
-    return float(np.trapezoid(v, t))
 
 
 def driven_charge(time, source, current, vdd, start, stop):

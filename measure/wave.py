@@ -77,11 +77,16 @@ def window_max(time, values, start, stop):
     return float(max(values[inside].max(initial=-np.inf), edges.max()))
 
 
-def average(time, values, start, stop):
-    """Time average over [start, stop], trapezoidal."""
+def integral(time, values, start, stop):
+    """Trapezoidal integral over [start, stop], ends interpolated."""
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError("window %.4g to %.4g s lies outside the waveform" % (start, stop))
     inside = (time > start) & (time < stop)
     t = np.concatenate([[start], time[inside], [stop]])
     v = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
-    return float(np.trapezoid(v, t) / (stop - start))
+    return float(np.trapezoid(v, t))
+
+
+def average(time, values, start, stop):
+    """Time average over [start, stop], trapezoidal."""
+    return integral(time, values, start, stop) / (stop - start)
