@@ -190,7 +190,8 @@ Forced-off window against the delay code
 at -40 C, and at fs_cold taken to 125 C, and ``make window-plot`` draws the window over the local bit line
 stage from those runs. Every code keeps the window more than 4.3 times the stage, against the 1.3 that a
 read needs, so every code is usable. The window shortens by 15 to 24 % from code 00 to code 11, and the
-access time does not move with the code.
+access time does not move with the code. These runs were made before the input latches and the replica
+rows were changed (see the failure notes), and have not been repeated since.
 
 Leakage against temperature
 ---------------------------
@@ -200,7 +201,9 @@ Leakage against temperature
 ``make leakage-sweep`` runs the leakage bench on the whole macro with 16 extracted columns, clock stopped low
 and RE low, at ff (1.98 V) at -40, 27, 85 and 125 C and at tt (1.8 V) at 27 and 125 C. ``make leakage-plot``
 draws it. The leakage is 0.048, 0.084, 0.779 and 2.50 uA at ff from -40 to 125 C, and 0.064 and 0.379 uA at
-tt, so the macro stays under the 5 uA stretch goal across the range.
+tt, so the macro stays under the 5 uA stretch goal across the range. These runs were made before the input
+latches and the replica rows were changed, and the signoff run after the change gave 2.63 uA at ff_hot and
+125 C.
 
 Read waveform
 -------------
