@@ -1,4 +1,4 @@
-* Curkey critical row and column at every corner: patterns with inputs disturbed at the hold limit
+* Curkey critical row and column at every corner: patterns through both ports with inputs disturbed at the hold limit
 
 * logic cells and the levels above the leaf cells
 .include $ROOT/build/ctrl/curkey_ctrl.spice
@@ -11,9 +11,10 @@
 
 vvdd VDD 0 {vdd}
 xmacro CLK RST_N RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DLY0 DLY1
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 curkey_macro
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 REB AB0 AB1 AB2 AB3 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7
++ QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 VDD 0 curkey_macro
 
-* output loads
+* output loads, both ports
 cq0 Q0 0 20f
 cq1 Q1 0 20f
 cq2 Q2 0 20f
@@ -30,6 +31,22 @@ cq12 Q12 0 20f
 cq13 Q13 0 20f
 cq14 Q14 0 20f
 cq15 Q15 0 20f
+cqb0 QB0 0 20f
+cqb1 QB1 0 20f
+cqb2 QB2 0 20f
+cqb3 QB3 0 20f
+cqb4 QB4 0 20f
+cqb5 QB5 0 20f
+cqb6 QB6 0 20f
+cqb7 QB7 0 20f
+cqb8 QB8 0 20f
+cqb9 QB9 0 20f
+cqb10 QB10 0 20f
+cqb11 QB11 0 20f
+cqb12 QB12 0 20f
+cqb13 QB13 0 20f
+cqb14 QB14 0 20f
+cqb15 QB15 0 20f
 
 .csparam vdd={vdd}
 .csparam tstop={tstop}
@@ -38,9 +55,13 @@ cq15 Q15 0 20f
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
-+ v(q15) v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.rwl2) v(xmacro.rwl3) v(xmacro.rwl4) v(xmacro.rwl5)
-+ v(xmacro.rwl6) v(xmacro.rwl7) v(xmacro.rwl8) v(xmacro.rwl9) v(xmacro.rwl10) v(xmacro.rwl11)
-+ v(xmacro.rwl12) v(xmacro.rwl13) v(xmacro.rwl14) v(xmacro.rwl15) v(xmacro.wwl0) v(xmacro.wwl1)
++ v(q15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11)
++ v(qb12) v(qb13) v(qb14) v(qb15) v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.rwl2) v(xmacro.rwl3)
++ v(xmacro.rwl4) v(xmacro.rwl5) v(xmacro.rwl6) v(xmacro.rwl7) v(xmacro.rwl8) v(xmacro.rwl9)
++ v(xmacro.rwl10) v(xmacro.rwl11) v(xmacro.rwl12) v(xmacro.rwl13) v(xmacro.rwl14) v(xmacro.rwl15)
++ v(xmacro.rwlb0) v(xmacro.rwlb1) v(xmacro.rwlb2) v(xmacro.rwlb3) v(xmacro.rwlb4) v(xmacro.rwlb5)
++ v(xmacro.rwlb6) v(xmacro.rwlb7) v(xmacro.rwlb8) v(xmacro.rwlb9) v(xmacro.rwlb10) v(xmacro.rwlb11)
++ v(xmacro.rwlb12) v(xmacro.rwlb13) v(xmacro.rwlb14) v(xmacro.rwlb15) v(xmacro.wwl0) v(xmacro.wwl1)
 + v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6) v(xmacro.wwl7)
 + v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12) v(xmacro.wwl13)
 + v(xmacro.wwl14) v(xmacro.wwl15) v(xmacro.wbl15) v(xmacro.wblb15)
@@ -48,11 +69,15 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata critical.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
-+ v(q13) v(q14) v(q15) v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.rwl2) v(xmacro.rwl3) v(xmacro.rwl4)
-+ v(xmacro.rwl5) v(xmacro.rwl6) v(xmacro.rwl7) v(xmacro.rwl8) v(xmacro.rwl9) v(xmacro.rwl10)
-+ v(xmacro.rwl11) v(xmacro.rwl12) v(xmacro.rwl13) v(xmacro.rwl14) v(xmacro.rwl15) v(xmacro.wwl0)
-+ v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5) v(xmacro.wwl6)
-+ v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11) v(xmacro.wwl12)
-+ v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15) v(xmacro.wbl15) v(xmacro.wblb15)
++ v(q13) v(q14) v(q15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10)
++ v(qb11) v(qb12) v(qb13) v(qb14) v(qb15) v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.rwl2)
++ v(xmacro.rwl3) v(xmacro.rwl4) v(xmacro.rwl5) v(xmacro.rwl6) v(xmacro.rwl7) v(xmacro.rwl8)
++ v(xmacro.rwl9) v(xmacro.rwl10) v(xmacro.rwl11) v(xmacro.rwl12) v(xmacro.rwl13) v(xmacro.rwl14)
++ v(xmacro.rwl15) v(xmacro.rwlb0) v(xmacro.rwlb1) v(xmacro.rwlb2) v(xmacro.rwlb3) v(xmacro.rwlb4)
++ v(xmacro.rwlb5) v(xmacro.rwlb6) v(xmacro.rwlb7) v(xmacro.rwlb8) v(xmacro.rwlb9) v(xmacro.rwlb10)
++ v(xmacro.rwlb11) v(xmacro.rwlb12) v(xmacro.rwlb13) v(xmacro.rwlb14) v(xmacro.rwlb15)
++ v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5)
++ v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11)
++ v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15) v(xmacro.wbl15) v(xmacro.wblb15)
 .endc
 .end

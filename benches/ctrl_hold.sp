@@ -25,7 +25,7 @@ xpop2 mid vgnd vpwr vpwr sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16
 copen open 0 10f
 
 * pins: checkerboard set up 1.5 ns before the edges at 10 and 20 ns, inverse latched at 30 and 40 ns,
-* each inverted again 0.3 ns after its edge. WE and RE are high through reset.
+* each inverted again 0.3 ns after its edge. WE, RE and REB are high through reset. AB moves against A.
 va0 a0_src 0 pwl(0 {vdd} 8.45n {vdd} 8.55n 0 10.25n 0 10.35n {vdd} 18.45n {vdd} 18.55n 0 20.25n 0 20.35n {vdd} 30.25n {vdd} 30.35n 0 38.45n 0 38.55n {vdd} 40.25n {vdd} 40.35n 0)
 ra0 a0_src pa0 {rsrc}
 va1 a1_src 0 pwl(0 0 8.45n 0 8.55n {vdd} 10.25n {vdd} 10.35n 0 18.45n 0 18.55n {vdd} 20.25n {vdd} 20.35n 0 30.25n 0 30.35n {vdd} 38.45n {vdd} 38.55n 0 40.25n 0 40.35n {vdd})
@@ -70,9 +70,21 @@ vwe we_src 0 pwl(0 {vdd} 8.45n {vdd} 8.55n 0 10.25n 0 10.35n {vdd} 18.45n {vdd} 
 rwe we_src pwe {rsrc}
 vre re_src 0 pwl(0 {vdd} 8.45n {vdd} 8.55n 0 10.25n 0 10.35n {vdd} 18.45n {vdd} 18.55n 0 20.25n 0 20.35n {vdd} 30.25n {vdd} 30.35n 0 38.45n 0 38.55n {vdd} 40.25n {vdd} 40.35n 0)
 rre re_src pre {rsrc}
+vab0 ab0_src 0 pwl(0 0 8.45n 0 8.55n {vdd} 10.25n {vdd} 10.35n 0 18.45n 0 18.55n {vdd} 20.25n {vdd} 20.35n 0 30.25n 0 30.35n {vdd} 38.45n {vdd} 38.55n 0 40.25n 0 40.35n {vdd})
+rab0 ab0_src pab0 {rsrc}
+vab1 ab1_src 0 pwl(0 {vdd} 8.45n {vdd} 8.55n 0 10.25n 0 10.35n {vdd} 18.45n {vdd} 18.55n 0 20.25n 0 20.35n {vdd} 30.25n {vdd} 30.35n 0 38.45n 0 38.55n {vdd} 40.25n {vdd} 40.35n 0)
+rab1 ab1_src pab1 {rsrc}
+vab2 ab2_src 0 pwl(0 0 8.45n 0 8.55n {vdd} 10.25n {vdd} 10.35n 0 18.45n 0 18.55n {vdd} 20.25n {vdd} 20.35n 0 30.25n 0 30.35n {vdd} 38.45n {vdd} 38.55n 0 40.25n 0 40.35n {vdd})
+rab2 ab2_src pab2 {rsrc}
+vab3 ab3_src 0 pwl(0 {vdd} 8.45n {vdd} 8.55n 0 10.25n 0 10.35n {vdd} 18.45n {vdd} 18.55n 0 20.25n 0 20.35n {vdd} 30.25n {vdd} 30.35n 0 38.45n 0 38.55n {vdd} 40.25n {vdd} 40.35n 0)
+rab3 ab3_src pab3 {rsrc}
+vreb reb_src 0 pwl(0 {vdd} 8.45n {vdd} 8.55n 0 10.25n 0 10.35n {vdd} 18.45n {vdd} 18.55n 0 20.25n 0 20.35n {vdd} 30.25n {vdd} 30.35n 0 38.45n 0 38.55n {vdd} 40.25n {vdd} 40.35n 0)
+rreb reb_src preb {rsrc}
 
 xdut open rst_n pa0 pa1 pa2 pa3 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pwe pre
-+ la0 la1 la2 la3 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 ld9 ld10 ld11 ld12 ld13 ld14 ld15 lwe lre vpwr vgnd curkey_ctrl
++ pab0 pab1 pab2 pab3 preb
++ la0 la1 la2 la3 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 ld9 ld10 ld11 ld12 ld13 ld14 ld15 lwe lre
++ lab0 lab1 lab2 lab3 lreb vpwr vgnd curkey_ctrl
 
 * next stages
 .subckt gate_load in vdd vss
@@ -118,6 +130,44 @@ xla3_7 la3 vpwr vgnd gate_load
 xla3_8 la3 vpwr vgnd gate_load
 cla3 la3 0 10f
 
+* port B address, loaded like port A's
+xlab0_1 lab0 vpwr vgnd gate_load
+xlab0_2 lab0 vpwr vgnd gate_load
+xlab0_3 lab0 vpwr vgnd gate_load
+xlab0_4 lab0 vpwr vgnd gate_load
+xlab0_5 lab0 vpwr vgnd gate_load
+xlab0_6 lab0 vpwr vgnd gate_load
+xlab0_7 lab0 vpwr vgnd gate_load
+xlab0_8 lab0 vpwr vgnd gate_load
+clab0 lab0 0 10f
+xlab1_1 lab1 vpwr vgnd gate_load
+xlab1_2 lab1 vpwr vgnd gate_load
+xlab1_3 lab1 vpwr vgnd gate_load
+xlab1_4 lab1 vpwr vgnd gate_load
+xlab1_5 lab1 vpwr vgnd gate_load
+xlab1_6 lab1 vpwr vgnd gate_load
+xlab1_7 lab1 vpwr vgnd gate_load
+xlab1_8 lab1 vpwr vgnd gate_load
+clab1 lab1 0 10f
+xlab2_1 lab2 vpwr vgnd gate_load
+xlab2_2 lab2 vpwr vgnd gate_load
+xlab2_3 lab2 vpwr vgnd gate_load
+xlab2_4 lab2 vpwr vgnd gate_load
+xlab2_5 lab2 vpwr vgnd gate_load
+xlab2_6 lab2 vpwr vgnd gate_load
+xlab2_7 lab2 vpwr vgnd gate_load
+xlab2_8 lab2 vpwr vgnd gate_load
+clab2 lab2 0 10f
+xlab3_1 lab3 vpwr vgnd gate_load
+xlab3_2 lab3 vpwr vgnd gate_load
+xlab3_3 lab3 vpwr vgnd gate_load
+xlab3_4 lab3 vpwr vgnd gate_load
+xlab3_5 lab3 vpwr vgnd gate_load
+xlab3_6 lab3 vpwr vgnd gate_load
+xlab3_7 lab3 vpwr vgnd gate_load
+xlab3_8 lab3 vpwr vgnd gate_load
+clab3 lab3 0 10f
+
 * data, the column write drivers, idle, wire estimates 10 fF
 rwdrv wdrv vgnd {rsrc}
 xwd0 ld0 wdrv wbl0 wblb0 vpwr vgnd curkey_write_driver
@@ -160,15 +210,19 @@ clwe lwe 0 5f
 xlre_1 lre vpwr vgnd gate_load
 xlre_2 lre vpwr vgnd gate_load
 clre lre 0 5f
+xlreb_1 lreb vpwr vgnd gate_load
+xlreb_2 lreb vpwr vgnd gate_load
+clreb lreb 0 5f
 
 .csparam vdd={vdd}
 .control
 option numdgt=6
-save v(clk) v(open) v(rst_n) v(lwe) v(lre)
+save v(clk) v(open) v(rst_n) v(lwe) v(lre) v(lreb)
 + v(pa0) v(pa1) v(pa2) v(pa3) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 + v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15) v(pwe) v(pre)
 + v(la0) v(la1) v(la2) v(la3) v(ld0) v(ld1) v(ld2) v(ld3) v(ld4) v(ld5) v(ld6) v(ld7)
 + v(ld8) v(ld9) v(ld10) v(ld11) v(ld12) v(ld13) v(ld14) v(ld15)
++ v(pab0) v(pab1) v(pab2) v(pab3) v(preb) v(lab0) v(lab1) v(lab2) v(lab3)
 tran 5p 46n
 let half = vdd/2
 let limit = vdd/4
@@ -184,10 +238,14 @@ echo "open_fall_ns = $&open_fall"
 let reset_high = 0
 meas tran we_reset max v(lwe) from=0.5n to=2.9n
 meas tran re_reset max v(lre) from=0.5n to=2.9n
+meas tran reb_reset max v(lreb) from=0.5n to=2.9n
 if we_reset > half
   let reset_high = reset_high + 1
 end
 if re_reset > half
+  let reset_high = reset_high + 1
+end
+if reb_reset > half
   let reset_high = reset_high + 1
 end
 echo "reset_errors = $&reset_high"
@@ -198,7 +256,7 @@ let worst_disturb = 0
 foreach edge 10 20 30 40
   let t_edge = $edge*1e-9
   let t_end = t_edge + 4.8e-9
-  foreach bit a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re
+  foreach bit a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re ab0 ab1 ab2 ab3 reb
     let expect = -1e3
     let high = -1e3
     let low = -1e3
@@ -228,7 +286,7 @@ echo "hold_disturb_pct = $&disturb_pct"
 let worst_setup = 0
 foreach edge 10 20 40
   let t_from = ($edge - 2.5)*1e-9
-  foreach bit a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re
+  foreach bit a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we re ab0 ab1 ab2 ab3 reb
     let t_pin = -1e3
     let t_latch = -1e3
     meas tran t_pin when v(p$bit)=$&half cross=1 td=$&t_from

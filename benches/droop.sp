@@ -51,17 +51,40 @@ rwwl15 wwl15 0 {rsrc}
 rwbl wbl vdd {rsrc}
 rwblb wblb vdd {rsrc}
 
+* port B idle: word lines low, precharging, keepers in feedback
+rrwlb0 rwlb0 0 {rsrc}
+rrwlb1 rwlb1 0 {rsrc}
+rrwlb2 rwlb2 0 {rsrc}
+rrwlb3 rwlb3 0 {rsrc}
+rrwlb4 rwlb4 0 {rsrc}
+rrwlb5 rwlb5 0 {rsrc}
+rrwlb6 rwlb6 0 {rsrc}
+rrwlb7 rwlb7 0 {rsrc}
+rrwlb8 rwlb8 0 {rsrc}
+rrwlb9 rwlb9 0 {rsrc}
+rrwlb10 rwlb10 0 {rsrc}
+rrwlb11 rwlb11 0 {rsrc}
+rrwlb12 rwlb12 0 {rsrc}
+rrwlb13 rwlb13 0 {rsrc}
+rrwlb14 rwlb14 0 {rsrc}
+rrwlb15 rwlb15 0 {rsrc}
+rpreb_b preb_b 0 {rsrc}
+rt_b t_b 0 {rsrc}
+rtb_b tb_b vdd {rsrc}
+
 * word 0 stores 0, every other word stores 1
 xcol rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ wbl wblb preb t tb gbl vdd vss curkey_column
++ wbl wblb preb t tb preb_b t_b tb_b gbl gbl_b vdd vss curkey_column
 .ic v(xcol.xcell0.s)=0 v(xcol.xcell0.sb)={vdd} v(xcol.xcell1.s)={vdd} v(xcol.xcell1.sb)=0 v(xcol.xcell2.s)={vdd} v(xcol.xcell2.sb)=0 v(xcol.xcell3.s)={vdd} v(xcol.xcell3.sb)=0
 .ic v(xcol.xcell4.s)={vdd} v(xcol.xcell4.sb)=0 v(xcol.xcell5.s)={vdd} v(xcol.xcell5.sb)=0 v(xcol.xcell6.s)={vdd} v(xcol.xcell6.sb)=0 v(xcol.xcell7.s)={vdd} v(xcol.xcell7.sb)=0
 .ic v(xcol.xcell8.s)={vdd} v(xcol.xcell8.sb)=0 v(xcol.xcell9.s)={vdd} v(xcol.xcell9.sb)=0 v(xcol.xcell10.s)={vdd} v(xcol.xcell10.sb)=0 v(xcol.xcell11.s)={vdd} v(xcol.xcell11.sb)=0
 .ic v(xcol.xcell12.s)={vdd} v(xcol.xcell12.sb)=0 v(xcol.xcell13.s)={vdd} v(xcol.xcell13.sb)=0 v(xcol.xcell14.s)={vdd} v(xcol.xcell14.sb)=0 v(xcol.xcell15.s)={vdd} v(xcol.xcell15.sb)=0
 
-* out latch input estimate
+* out latch input estimates
 cgbl gbl 0 2f
+cgbl_b gbl_b 0 2f
 
 .include $ROOT/spice/curkey_column.spice
 

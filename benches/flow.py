@@ -18,7 +18,8 @@ CORNERS = ("slow", "fast")
 DELAY_CELL = "sky130_fd_sc_hd__dlymetal6s2s_1"
 GATE_INVERTER = ("open_invert", "sky130_fd_sc_hd__clkinv_4")
 DELAY_INSTANCES = (["address_hold[%d].delay" % bit for bit in range(4)]
-                   + ["data_hold[%d].delay" % bit for bit in range(16)] + ["write_hold", "read_hold"])
+                   + ["data_hold[%d].delay" % bit for bit in range(16)] + ["write_hold", "read_hold"]
+                   + ["address_b_hold[%d].delay" % bit for bit in range(4)] + ["read_b_hold"])
 
 
 class FlowError(Exception):

@@ -36,14 +36,16 @@ rrwloff rwloff 0 {rsrc}
 rwwl wwl 0 {rsrc}
 rwbl wbl vdd {rsrc}
 rwblb wblb vdd {rsrc}
-xc0 rwl0 wwl wbl wblb lbl vdd vss curkey_bitcell
-xc1 rwl1 wwl wbl wblb lbl vdd vss curkey_bitcell
-xc2 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
-xc3 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
-xc4 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
-xc5 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
-xc6 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
-xc7 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
+rrwlboff rwlboff 0 {rsrc}
+rlbl_b lbl_b vdd {rsrc}
+xc0 rwl0 rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc1 rwl1 rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc2 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc3 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc4 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc5 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc6 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc7 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
 clbl lbl 0 4f
 rother other vdd {rsrc}
 xgbl lbl other gbl vdd vss curkey_gbl_driver

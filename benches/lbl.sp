@@ -28,15 +28,19 @@ rwwl wwl 0 {rsrc}
 rwbl wbl vdd {rsrc}
 rwblb wblb vdd {rsrc}
 
+* port B idle, its line held at the precharge level
+rrwlboff rwlboff 0 {rsrc}
+rlbl_b lbl_b vdd {rsrc}
+
 * word 0 stores 1 and is read first, word 1 stores 0 and is read second
-xc0 rwl0 wwl wbl wblb lbl vdd vss curkey_bitcell
-xc1 rwl1 wwl wbl wblb lbl vdd vss curkey_bitcell
-xc2 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
-xc3 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
-xc4 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
-xc5 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
-xc6 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
-xc7 rwloff wwl wbl wblb lbl vdd vss curkey_bitcell
+xc0 rwl0 rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc1 rwl1 rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc2 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc3 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc4 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc5 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc6 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
+xc7 rwloff rwlboff wwl wbl wblb lbl lbl_b vdd vss curkey_bitcell
 .ic v(xc0.s)={vdd} v(xc0.sb)=0 v(xc1.s)=0 v(xc1.sb)={vdd}
 .ic v(xc2.s)={vdd} v(xc2.sb)=0 v(xc3.s)={vdd} v(xc3.sb)=0 v(xc4.s)={vdd} v(xc4.sb)=0
 .ic v(xc5.s)={vdd} v(xc5.sb)=0 v(xc6.s)={vdd} v(xc6.sb)=0 v(xc7.s)={vdd} v(xc7.sb)=0

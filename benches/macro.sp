@@ -1,4 +1,4 @@
-* Curkey whole macro at 100 MHz: checkerboard, inverse and address-in-data written and read
+* Curkey whole macro at 100 MHz: checkerboard, inverse and address-in-data written and read through both ports
 
 * logic cells and the levels above the leaf cells
 .include $ROOT/build/ctrl/curkey_ctrl.spice
@@ -11,9 +11,10 @@
 
 vvdd VDD 0 {vdd}
 xmacro CLK RST_N RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DLY0 DLY1
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 curkey_macro
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 REB AB0 AB1 AB2 AB3 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7
++ QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 VDD 0 curkey_macro
 
-* output loads
+* output loads, both ports
 cq0 Q0 0 20f
 cq1 Q1 0 20f
 cq2 Q2 0 20f
@@ -30,6 +31,22 @@ cq12 Q12 0 20f
 cq13 Q13 0 20f
 cq14 Q14 0 20f
 cq15 Q15 0 20f
+cqb0 QB0 0 20f
+cqb1 QB1 0 20f
+cqb2 QB2 0 20f
+cqb3 QB3 0 20f
+cqb4 QB4 0 20f
+cqb5 QB5 0 20f
+cqb6 QB6 0 20f
+cqb7 QB7 0 20f
+cqb8 QB8 0 20f
+cqb9 QB9 0 20f
+cqb10 QB10 0 20f
+cqb11 QB11 0 20f
+cqb12 QB12 0 20f
+cqb13 QB13 0 20f
+cqb14 QB14 0 20f
+cqb15 QB15 0 20f
 
 .csparam vdd={vdd}
 .csparam tstop={tstop}
@@ -38,11 +55,13 @@ cq15 Q15 0 20f
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
-+ v(q15)
++ v(q15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9) v(qb10) v(qb11) v(qb12)
++ v(qb13) v(qb14) v(qb15)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata macro.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
-+ v(q13) v(q14) v(q15)
++ v(q13) v(q14) v(q15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9)
++ v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
 .endc
 .end

@@ -87,29 +87,31 @@ STOP_LOW_WINDOW = (STOP_LOW + SETTLE, STOP_LOW + SETTLE + WINDOW)
 WAKE = STOP_LOW_WINDOW[1] + stimulus.LEAKAGE_GAP
 STOP_HIGH_EDGE = 90e-9
 STOP_HIGH_WINDOW = (STOP_HIGH_EDGE + HOLD + SETTLE, STOP_HIGH_EDGE + HOLD + SETTLE + WINDOW)
-DECODER_END = STOP_HIGH_WINDOW[1] + 0.5e-9
+WRITE_STOP_EDGE = 125e-9
+WRITE_STOP_WINDOW = (WRITE_STOP_EDGE + HOLD + SETTLE, WRITE_STOP_EDGE + HOLD + SETTLE + WINDOW)
+DECODER_END = WRITE_STOP_WINDOW[1] + 0.5e-9
 
 # Loads of the array and the foot of the columns, as the critical view and the macro give them
 WORD_LINE_NOTE = """\
-* each read word line: sixteen read gates, 30 fF across the array and 1.9 fF in the drawn column
-* each write word line: 32 access gates, 32 fF and 2.0 fF"""
+* each read word line: sixteen read gates, 42.2 fF across the array and 2.6 fF in the drawn column
+* each write word line: 32 access gates, 39.8 fF and 2.5 fF"""
 WORD_LINE_LOADS = """\
 xrwlgate{n} 0 rwl{n} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-crwl{n} rwl{n} 0 31.9f
+crwl{n} rwl{n} 0 44.9f
 xwwlgate{n} 0 wwl{n} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=5.104 pd=35.78 ps=35.78
-cwwl{n} wwl{n} 0 34f"""
+cwwl{n} wwl{n} 0 42.3f"""
 
 PERIPHERY_LOADS = """\
-* PREB: 32 precharge gates, 91 fF across the array and 5.7 fF in the drawn column
+* PREB: 32 precharge gates, 107.7 fF across the array and 6.7 fF in the drawn column
 xprebgate vdd_load preb vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=26.88 nf=1 ad=7.8 as=7.8 pd=54.34 ps=54.34
-cpreb preb 0 96.7f
-* T: 32 transmission-gate NMOS and 32 hold PMOS, 82 fF and 5.1 fF
+cpreb preb 0 114.4f
+* T: 32 transmission-gate NMOS and 32 hold PMOS, 93.3 fF and 5.8 fF
 xtn 0 t 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtp vdd_load t vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct t 0 87.1f
-* TB: 32 transmission-gate PMOS, 104 fF and 6.5 fF
+ct t 0 99.1f
+* TB: 32 transmission-gate PMOS, 115.7 fF and 7.2 fF
 xtbp vdd_load tb vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ctb tb 0 110.5f
+ctb tb 0 122.9f
 * LE: sixteen output latches, 1.26 um of NMOS and of PMOS gate each, and 15 fF
 xlen 0 latch_enable 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20.16 nf=1 ad=5.85 as=5.85 pd=40.9 ps=40.9
 xlep vdd_load latch_enable vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=20.16 nf=1 ad=5.85 as=5.85 pd=40.9 ps=40.9
@@ -118,10 +120,30 @@ cle latch_enable 0 15f
 xwdrvn 0 wdrv 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20.8 nf=1 ad=6.03 as=6.03 pd=42.2 ps=42.2
 xwdrvp vdd_load wdrv vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 cwdrv wdrv 0 15f
-* OPEN: 22 input-latch gates and 10 fF
-xopenn 0 open_latches 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xopenp vdd_load open_latches vdd_load vdd_load sky130_fd_pr__pfet_01v8 l=0.15 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* OPEN: the clkinv_4 ahead of the address and data latches and three enable latches in curkey_ctrl, and 10 fF
+xopenn 0 open_latches 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.94 nf=1 ad=0.853 as=0.853 pd=6.46 ps=6.46
+xopenp vdd_load open_latches vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=7.92 nf=1 ad=2.3 as=2.3 pd=16.42 ps=16.42
 copen open_latches 0 10f"""
+
+# Port B's read word lines and the nets of its idle read path, loaded like port A's
+PORT_B_WORD_LINE_LOADS = """\
+xrwlbgate{n} 0 rwlb{n} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+crwlb{n} rwlb{n} 0 40.8f"""
+
+PORT_B_LOADS = """\
+* port B: PREB_B, T_B, TB_B and LE_B with port A's gates and port B's own wires
+xprebgate_b vdd_load preb_b vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=26.88 nf=1 ad=7.8 as=7.8 pd=54.34 ps=54.34
+cpreb_b preb_b 0 113.4f
+xtn_b 0 t_b 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+xtp_b vdd_load t_b vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+ct_b t_b 0 99.8f
+xtbp_b vdd_load tb_b vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+ctb_b tb_b 0 118.2f
+xlen_b 0 latch_enable_b 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20.16 nf=1 ad=5.85 as=5.85 pd=40.9 ps=40.9
+xlep_b vdd_load latch_enable_b vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=20.16 nf=1 ad=5.85 as=5.85 pd=40.9 ps=40.9
+cle_b latch_enable_b 0 15f"""
+
+PORT_B_IDLE_PINS = ("ab0", "ab1", "ab2", "ab3", "reb", "relb")
 
 DECODER_VECTORS = ("v(clk)", "v(rwl0)", "v(rwl15)", "v(rq)", "v(t)", "v(tb)", "v(preb)", "v(latch_enable)",
                    "v(open_latches)", "i(vperiphery)", "i(vbias)")
@@ -134,7 +156,7 @@ def decoder_deck(paths):
               "vperiphery vdd 0 {vdd}", "vbias vdd_bias 0 {vdd}", "vload vdd_load 0 {vdd}"]
 
     clock = [(at, 1) for at, _, _ in DECODER_READS] + [(at + PERIOD / 2, 0) for at, _, _ in DECODER_READS]
-    clock.append((STOP_HIGH_EDGE, 1))
+    clock += [(STOP_HIGH_EDGE, 1), (WRITE_STOP_EDGE - PERIOD / 2, 0), (WRITE_STOP_EDGE, 1)]
     enable = [(STOP_LOW, 0), (WAKE, 1)]
     address = []
     code = []
@@ -144,13 +166,16 @@ def decoder_deck(paths):
     address.append((STOP_LOW, 0))
     code.append((STOP_LOW, 0b01))
 
-    # RE falls just after the last edge and the clock stays high, so the latched REL stays high with RE low,
-    # as after a read that stops the clock.
+    # RE falls just after the read at STOP_HIGH_EDGE and the clock stays high, so the latched REL stays high
+    # with RE low, as after a read that stops the clock. The last edge is a write with RE high, which latches
+    # both enables high, and again RE falls and the clock stays high.
     lines += ["", "* clock and the latched inputs through their source resistance"]
     lines += source("clock", "clk", steps(0, clock), CLOCK_RESISTANCE)
-    lines += source("read_enable", "re", steps(1, enable + [(STOP_HIGH_EDGE + HOLD, 0)]), PIN_RESISTANCE)
+    read_pin = [(STOP_HIGH_EDGE + HOLD, 0), (WRITE_STOP_EDGE - PERIOD / 2, 1), (WRITE_STOP_EDGE + HOLD, 0)]
+    lines += source("read_enable", "re", steps(1, enable + read_pin), PIN_RESISTANCE)
     lines += source("read_latched", "rel", steps(1, enable), PIN_RESISTANCE)
-    lines += ["rwrite_latched wel 0 %g" % PIN_RESISTANCE]
+    lines += source("write_latched", "wel", steps(0, [(WRITE_STOP_EDGE - SETUP, 1)]), PIN_RESISTANCE)
+    lines += ["rport_b_%s %s 0 %g" % (pin, pin, PIN_RESISTANCE) for pin in PORT_B_IDLE_PINS]
     for bit in range(4):
         changes = [(at, (word >> bit) & 1) for at, word in address]
         lines += source("address%d" % bit, "a%d" % bit, steps((DECODER_READS[0][1] >> bit) & 1, changes),
@@ -159,17 +184,25 @@ def decoder_deck(paths):
         changes = [(at, (value >> bit) & 1) for at, value in code]
         lines += source("delay%d" % bit, "dly%d" % bit, steps((0b01 >> bit) & 1, changes), PIN_RESISTANCE)
 
+    # Port B stays idle on port A's supplies, so the standby leakage counts its decoder, bias and chain.
     word_lines = " ".join("rwl%d" % n for n in range(16))
     write_lines = " ".join("wwl%d" % n for n in range(16))
-    lines += ["", "xprecharge clk rel wel rq wq preb latch_enable rclk wclk wdrv open_latches vdd 0 "
-              "curkey_precharge_gen",
+    port_b_lines = " ".join("rwlb%d" % n for n in range(16))
+    lines += ["", "xprecharge clk rel wel rq wq relb rq_b preb latch_enable rclk wclk wdrv open_latches "
+              "preb_b latch_enable_b rclk_b vdd 0 curkey_precharge_gen",
               "xdecoder a0 a1 a2 a3 rclk wclk %s %s rq rqb wq vdd 0 curkey_decoder" % (word_lines, write_lines),
-              "xbias re rel t vbn vbp vdd_bias 0 curkey_delay_bias",
-              "xchain rq rqb vbn vbp dly0 dly1 t tb vdd 0 curkey_delay_chain", ""]
+              "xbias re rel wel t vbn vbp vdd_bias 0 curkey_delay_bias",
+              "xchain rq rqb vbn vbp dly0 dly1 t tb vdd 0 curkey_delay_chain",
+              "xdecoder_b ab0 ab1 ab2 ab3 rclk_b %s rq_b rqb_b vdd 0 curkey_read_decoder" % port_b_lines,
+              "xbias_b reb relb wel t_b vbn_b vbp_b vdd_bias 0 curkey_delay_bias",
+              "xchain_b rq_b rqb_b vbn_b vbp_b dly0 dly1 t_b tb_b vdd 0 curkey_delay_chain", ""]
     lines += WORD_LINE_NOTE.splitlines()
     for n in range(16):
         lines += WORD_LINE_LOADS.format(n=n).splitlines()
+    for n in range(16):
+        lines += PORT_B_WORD_LINE_LOADS.format(n=n).splitlines()
     lines += PERIPHERY_LOADS.splitlines()
+    lines += PORT_B_LOADS.splitlines()
     lines += ["", ".options klu method=gear", ".tran 5p %.4gn 0 10p" % (DECODER_END * 1e9)]
     lines += control("decoder.txt", DECODER_VECTORS)
     return "\n".join(lines) + "\n"
@@ -216,6 +249,14 @@ def column_deck(paths, edges):
     lines += source("read_far15", "rwl15", corners(0, word_line[15]), PIN_RESISTANCE)
     lines += ["rread_idle rwl_idle 0 %g" % PIN_RESISTANCE]
 
+    # Port B idle: word lines and T_B low, PREB_B low so its lines stay precharged, TB_B high
+    lines += ["", "* port B idle",
+              "rprecharge_b preb_b 0 %g" % PIN_RESISTANCE,
+              "renable_b t_b 0 %g" % PIN_RESISTANCE,
+              "rlatch_enable_b latch_enable_b 0 %g" % PIN_RESISTANCE,
+              "vidle_high idle_high 0 {vdd}",
+              "renable_bar_b idle_high tb_b %g" % PIN_RESISTANCE]
+
     far = []
     rest = []
     drive = []
@@ -233,12 +274,15 @@ def column_deck(paths, edges):
     lines += source("data", "d", steps(0, data), PIN_RESISTANCE)
 
     read_lines = ["rwl0"] + ["rwl_idle"] * 14 + ["rwl15"]
+    port_b_lines = ["rwl_idle"] * 16
     write_lines = ["wwl_far"] + ["wwl_rest"] * 14 + ["wwl_far"]
-    lines += ["", "xcolumn %s %s wbl wblb preb t tb gbl vdd_column 0 curkey_column"
-              % (" ".join(read_lines), " ".join(write_lines)),
+    lines += ["", "xcolumn %s %s %s wbl wblb preb t tb preb_b t_b tb_b gbl gbl_b vdd_column 0 curkey_column"
+              % (" ".join(read_lines), " ".join(port_b_lines), " ".join(write_lines)),
               "xdriver d wdrv wbl wblb vdd_driver 0 curkey_write_driver",
               "xlatch gbl latch_enable q vdd_latch 0 curkey_out_latch",
-              "cq q 0 20f"]
+              "xlatch_b gbl_b latch_enable_b qb vdd_latch 0 curkey_out_latch",
+              "cq q 0 20f",
+              "cqb qb 0 20f"]
     lines += ["", ".options klu method=gear", ".tran 5p %.4gn 0 10p" % (COLUMN_END * 1e9)]
     lines += control("column.txt", COLUMN_VECTORS)
     return "\n".join(lines) + "\n"
@@ -254,9 +298,11 @@ def logic_deck(paths):
     lines += ["", "vlogic vdd_logic 0 {vdd}", "vopen open_latches_source 0 {vdd}",
               "ropen open_latches_source open_latches %g" % PIN_RESISTANCE, "vreset reset_source 0 {vdd}",
               "rreset reset_source rst_n %g" % PIN_RESISTANCE]
-    pins = ["a%d" % bit for bit in range(4)] + ["d%d" % bit for bit in range(16)] + ["we", "re"]
+    pins = (["a%d" % bit for bit in range(4)] + ["d%d" % bit for bit in range(16)] + ["we", "re"]
+            + ["ab%d" % bit for bit in range(4)] + ["reb"])
     lines += ["rpin_%s %s 0 %g" % (pin, pin, PIN_RESISTANCE) for pin in pins]
-    outputs = ["al%d" % bit for bit in range(4)] + ["dl%d" % bit for bit in range(16)] + ["wel", "rel"]
+    outputs = (["al%d" % bit for bit in range(4)] + ["dl%d" % bit for bit in range(16)] + ["wel", "rel"]
+               + ["abl%d" % bit for bit in range(4)] + ["relb"])
     lines += ["xctrl open_latches rst_n %s %s vdd_logic 0 curkey_ctrl" % (" ".join(pins), " ".join(outputs))]
     lines += ["", ".options method=gear", ".tran 20p %.4gn" % ((LOGIC_WINDOW[1] + 0.5e-9) * 1e9)]
     lines += control("logic.txt", ("i(vlogic)",))
@@ -413,10 +459,10 @@ def decoder_results(folder, vdd):
     waves = read_wrdata(os.path.join(folder, "decoder.txt"))
     figures = model.decoder_figures(waves, vdd, DECODER_READS)
     figures["periphery_current"] = model.supply_current(waves, "vperiphery", *STOP_LOW_WINDOW)
-    # The bias counts at its worse state with RE low: clock stopped low, or stopped high after a read with
-    # the latched read enable still high.
-    figures["bias_current"] = max(model.supply_current(waves, "vbias", *STOP_LOW_WINDOW),
-                                  model.supply_current(waves, "vbias", *STOP_HIGH_WINDOW))
+    # The bias counts at its worst state with RE low: clock stopped low, stopped high after a read with the
+    # latched read enable still high, or stopped high after a write that latched both enables high.
+    figures["bias_current"] = max(model.supply_current(waves, "vbias", *window)
+                                  for window in (STOP_LOW_WINDOW, STOP_HIGH_WINDOW, WRITE_STOP_WINDOW))
     return figures
 
 

@@ -9,9 +9,10 @@
 
 vvdd VDD 0 {vdd}
 xmacro CLK RST_N RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DLY0 DLY1
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 curkey_macro
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 REB AB0 AB1 AB2 AB3 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7
++ QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 VDD 0 curkey_macro
 
-* output loads
+* output loads, both ports
 cq0 Q0 0 20f
 cq1 Q1 0 20f
 cq2 Q2 0 20f
@@ -28,6 +29,22 @@ cq12 Q12 0 20f
 cq13 Q13 0 20f
 cq14 Q14 0 20f
 cq15 Q15 0 20f
+cqb0 QB0 0 20f
+cqb1 QB1 0 20f
+cqb2 QB2 0 20f
+cqb3 QB3 0 20f
+cqb4 QB4 0 20f
+cqb5 QB5 0 20f
+cqb6 QB6 0 20f
+cqb7 QB7 0 20f
+cqb8 QB8 0 20f
+cqb9 QB9 0 20f
+cqb10 QB10 0 20f
+cqb11 QB11 0 20f
+cqb12 QB12 0 20f
+cqb13 QB13 0 20f
+cqb14 QB14 0 20f
+cqb15 QB15 0 20f
 
 .csparam vdd={vdd}
 .csparam tstop={tstop}

@@ -1,4 +1,4 @@
-* Curkey read access time and its stages on the schematic reference column
+* Curkey read access time and its stages on the schematic reference column, both read ports
 
 * The column with its estimated wires keeps its own name, so signoff never swaps in the extracted netlist.
 * make reference builds both files.
@@ -8,10 +8,14 @@
 .control
 save v(clk) v(q15) v(xmacro.rwl0) v(xmacro.rwl15) v(xmacro.xarray.xcolumn15.lbl0)
 + v(xmacro.xarray.xcolumn15.lbl1) v(xmacro.gbl15) v(xmacro.rq) v(xmacro.t)
++ v(qb15) v(xmacro.rwlb0) v(xmacro.rwlb15) v(xmacro.xarray.xcolumn15.lbl_b0)
++ v(xmacro.xarray.xcolumn15.lbl_b1) v(xmacro.gbl_b15) v(xmacro.rq_b) v(xmacro.t_b)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata read_access.txt v(clk) v(q15) v(xmacro.rwl0) v(xmacro.rwl15) v(xmacro.xarray.xcolumn15.lbl0)
 + v(xmacro.xarray.xcolumn15.lbl1) v(xmacro.gbl15) v(xmacro.rq) v(xmacro.t)
++ v(qb15) v(xmacro.rwlb0) v(xmacro.rwlb15) v(xmacro.xarray.xcolumn15.lbl_b0)
++ v(xmacro.xarray.xcolumn15.lbl_b1) v(xmacro.gbl_b15) v(xmacro.rq_b) v(xmacro.t_b)
 .endc
 .end

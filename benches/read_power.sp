@@ -1,4 +1,4 @@
-* Curkey read power at 100 MHz: two words of opposite data read in turn
+* Curkey read power at 100 MHz: two words of opposite data read in turn, by port A alone and by both ports
 
 * logic cells and the levels above the leaf cells
 .include $ROOT/build/ctrl/curkey_ctrl.spice
@@ -11,9 +11,10 @@
 
 vvdd VDD 0 {vdd}
 xmacro CLK RST_N RE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DLY0 DLY1
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 curkey_macro
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 REB AB0 AB1 AB2 AB3 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7
++ QB8 QB9 QB10 QB11 QB12 QB13 QB14 QB15 VDD 0 curkey_macro
 
-* output loads
+* output loads, both ports
 cq0 Q0 0 20f
 cq1 Q1 0 20f
 cq2 Q2 0 20f
@@ -30,6 +31,22 @@ cq12 Q12 0 20f
 cq13 Q13 0 20f
 cq14 Q14 0 20f
 cq15 Q15 0 20f
+cqb0 QB0 0 20f
+cqb1 QB1 0 20f
+cqb2 QB2 0 20f
+cqb3 QB3 0 20f
+cqb4 QB4 0 20f
+cqb5 QB5 0 20f
+cqb6 QB6 0 20f
+cqb7 QB7 0 20f
+cqb8 QB8 0 20f
+cqb9 QB9 0 20f
+cqb10 QB10 0 20f
+cqb11 QB11 0 20f
+cqb12 QB12 0 20f
+cqb13 QB13 0 20f
+cqb14 QB14 0 20f
+cqb15 QB15 0 20f
 
 .csparam vdd={vdd}
 .csparam tstop={tstop}
@@ -39,9 +56,12 @@ cq15 Q15 0 20f
 .control
 save i(vvdd)
 run
-* average over the last eight reads
-meas tran supply_current avg i(vvdd) from=50n to=130n
+* average over eight reads of port A alone, then eight of both ports
+meas tran supply_current avg i(vvdd) from=40n to=120n
+meas tran supply_current_both avg i(vvdd) from=160n to=240n
 let p_read_mw = -supply_current * vdd * 1e3
+let p_read_both_mw = -supply_current_both * vdd * 1e3
 echo "p_read_mw = $&p_read_mw"
+echo "p_read_both_mw = $&p_read_both_mw"
 .endc
 .end

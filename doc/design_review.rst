@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand
 from the specification and the kit's model and Liberty files, and a second time by reading the plan and the
-specification only. The table keeps each fault that was shown, what was changed, and the test or run that now
-covers it. Rows marked "open" are listed in ``signoff/pending``.
+specification only, and a third time for the second read port and the march self-test by reading the plan,
+the earlier findings and the built design. The table keeps each fault that was shown, what was changed, and
+the test or run that now covers it. Rows marked "open" are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +173,48 @@ reading only, for faults in the drawn column, the model and the logic flow.
      - ``flow``: flow/dont_touch.tcl marks the 22 delay cells (and the inverter of OPEN) dont-touch right
        after synthesis, and benches/flow.py fails unless the routed netlist still holds all 22. In a scratch
        copy without the hook the flow removed all 22 and the bench exited with an error.
+   * - 20
+     - The march self-test at the slow corner sets the next cycle's enables at the falling edge of CLK, so RE
+       and REB would rise about 3 ns before most of its reads, against the 5 ns wake-up that the pins
+       require and a measured wake-up of 2.87 ns at fs_cold. The model has no wake-up term and the
+       transistor march runs at tt, so nothing would see it.
+     - major
+     - The self-test raises RE and REB at BIST_START, a full cycle before its first operation, and holds both
+       until after its last read. WE's priority makes its write cycles writes.
+     - Covered in the march self-test work that follows, whose logic bench fails if RE or REB falls between
+       the first and the last read. The self-test is not built yet, so nothing in this design covers it now.
+   * - 21
+     - Port B reading 15 minus port A's address always reads the other segment, so a line that must stay
+       high beside the other port's falling line in the same segment never occurs in ``critical``, ``macro``
+       or ``read_access``. With bits_checked summing both ports, port B alone would meet the locked coverage
+       rows even if port A's comparison were lost.
+     - major
+     - Port B reads port A's address with its lowest bit inverted, so both ports read one segment and, in
+       the checkerboard and its inverse, unlike data. ``read_access`` reads same-segment pairs (0 and 1, 15
+       and 14, both ways). errors and bits_checked stay port A's, and errors_b and bits_checked_b have rows of
+       their own.
+     - ``critical`` at every corner and both supplies and ``macro`` at tt, rows ``function_corners_b``,
+       ``function_corners_coverage_b``, ``function_typical_b`` and ``function_typical_coverage_b``;
+       ``read_access`` at every corner and both temperature ends with port B's rows; the ``coupling`` row of
+       the drawn column at every corner.
+   * - 22
+     - The built design with the clock stopped high after a write cycle with RE high (legal, since WE wins).
+       The bias was enabled by RE + REL and not T; a write never raises T, so with RE low and the latches
+       closed the bias and chain stayed on, 92 uA at ff_hot against the 20 uA limit, and twice that with two
+       ports.
+     - critical
+     - The enable is RE + REL and not WEL and not T (REB + RELB and not WEL and not T_B for port B): one
+       PMOS in parallel and one NMOS in series on the complement of WEL in curkey_delay_bias, so a write
+       cycle never holds the bias.
+     - Row ``bias_after_write`` on ``bias_wake`` at ff_hot (the bias alone in that state, at most 0.1 uA),
+       and the hand run ``make leakage-after-write`` on the whole macro at ff_hot, recorded in
+       :doc:`crossings`.
+   * - 23
+     - CI time. The last single-port CI took 35 minutes against the aim of 30; port B adds about 1,400
+       devices to the macro and about 40 % to the critical view, and the macro run started only after the
+       first critical runs ended, so CI would grow to 45 or 50 minutes with no estimate.
+     - major
+     - A 4-cycle probe of the two-port macro and critical view was timed before the benches were run;
+       read_access runs its port pairs as one sequence; the locked rows list the function rows first, so
+       the longest runs start first; a time over the aim is written down.
+     - The probe and the measured CI time in :doc:`timing`.

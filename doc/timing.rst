@@ -216,8 +216,10 @@ near 1.3 times the local bit line stage.
 Run time
 --------
 
-Before the benches were planned, the whole-macro and critical benches were run with their pin drive cut to
-a few cycles (``make timing`` does the four-cycle case), one ngspice thread each, on this 8-core machine.
+Before the two-port benches were run in CI, the whole-macro and critical benches were run with their pin
+drive cut to 4 and 12 cycles (``make timing`` does the four-cycle case), on the two-port netlist with the
+extracted two-port column, one ngspice thread each, side by side with other simulations on this 8-core
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -226,24 +228,23 @@ a few cycles (``make timing`` does the four-cycle case), one ngspice thread each
      - Wall time
      - Peak memory
    * - whole macro, 4 cycles, tt
-     - 56 s
-     - 3.0 GB
+     - 123 s
+     - 4.0 GB
    * - whole macro, 12 cycles, tt
-     - 116 s
-     - 3.0 GB
+     - 287 s
+     - 4.0 GB
    * - critical, 4 cycles, tt, both supplies side by side
-     - 32 s
-     - 1.7 GB each
-   * - critical, 12 cycles, ss_cold, both supplies side by side
      - 79 s
-     - 1.7 GB each
+     - 2.4 GB each
+   * - critical, 12 cycles, tt, both supplies side by side
+     - 151 s
+     - 2.4 GB each
 
-These probes ran before the PMOS were moved to the high-threshold device, which does not change the device
-count.
-
-The set-up before the first time step is about half a minute, far below the plan's worry, because the
-combined model library is used and only the needed nodes are saved. A cycle of the whole macro costs about
-7.5 s at tt.
+A cycle of the two-port macro costs about 20.5 s at tt and its set-up about 40 s, so the 96-cycle macro run
+was expected to take about 34 minutes, against 20.5 minutes for the single-port macro. A cycle of the
+critical view costs about 9 s, so each critical run was expected to take about 15 minutes at tt, against 9
+to 13 minutes before. The single-port probes, made before the PMOS were moved to the high-threshold device,
+took 56 s and 116 s for the macro and 32 s and 79 s for the critical view.
 
 CI time
 -------

@@ -32,7 +32,7 @@ set_timing_derate -late 1.05 -net_delay
 # setup to the closing edge and 0.1 ns of hold after it. RST_N is asserted at any
 # time, but its release keeps to the same window, so that recovery and removal at
 # the enable latches are timed.
-set inputs [get_ports {A[*] D[*] WE RE RST_N}]
+set inputs [get_ports {A[*] D[*] WE RE AB[*] REB RST_N}]
 set_input_delay -clock CLK -max [expr {$period - $pin_setup}] $inputs
 set_input_delay -clock CLK -min $pin_hold $inputs
 
@@ -48,14 +48,20 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y [get_ports OPEN]
 # there. That leaves 1.2 ns of the pins' 1.5 ns to curkey_ctrl, as in the
 # input_setup row of the ctrl_hold bench. The outputs must hold through the high
 # phase, while word lines and write drivers are active, so until CLK falls.
-set outputs [get_ports {AL[*] DL[*] WEL REL}]
+set outputs [get_ports {AL[*] DL[*] WEL REL ABL[*] RELB}]
 set_output_delay -clock CLK -max $ready_before_clock $outputs
 set_output_delay -clock CLK -min [expr {-$period / 2}] $outputs
 
 # Loads in pF
 # Each address bit drives an inverter and four NAND3 gates of the decoder (2.6 um2
 # of gate, about 22 fF) plus a short wire. Data bits run about 70 um along the foot
-# of the columns to one write driver each. WEL and REL enter the precharge generator.
+# of the columns to one write driver each. WEL, REL and RELB enter the precharge
+# generator and the delay biases.
 set_load 0.025 [get_ports {AL[*]}]
 set_load 0.015 [get_ports {DL[*]}]
-set_load 0.010 [get_ports {WEL REL}]
+set_load 0.010 [get_ports {WEL REL RELB}]
+
+# Port B's read decoder has only the read half of those gates (about 13 fF), but it
+# sits beside port A's decoder, further from the latches. We keep AL's 25 fF on ABL
+# as a bound until the floorplan gives the wire.
+set_load 0.025 [get_ports {ABL[*]}]

@@ -3,8 +3,8 @@
 # remove_buffers in floorplan and global placement deletes every cell that copies
 # its input unless it is dont-touch, and Yosys's keep does not set that mark.
 set delay_cells [get_cells -filter "ref_name == sky130_fd_sc_hd__dlymetal6s2s_1" *]
-if {[llength $delay_cells] != 22} {
-    error "curkey_ctrl: [llength $delay_cells] delay cells after synthesis, 22 expected"
+if {[llength $delay_cells] != 27} {
+    error "curkey_ctrl: [llength $delay_cells] delay cells after synthesis, 27 expected"
 }
 set_dont_touch $delay_cells
 puts "curkey_ctrl: dont-touch on [llength $delay_cells] delay cells"

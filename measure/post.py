@@ -28,9 +28,15 @@ NETS = {
     "keeper_enable": "xmacro.t",
 }
 
+# Port B's read path, where it differs from port A's
+NETS_B = dict(NETS, output="qb{bit}", read_word_line="xmacro.rwlb{word}", global_bit_line="xmacro.gbl_b{bit}",
+              local_bit_line="xmacro.xarray.xcolumn{bit}.lbl_b{segment}", replica="xmacro.rq_b",
+              keeper_enable="xmacro.t_b")
+PORTS = {"a": NETS, "b": NETS_B}
 
-def net(kind, **fields):
-    return NETS[kind].format(**fields)
+
+def net(kind, port="a", **fields):
+    return PORTS[port][kind].format(**fields)
 
 
 def _environment():
@@ -57,25 +63,30 @@ def _time(waves):
     return next(iter(waves.values()))
 
 
-def read_samples(waves, cycles):
+def read_samples(waves, cycles, port="a"):
     time = _time(waves)
-    reads = patterns.expected_reads(cycles)
+    reads = patterns.expected_reads(cycles, port)
     samples = []
     for index, _, _ in reads:
         instant = stimulus.sample_time(index)
-        samples.append([value_at(time, _named(waves, net("output", bit=bit)), instant) for bit in range(BITS)])
+        samples.append([value_at(time, _named(waves, net("output", port, bit=bit)), instant) for bit in range(BITS)])
     return reads, samples
 
 
 def function_figures(waves, cycles, vdd, critical_only):
-    reads, samples = read_samples(waves, cycles)
-    expected = [word for _, _, word in reads]
-    if critical_only:
-        columns = [range(BITS) if address == CRITICAL_WORD else [CRITICAL_COLUMN] for _, address, _ in reads]
-    else:
-        columns = None
-    errors, checked = patterns.compare(samples, expected, vdd, columns)
-    return {"errors": errors, "bits_checked": checked}
+    """Errors and bits checked of port A under their own names, and of port B with a _b suffix."""
+    figures = {}
+    for port, suffix in (("a", ""), ("b", "_b")):
+        reads, samples = read_samples(waves, cycles, port)
+        expected = [word for _, _, word in reads]
+        if critical_only:
+            columns = [range(BITS) if address == CRITICAL_WORD else [CRITICAL_COLUMN] for _, address, _ in reads]
+        else:
+            columns = None
+        errors, checked = patterns.compare(samples, expected, vdd, columns)
+        figures["errors" + suffix] = errors
+        figures["bits_checked" + suffix] = checked
+    return figures
 
 
 def unselected_word_line_max(waves, cycles):
@@ -85,12 +96,14 @@ def unselected_word_line_max(waves, cycles):
     for index, cycle in enumerate(cycles):
         start = stimulus.edge_time(index)
         stop = min(start + stimulus.PERIOD, time[-1])
-        for kind, op in (("read_word_line", "read"), ("write_word_line", "write")):
-            chosen = cycle.address if cycle.op == op else None
+        lines = (("read_word_line", "a", cycle.address if cycle.op == "read" and cycle.re else None),
+                 ("read_word_line", "b", cycle.address_b if cycle.op == "read" and cycle.re_b else None),
+                 ("write_word_line", "a", cycle.address if cycle.op == "write" else None))
+        for kind, port, chosen in lines:
             for word in range(patterns.WORDS):
                 if word == chosen:
                     continue
-                highest = max(highest, window_max(time, _named(waves, net(kind, word=word)), start, stop))
+                highest = max(highest, window_max(time, _named(waves, net(kind, port, word=word)), start, stop))
     return highest
 
 
@@ -115,15 +128,15 @@ def write_release_margin(waves, cycles, vdd):
     return min(margins)
 
 
-def read_access_figures(waves, cycles, vdd):
-    """Access time of every read of the critical column and the stages of each discharging read."""
+def read_access_figures(waves, cycles, vdd, port="a"):
+    """Access time of every read of the critical column through one port and the stages of each discharging read."""
     time = _time(waves)
     half = vdd / 2
     clock = _named(waves, net("clock"))
-    output = _named(waves, net("output", bit=CRITICAL_COLUMN))
-    global_line = _named(waves, net("global_bit_line", bit=CRITICAL_COLUMN))
-    replica = _named(waves, net("replica"))
-    keeper_enable = _named(waves, net("keeper_enable"))
+    output = _named(waves, net("output", port, bit=CRITICAL_COLUMN))
+    global_line = _named(waves, net("global_bit_line", port, bit=CRITICAL_COLUMN))
+    replica = _named(waves, net("replica", port))
+    keeper_enable = _named(waves, net("keeper_enable", port))
     access = []
     stages = {"t_decoder_ns": [], "t_lbl_ns": [], "t_gbl_ns": [], "t_latch_ns": []}
     windows = []
@@ -131,7 +144,7 @@ def read_access_figures(waves, cycles, vdd):
     keeper_margins = []
     t_before_fall = []
     errors = 0
-    for index, address, word in patterns.expected_reads(cycles):
+    for index, address, word in patterns.expected_reads(cycles, port):
         edge = stimulus.edge_time(index)
         clock_rise = first_crossing(time, clock, half, "rise", edge - 0.5e-9, edge + 0.5e-9)
         clock_fall = first_crossing(time, clock, half, "fall", clock_rise, clock_rise + stimulus.PERIOD)
@@ -147,8 +160,9 @@ def read_access_figures(waves, cycles, vdd):
         if settle is None:
             raise MeasureError("Q never crossed in the read of word %d" % address)
         segment = 0 if address < 8 else 1
-        word_line = first_crossing(time, _named(waves, net("read_word_line", word=address)), half, "rise", clock_rise, clock_fall)
-        local_line = _named(waves, net("local_bit_line", bit=CRITICAL_COLUMN, segment=segment))
+        word_line = first_crossing(time, _named(waves, net("read_word_line", port, word=address)), half, "rise",
+                                   clock_rise, clock_fall)
+        local_line = _named(waves, net("local_bit_line", port, bit=CRITICAL_COLUMN, segment=segment))
         bit_line = first_crossing(time, local_line, half, "fall", word_line, clock_fall)
         global_rise = first_crossing(time, global_line, half, "rise", bit_line, clock_fall)
         replica_rise = first_crossing(time, replica, half, "rise", clock_rise, clock_fall)
@@ -186,7 +200,9 @@ def figures_for(bench, folder, vdd):
         figures["unselected_wl_max_mv"] = unselected_word_line_max(waves, cycles) * 1e3
         figures["write_release_margin_ns"] = write_release_margin(waves, cycles, vdd) * 1e9
         return figures
-    return read_access_figures(waves, cycles, vdd)
+    figures = read_access_figures(waves, cycles, vdd)
+    figures.update({"%s_b" % name: value for name, value in read_access_figures(waves, cycles, vdd, "b").items()})
+    return figures
 
 
 def main(argv):

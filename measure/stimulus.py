@@ -29,22 +29,24 @@ def end_time(cycles):
 
 
 def _pin_levels(cycle, address_width=4):
-    levels = {"RE": cycle.re, "WE": cycle.we}
+    levels = {"RE": cycle.re, "WE": cycle.we, "REB": cycle.re_b}
     for bit in range(address_width):
         levels["A%d" % bit] = (cycle.address >> bit) & 1
+        levels["AB%d" % bit] = (cycle.address_b >> bit) & 1
     for bit in range(BITS):
         levels["D%d" % bit] = (cycle.data >> bit) & 1
     return levels
 
 
 def _disturbed(cycle, following):
-    """Inputs 0.3 ns after the edge: address, data and WE inverted, RE already at the next cycle's level.
+    """Inputs 0.3 ns after the edge: addresses, data and WE inverted, RE and REB already at the next cycle's level.
 
-    RE is not inverted, because a read must follow RE rising by the bias wake-up time. Taking the
-    next level early makes RE fall 0.3 ns after the last read of a burst.
+    The read enables are not inverted, because a read must follow its enable rising by the bias
+    wake-up time. Taking the next level early makes them fall 0.3 ns after the last read of a burst.
     """
     levels = {name: 1 - value for name, value in _pin_levels(cycle).items()}
     levels["RE"] = following.re if following is not None else 0
+    levels["REB"] = following.re_b if following is not None else 0
     return levels
 
 
@@ -103,13 +105,14 @@ def _format_points(points):
     return lines
 
 
-PINS = ["CLK", "RST_N", "RE", "WE", "A0", "A1", "A2", "A3"] + ["D%d" % bit for bit in range(BITS)]
+PINS = (["CLK", "RST_N", "RE", "WE", "A0", "A1", "A2", "A3"] + ["D%d" % bit for bit in range(BITS)]
+        + ["REB", "AB0", "AB1", "AB2", "AB3"])
 
 # Static delay code, a parameter so that a run can override it (signoff sim ... --at delay_code=0,1,2,3)
 DELAY_PINS = (("DLY0", "{vdd*(delay_code-2*floor(delay_code/2))}"), ("DLY1", "{vdd*floor(delay_code/2)}"))
 
 
-CHAIN_NODES = ["xmacro.xchain.%s_%s" % (side, stage) for side in ("t", "tb")
+CHAIN_NODES = ["xmacro.%s.%s_%s" % (chain, side, stage) for chain in ("xchain", "xchain_b") for side in ("t", "tb")
                for stage in ("stage1", "stage2", "stage3", "stage4", "buffer")]
 
 # Leakage states of the leakage sequence, in order, and the averaging window at the end of each
@@ -120,7 +123,7 @@ LEAKAGE_SETTLE = 10e-9
 
 
 def stopped_windows(cycles):
-    """(start, end) of the averaging window at the end of each stretch with the clock stopped and RE low.
+    """(start, end) of the averaging window at the end of each stretch with the clock stopped and both read enables low.
 
     A stretch is a run of equal stop or stop_high cycles. Its window ends LEAKAGE_GAP before the pins
     change again (or before the end of the run) and must start at least LEAKAGE_SETTLE after the
@@ -133,7 +136,7 @@ def stopped_windows(cycles):
         last = index
         while last + 1 < len(cycles) and cycles[last + 1] == cycle:
             last += 1
-        if cycle.op in ("stop", "stop_high") and not cycle.re:
+        if cycle.op in ("stop", "stop_high") and not cycle.re and not cycle.re_b:
             quiet = edge_time(index) - SETUP
             end = edge_time(last + 1) - SETUP - LEAKAGE_GAP
             start = end - LEAKAGE_WINDOW
@@ -190,7 +193,7 @@ def main(argv):
         cycles = sequence()
         extra = ()
         # A cut leakage sequence gets no windows, so that its deck fails rather than measure the wrong stretch.
-        if name == "leakage":
+        if name.startswith("leakage"):
             extra = chain_mid_rail() + (leakage_windows(cycles) if limit is None else [])
         write_include(cycles[:limit], os.path.join(argv[1], "%s.spice" % name), name, extra)
     return 0

@@ -125,10 +125,13 @@ module curkey_model #(
     logic [15:0] data;
     logic        write_enable;
     logic        read_enable;
+    logic [3:0]  address_b;
+    logic        read_enable_b;
 
+    // Port B has no pins on the model yet, so its address and enable are held low
     curkey_ctrl latches (
-        .OPEN(open_latches), .RST_N(RST_N), .A(A), .D(D), .WE(WE), .RE(RE),
-        .AL(address), .DL(data), .WEL(write_enable), .REL(read_enable)
+        .OPEN(open_latches), .RST_N(RST_N), .A(A), .D(D), .WE(WE), .RE(RE), .AB(4'b0000), .REB(1'b0),
+        .AL(address), .DL(data), .WEL(write_enable), .REL(read_enable), .ABL(address_b), .RELB(read_enable_b)
     );
 
     // Open signal of the precharge generator

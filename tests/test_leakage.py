@@ -58,9 +58,22 @@ def test_no_pin_moves_in_a_window_and_read_enable_is_low():
 def test_clock_stays_high_after_the_read():
     cycles = patterns.leakage_clock_high_cycles()
     read = next(index for index, cycle in enumerate(cycles) if cycle.op == "read")
-    assert cycles[read].address == 0 and cycles[read - 1] == Cycle("stop", re=1)
+    assert cycles[read].address == 0 and cycles[read - 1] == Cycle("stop", re=1, re_b=1)
     points = stimulus.pwl_points(stimulus.pin_events(cycles), "CLK")
     assert points[-1] == (pytest.approx(stimulus.edge_time(read) + stimulus.EDGE / 2), 1)
+
+
+def test_clock_stays_high_after_a_write_with_both_read_enables_high():
+    cycles = patterns.leakage_clock_high_cycles(last="write")
+    write = max(index for index, cycle in enumerate(cycles) if cycle.op == "write")
+    assert cycles[write - 1].op == "read" and cycles[write].re and cycles[write].re_b and cycles[write].we
+    events = stimulus.pin_events(cycles)
+    assert stimulus.pwl_points(events, "CLK")[-1] == (pytest.approx(stimulus.edge_time(write) + stimulus.EDGE / 2), 1)
+    for pin in ("RE", "REB", "WE"):
+        assert stimulus.pwl_points(events, pin)[-1][1] == 0
+    assert len(stimulus.stopped_windows(cycles)) == 3
+    with pytest.raises(ValueError):
+        patterns.leakage_clock_high_cycles(last="idle")
 
 
 def test_clock_falls_as_before_when_it_is_not_held():
@@ -102,8 +115,8 @@ def test_leakage_include_sets_nothing_inside_the_column(tmp_path):
     assert stimulus.main(["stimulus", str(tmp_path)]) == 0
     text = (tmp_path / "leakage.spice").read_text()
     initial = [line for line in text.splitlines() if line.startswith(".ic")]
-    assert len(initial) == 10
-    assert all("xmacro.xchain." in line for line in initial)
+    assert len(initial) == 20
+    assert all("xmacro.xchain." in line or "xmacro.xchain_b." in line for line in initial)
     assert ".param zeros_from=187.5000n zeros_to=197.5000n" in text
     assert ".param high_from=427.5000n high_to=437.5000n" in text
     assert ".param tstop=440n" in text

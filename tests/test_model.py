@@ -1,5 +1,7 @@
+import importlib.util
 import math
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -296,3 +298,108 @@ def test_model_refuses_a_garbled_file(tmp_path):
     assert code != 0
     with pytest.raises(MeasureError):
         model.model_log_values(output)
+
+
+# Block decks against the fixed port lists
+def numbered(name, count):
+    return ["%s%d" % (name, n) for n in range(count)]
+
+
+INTERFACES = {
+    "curkey_precharge_gen": ["CLK", "REL", "WEL", "RQ", "WQ", "RELB", "RQ_B", "PREB", "LE", "RCLK", "WCLK", "WDRV",
+                             "OPEN", "PREB_B", "LE_B", "RCLK_B", "VDD", "VSS"],
+    "curkey_decoder": numbered("A", 4) + ["RCLK", "WCLK"] + numbered("RWL", 16) + numbered("WWL", 16)
+    + ["RQ", "RQB", "WQ", "VDD", "VSS"],
+    "curkey_read_decoder": numbered("A", 4) + ["RCLK"] + numbered("RWL", 16) + ["RQ", "RQB", "VDD", "VSS"],
+    "curkey_delay_bias": ["RE", "REL", "WEL", "T", "VBN", "VBP", "VDD", "VSS"],
+    "curkey_delay_chain": ["RQ", "RQB", "VBN", "VBP", "DLY0", "DLY1", "T", "TB", "VDD", "VSS"],
+    "curkey_column": numbered("RWL", 16) + numbered("RWLB", 16) + numbered("WWL", 16)
+    + ["WBL", "WBLB", "PREB", "T", "TB", "PREB_B", "T_B", "TB_B", "GBL", "GBL_B", "VDD", "VSS"],
+    "curkey_write_driver": ["D", "WDRV", "WBL", "WBLB", "VDD", "VSS"],
+    "curkey_out_latch": ["D", "LE", "Q", "VDD", "VSS"],
+    "curkey_ctrl": ["OPEN", "RST_N"] + numbered("A", 4) + numbered("D", 16) + ["WE", "RE"] + numbered("AB", 4)
+    + ["REB"] + numbered("AL", 4) + numbered("DL", 16) + ["WEL", "REL"] + numbered("ABL", 4) + ["RELB", "VDD", "VSS"],
+}
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def instances(deck):
+    """Each instance of a listed block as (name, block, {port: node})."""
+    found = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] in INTERFACES:
+            ports = INTERFACES[words[-1]]
+            assert len(words) - 2 == len(ports), "%s connects %d nodes, %s has %d ports" % (
+                words[0], len(words) - 2, words[-1], len(ports))
+            found.append((words[0], words[-1], dict(zip(ports, words[1:-1]))))
+    return found
+
+
+def decks():
+    bench = model_bench()
+    paths = {"header": "header.spice", "netlist": "netlist.spice"}
+    edge = {net: ((0.4e-9, 0.1e-9), (0.3e-9, 0.1e-9)) for net in model.DECODER_NETS}
+    return {"decoder": bench.decoder_deck(paths), "column": bench.column_deck(paths, {0: edge, 15: edge}),
+            "logic": bench.logic_deck(paths)}
+
+
+def test_decoder_deck_holds_both_ports_with_port_b_idle():
+    found = {name: (block, ports) for name, block, ports in instances(decks()["decoder"])}
+    assert sorted(block for block, _ in found.values()) == sorted(
+        ["curkey_precharge_gen", "curkey_decoder", "curkey_read_decoder", "curkey_delay_bias", "curkey_delay_bias",
+         "curkey_delay_chain", "curkey_delay_chain"])
+    precharge = found["xprecharge"][1]
+    read_decoder = found["xdecoder_b"][1]
+    bias_b = found["xbias_b"][1]
+    chain_b = found["xchain_b"][1]
+    assert read_decoder["RCLK"] == precharge["RCLK_B"]
+    assert read_decoder["RQ"] == precharge["RQ_B"] == chain_b["RQ"]
+    assert read_decoder["RQB"] == chain_b["RQB"]
+    assert (bias_b["VBN"], bias_b["VBP"], bias_b["T"]) == (chain_b["VBN"], chain_b["VBP"], chain_b["T"])
+    assert bias_b["WEL"] == precharge["WEL"] == found["xbias"][1]["WEL"]
+
+    # Port B on port A's supplies, so its standby current is counted
+    for name in ("xdecoder", "xchain"):
+        assert found[name + "_b"][1]["VDD"] == found[name][1]["VDD"]
+    assert bias_b["VDD"] == found["xbias"][1]["VDD"]
+
+    # Port B's enables and address tied low
+    deck = decks()["decoder"]
+    for node in [read_decoder["A%d" % bit] for bit in range(4)] + [bias_b["RE"], bias_b["REL"], precharge["RELB"]]:
+        assert re.search(r"^r\S+ %s 0 \S+$" % node, deck, re.MULTILINE), node
+
+
+def test_column_deck_keeps_port_b_idle():
+    deck = decks()["column"]
+    (_, _, column), = [found for found in instances(deck) if found[1] == "curkey_column"]
+    idle = column["RWL1"]
+    assert [column["RWLB%d" % n] for n in range(16)] == [idle] * 16
+    assert column["RWL0"] != idle and column["RWL15"] != idle
+    for port in ("PREB_B", "T_B"):
+        assert re.search(r"^r\S+ %s 0 \S+$" % column[port], deck, re.MULTILINE), port
+    assert re.search(r"^r\S+ (\S+) %s \S+$" % column["TB_B"], deck, re.MULTILINE)
+
+
+def test_logic_deck_ties_the_new_pins_low_and_leaves_the_outputs_open():
+    deck = decks()["logic"]
+    (_, _, ctrl), = instances(deck)
+    for port in numbered("AB", 4) + ["REB"]:
+        assert re.search(r"^r\S+ %s 0 \S+$" % ctrl[port], deck, re.MULTILINE), port
+    for port in numbered("ABL", 4) + ["RELB"]:
+        assert sum(line.split().count(ctrl[port]) for line in deck.splitlines()) == 1, port
+
+
+def test_generated_ctrl_netlist_has_the_fixed_port_order():
+    path = "build/ctrl/curkey_ctrl.spice"
+    if not os.path.isfile(path):
+        pytest.skip("make ctrl has not been run")
+    with open(path) as handle:
+        header = next(line for line in handle if line.lower().startswith(".subckt"))
+    assert header.split()[2:] == INTERFACES["curkey_ctrl"]

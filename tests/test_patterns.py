@@ -12,6 +12,36 @@ def test_patterns_cover_every_cell_three_times():
     assert sum(16 for _, _, word in reads if word is not None) == 768
 
 
+def test_port_b_reads_every_word_beside_port_a():
+    cycles = patterns.pattern_cycles()
+    reads_a = expected_reads(cycles)
+    reads_b = expected_reads(cycles, "b")
+    assert len(reads_b) == 48
+    assert sorted(address for _, address, _ in reads_b) == sorted(address for _, address, _ in reads_a)
+    for (index, address, word), (index_b, address_b, word_b) in zip(reads_a, reads_b):
+        assert index == index_b and address_b == address ^ 1 and address_b // 8 == address // 8
+    first = reads_a[0]
+    assert reads_b[0][2] == patterns.checkerboard(1) and first[2] ^ reads_b[0][2] == MASK
+
+
+def test_expected_reads_of_one_port_only():
+    cycles = [Cycle("write", 2, 0x00FF, we=1), Cycle("write", 5, 0xFF00, we=1),
+              Cycle("read", 2, re=1, address_b=5, re_b=1), Cycle("read", 5, re=1), Cycle("read", 0, address_b=2, re_b=1)]
+    assert expected_reads(cycles) == [(2, 2, 0x00FF), (3, 5, 0xFF00)]
+    assert expected_reads(cycles, "b") == [(2, 5, 0xFF00), (4, 2, 0x00FF)]
+    with pytest.raises(ValueError):
+        expected_reads(cycles, "c")
+
+
+def test_read_access_pairs_unlike_words_of_one_segment_both_ways():
+    cycles = patterns.read_access_cycles()
+    pairs = [(address, address_b, word, word_b) for (_, address, word), (_, address_b, word_b)
+             in zip(expected_reads(cycles), expected_reads(cycles, "b"))]
+    unlike = [(a, b) for a, b, word, word_b in pairs if a // 8 == b // 8 and word ^ word_b == MASK]
+    assert (0, 1) in unlike and (1, 0) in unlike and (15, 14) in unlike and (14, 15) in unlike
+    assert (15, 15, MASK, MASK) in pairs
+
+
 def test_checkerboard_and_inverse_differ_in_every_bit():
     for word in range(16):
         assert patterns.checkerboard(word) ^ patterns.inverse_checkerboard(word) == MASK
@@ -72,6 +102,17 @@ def test_disturbance_comes_at_the_hold_limit_and_read_enable_follows_the_next_cy
     assert late["RE"] == 0
 
 
+def test_port_b_pins_follow_their_own_cycle_fields():
+    cycles = [Cycle("read", 3, re=1, address_b=6, re_b=1, disturb=True), Cycle("write", 4, 0, we=1), Cycle("idle")]
+    events = stimulus.pin_events(cycles)
+    early = {name: level for time, name, level in events if time == pytest.approx(8.5e-9)}
+    assert (early["AB0"], early["AB1"], early["AB2"], early["REB"]) == (0, 1, 1, 1)
+    assert (early["A0"], early["A1"], early["A2"]) == (1, 1, 0)
+    late = {name: level for time, name, level in events if time == pytest.approx(10.3e-9)}
+    assert (late["AB0"], late["AB1"], late["AB2"]) == (1, 0, 0)
+    assert late["REB"] == 0
+
+
 def test_delay_code_is_a_parameter_with_the_default_code(tmp_path):
     path = tmp_path / "drive.spice"
     stimulus.write_include([Cycle("idle")], str(path), "probe")
@@ -85,4 +126,5 @@ def test_leakage_start_puts_the_chain_at_mid_rail():
     lines = stimulus.chain_mid_rail()
     assert ".ic v(xmacro.xchain.t_stage1)={vdd/2}" in lines
     assert ".ic v(xmacro.xchain.tb_buffer)={vdd/2}" in lines
-    assert len(lines) == 11
+    assert ".ic v(xmacro.xchain_b.t_stage1)={vdd/2}" in lines
+    assert len(lines) == 21

@@ -86,3 +86,50 @@ def test_post_with_no_waveform_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert post.main(["post", "macro"]) == 1
+
+
+PORT_B_NAMES = {"v(xmacro.rwl0)": "v(xmacro.rwlb0)", "v(xmacro.xarray.xcolumn15.lbl0)": "v(xmacro.xarray.xcolumn15.lbl_b0)",
+                "v(xmacro.gbl15)": "v(xmacro.gbl_b15)", "v(xmacro.rq)": "v(xmacro.rq_b)", "v(xmacro.t)": "v(xmacro.t_b)",
+                "v(q15)": "v(qb15)"}
+
+
+def two_port_reads(access_a, access_b):
+    """Both ports reading word 0, each port's nets from its own synthetic read."""
+    waves, cycles = synthetic_reads(access_a, (0.2e-9,) * len(access_a))
+    waves_b, _ = synthetic_reads(access_b, (0.3e-9,) * len(access_b))
+    for name, name_b in PORT_B_NAMES.items():
+        waves[name_b] = waves_b[name]
+    cycles = [Cycle(cycle.op, cycle.address, cycle.data, re=cycle.re, we=cycle.we, re_b=cycle.re) for cycle in cycles]
+    return waves, cycles
+
+
+@pytest.mark.parametrize("access_a, access_b", [((1.0e-9, 1.1e-9), (1.4e-9, 1.2e-9)), ((1.4e-9, 1.2e-9), (1.0e-9, 1.1e-9))])
+def test_each_port_is_measured_on_its_own_nets(access_a, access_b):
+    waves, cycles = two_port_reads(access_a, access_b)
+    figures = post.read_access_figures(waves, cycles, VDD)
+    figures_b = post.read_access_figures(waves, cycles, VDD, "b")
+    assert figures["t_access_ns"] == pytest.approx(max(access_a) * 1e9, abs=0.01)
+    assert figures_b["t_access_ns"] == pytest.approx(max(access_b) * 1e9, abs=0.01)
+    assert figures["t_lbl_ns"] == pytest.approx(0.2, abs=0.01)
+    assert figures_b["t_lbl_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_port_b_is_missing_a_net():
+    waves, cycles = two_port_reads((1.0e-9,), (1.0e-9,))
+    del waves["v(xmacro.t_b)"]
+    assert post.read_access_figures(waves, cycles, VDD)["t_access_ns"] == pytest.approx(1.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        post.read_access_figures(waves, cycles, VDD, "b")
+
+
+def test_function_figures_count_each_port_apart():
+    cycles = [Cycle("write", 0, 0xFFFF, we=1), Cycle("read", 0, re=1, address_b=0, re_b=1), Cycle("idle")]
+    time = np.linspace(0, stimulus.end_time(cycles), 2001)
+    waves = {"time": time}
+    for bit in range(16):
+        waves["v(q%d)" % bit] = np.full_like(time, VDD)
+        waves["v(qb%d)" % bit] = np.full_like(time, VDD)
+    waves["v(qb3)"] = np.zeros_like(time)
+    figures = post.function_figures(waves, cycles, VDD, critical_only=False)
+    assert (figures["errors"], figures["bits_checked"]) == (0, 16)
+    assert (figures["errors_b"], figures["bits_checked_b"]) == (1, 16)

@@ -11,14 +11,19 @@ C {devices/ipin.sym} -200 -1160 0 0 {name=p2 lab=REL}
 C {devices/ipin.sym} -200 -1120 0 0 {name=p3 lab=WEL}
 C {devices/ipin.sym} -200 -1080 0 0 {name=p4 lab=RQ}
 C {devices/ipin.sym} -200 -1040 0 0 {name=p5 lab=WQ}
-C {devices/opin.sym} -200 -1000 0 0 {name=p6 lab=PREB}
-C {devices/opin.sym} -200 -960 0 0 {name=p7 lab=LE}
-C {devices/opin.sym} -200 -920 0 0 {name=p8 lab=RCLK}
-C {devices/opin.sym} -200 -880 0 0 {name=p9 lab=WCLK}
-C {devices/opin.sym} -200 -840 0 0 {name=p10 lab=WDRV}
-C {devices/opin.sym} -200 -800 0 0 {name=p11 lab=OPEN}
-C {devices/iopin.sym} -200 -760 0 0 {name=p12 lab=VDD}
-C {devices/iopin.sym} -200 -720 0 0 {name=p13 lab=VSS}
+C {devices/ipin.sym} -200 -1000 0 0 {name=p6 lab=RELB}
+C {devices/ipin.sym} -200 -960 0 0 {name=p7 lab=RQ_B}
+C {devices/opin.sym} -200 -920 0 0 {name=p8 lab=PREB}
+C {devices/opin.sym} -200 -880 0 0 {name=p9 lab=LE}
+C {devices/opin.sym} -200 -840 0 0 {name=p10 lab=RCLK}
+C {devices/opin.sym} -200 -800 0 0 {name=p11 lab=WCLK}
+C {devices/opin.sym} -200 -760 0 0 {name=p12 lab=WDRV}
+C {devices/opin.sym} -200 -720 0 0 {name=p13 lab=OPEN}
+C {devices/opin.sym} -200 -680 0 0 {name=p14 lab=PREB_B}
+C {devices/opin.sym} -200 -640 0 0 {name=p15 lab=LE_B}
+C {devices/opin.sym} -200 -600 0 0 {name=p16 lab=RCLK_B}
+C {devices/iopin.sym} -200 -560 0 0 {name=p17 lab=VDD}
+C {devices/iopin.sym} -200 -520 0 0 {name=p18 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -1200 0 0 {name=MPWRITEB L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -1170 0 1 {name=l14 sig_type=std_logic lab=WELB}
 C {devices/lab_pin.sym} 220 -1230 0 1 {name=l15 sig_type=std_logic lab=VDD}
@@ -204,19 +209,19 @@ C {devices/lab_pin.sym} 1780 30 0 1 {name=l134 sig_type=std_logic lab=OPEN}
 C {devices/lab_pin.sym} 1780 -30 0 1 {name=l135 sig_type=std_logic lab=OPEN_stack1}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l136 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l137 sig_type=std_logic lab=VDD}
-T {3-stack, rises in precharge} 1870 -20 0 0 0.25 0.25 {}
+T {4-stack, rises in precharge} 1870 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1760 200 0 0 {name=MPOPEN1 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1780 230 0 1 {name=l138 sig_type=std_logic lab=OPEN_stack1}
 C {devices/lab_pin.sym} 1780 170 0 1 {name=l139 sig_type=std_logic lab=OPEN_stack2}
 C {devices/lab_pin.sym} 1740 200 0 0 {name=l140 sig_type=std_logic lab=RQ}
 C {devices/lab_pin.sym} 1780 200 0 1 {name=l141 sig_type=std_logic lab=VDD}
-T {3-stack, rises in precharge} 1870 180 0 0 0.25 0.25 {}
+T {4-stack, rises in precharge} 1870 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2280 -1200 0 0 {name=MPOPEN2 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -1170 0 1 {name=l142 sig_type=std_logic lab=OPEN_stack2}
-C {devices/lab_pin.sym} 2300 -1230 0 1 {name=l143 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2300 -1230 0 1 {name=l143 sig_type=std_logic lab=OPEN_stack3}
 C {devices/lab_pin.sym} 2260 -1200 0 0 {name=l144 sig_type=std_logic lab=WQ}
 C {devices/lab_pin.sym} 2300 -1200 0 1 {name=l145 sig_type=std_logic lab=VDD}
-T {3-stack, rises in precharge} 2390 -1220 0 0 0.25 0.25 {}
+T {4-stack, rises in precharge} 2390 -1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 -1000 0 0 {name=MNOPEN0 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -1030 0 1 {name=l146 sig_type=std_logic lab=OPEN}
 C {devices/lab_pin.sym} 2300 -970 0 1 {name=l147 sig_type=std_logic lab=VSS}
@@ -235,3 +240,111 @@ C {devices/lab_pin.sym} 2300 -570 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2260 -600 0 0 {name=l156 sig_type=std_logic lab=WQ}
 C {devices/lab_pin.sym} 2300 -600 0 1 {name=l157 sig_type=std_logic lab=VSS}
 T {replica hold, slow is fine} 2390 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2280 -400 0 0 {name=MPOPEN3 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -370 0 1 {name=l200 sig_type=std_logic lab=OPEN_stack3}
+C {devices/lab_pin.sym} 2300 -430 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2260 -400 0 0 {name=l202 sig_type=std_logic lab=RQ_B}
+C {devices/lab_pin.sym} 2300 -400 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {4-stack, rises in precharge} 2390 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -200 0 0 {name=MNOPEN3 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -230 0 1 {name=l204 sig_type=std_logic lab=OPEN}
+C {devices/lab_pin.sym} 2300 -170 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2260 -200 0 0 {name=l206 sig_type=std_logic lab=RQ_B}
+C {devices/lab_pin.sym} 2300 -200 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {replica hold, slow is fine} 2390 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2280 0 0 0 {name=MPREADB0_B L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2300 30 0 1 {name=l208 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 2300 -30 0 1 {name=l209 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2260 0 0 0 {name=l210 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 2300 0 0 1 {name=l211 sig_type=std_logic lab=VDD}
+T {precharge-phase rise only} 2390 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2280 200 0 0 {name=MPREADB1_B L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2300 230 0 1 {name=l212 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 2300 170 0 1 {name=l213 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2260 200 0 0 {name=l214 sig_type=std_logic lab=RELB}
+C {devices/lab_pin.sym} 2300 200 0 1 {name=l215 sig_type=std_logic lab=VDD}
+T {precharge-phase rise only} 2390 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -1200 0 0 {name=MPREADB2_B L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -1170 0 1 {name=l216 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 2820 -1230 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2780 -1200 0 0 {name=l218 sig_type=std_logic lab=WELB}
+C {devices/lab_pin.sym} 2820 -1200 0 1 {name=l219 sig_type=std_logic lab=VDD}
+T {precharge-phase rise only} 2910 -1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -1000 0 0 {name=MNREADB0_B L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -1030 0 1 {name=l220 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 2820 -970 0 1 {name=l221 sig_type=std_logic lab=RCLKB_B_stack1}
+C {devices/lab_pin.sym} 2780 -1000 0 0 {name=l222 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 2820 -1000 0 1 {name=l223 sig_type=std_logic lab=VSS}
+T {3-stack, fast RCLK_B rise} 2910 -1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -800 0 0 {name=MNREADB1_B L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -830 0 1 {name=l224 sig_type=std_logic lab=RCLKB_B_stack1}
+C {devices/lab_pin.sym} 2820 -770 0 1 {name=l225 sig_type=std_logic lab=RCLKB_B_stack2}
+C {devices/lab_pin.sym} 2780 -800 0 0 {name=l226 sig_type=std_logic lab=RELB}
+C {devices/lab_pin.sym} 2820 -800 0 1 {name=l227 sig_type=std_logic lab=VSS}
+T {3-stack, fast RCLK_B rise} 2910 -820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -600 0 0 {name=MNREADB2_B L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -630 0 1 {name=l228 sig_type=std_logic lab=RCLKB_B_stack2}
+C {devices/lab_pin.sym} 2820 -570 0 1 {name=l229 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2780 -600 0 0 {name=l230 sig_type=std_logic lab=WELB}
+C {devices/lab_pin.sym} 2820 -600 0 1 {name=l231 sig_type=std_logic lab=VSS}
+T {3-stack, fast RCLK_B rise} 2910 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -400 0 0 {name=MPREAD_B L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -370 0 1 {name=l232 sig_type=std_logic lab=RCLK_B}
+C {devices/lab_pin.sym} 2820 -430 0 1 {name=l233 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2780 -400 0 0 {name=l234 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 2820 -400 0 1 {name=l235 sig_type=std_logic lab=VDD}
+T {10 predecoder NAND3s, ~70 fF} 2910 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=MNREAD_B L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -230 0 1 {name=l236 sig_type=std_logic lab=RCLK_B}
+C {devices/lab_pin.sym} 2820 -170 0 1 {name=l237 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2780 -200 0 0 {name=l238 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 2820 -200 0 1 {name=l239 sig_type=std_logic lab=VSS}
+T {RCLK_B fall, not critical} 2910 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 0 0 0 {name=MPLATCH_B L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l240 sig_type=std_logic lab=LE_B}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l241 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l242 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 2820 0 0 1 {name=l243 sig_type=std_logic lab=VDD}
+T {16 latch enables + 15 fF} 2910 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 200 0 0 {name=MNLATCH_B L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 170 0 1 {name=l244 sig_type=std_logic lab=LE_B}
+C {devices/lab_pin.sym} 2820 230 0 1 {name=l245 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2780 200 0 0 {name=l246 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 2820 200 0 1 {name=l247 sig_type=std_logic lab=VSS}
+T {16 latch enables + 15 fF} 2910 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3320 -1200 0 0 {name=MPPRECHARGE0_B L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3340 -1170 0 1 {name=l248 sig_type=std_logic lab=PREBN_B}
+C {devices/lab_pin.sym} 3340 -1230 0 1 {name=l249 sig_type=std_logic lab=PREBN_B_stack1}
+C {devices/lab_pin.sym} 3300 -1200 0 0 {name=l250 sig_type=std_logic lab=RCLK_B}
+C {devices/lab_pin.sym} 3340 -1200 0 1 {name=l251 sig_type=std_logic lab=VDD}
+T {series pair, 2x for stack} 3430 -1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3320 -1000 0 0 {name=MPPRECHARGE1_B L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3340 -970 0 1 {name=l252 sig_type=std_logic lab=PREBN_B_stack1}
+C {devices/lab_pin.sym} 3340 -1030 0 1 {name=l253 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3300 -1000 0 0 {name=l254 sig_type=std_logic lab=RQ_B}
+C {devices/lab_pin.sym} 3340 -1000 0 1 {name=l255 sig_type=std_logic lab=VDD}
+T {series pair, 2x for stack} 3430 -1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 -800 0 0 {name=MNPRECHARGE0_B L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3340 -830 0 1 {name=l256 sig_type=std_logic lab=PREBN_B}
+C {devices/lab_pin.sym} 3340 -770 0 1 {name=l257 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3300 -800 0 0 {name=l258 sig_type=std_logic lab=RCLK_B}
+C {devices/lab_pin.sym} 3340 -800 0 1 {name=l259 sig_type=std_logic lab=VSS}
+T {fast PREB_B rise, 12 um load} 3430 -820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 -600 0 0 {name=MNPRECHARGE1_B L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3340 -630 0 1 {name=l260 sig_type=std_logic lab=PREBN_B}
+C {devices/lab_pin.sym} 3340 -570 0 1 {name=l261 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3300 -600 0 0 {name=l262 sig_type=std_logic lab=RQ_B}
+C {devices/lab_pin.sym} 3340 -600 0 1 {name=l263 sig_type=std_logic lab=VSS}
+T {fast PREB_B rise, 12 um load} 3430 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3320 -400 0 0 {name=MPPRECHARGE_B L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3340 -370 0 1 {name=l264 sig_type=std_logic lab=PREB_B}
+C {devices/lab_pin.sym} 3340 -430 0 1 {name=l265 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3300 -400 0 0 {name=l266 sig_type=std_logic lab=PREBN_B}
+C {devices/lab_pin.sym} 3340 -400 0 1 {name=l267 sig_type=std_logic lab=VDD}
+T {32 precharge gates + 15 fF} 3430 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 -200 0 0 {name=MNPRECHARGE_B L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3340 -230 0 1 {name=l268 sig_type=std_logic lab=PREB_B}
+C {devices/lab_pin.sym} 3340 -170 0 1 {name=l269 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3300 -200 0 0 {name=l270 sig_type=std_logic lab=PREBN_B}
+C {devices/lab_pin.sym} 3340 -200 0 1 {name=l271 sig_type=std_logic lab=VSS}
+T {fall after replica, 80 fF} 3430 -220 0 0 0.25 0.25 {}

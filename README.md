@@ -1,30 +1,33 @@
 # Curkey
 
 Curkey is a 16-word by 16-bit register-file macro for a SKY130 automotive microcontroller, designed at
-transistor level on the kit's 1.8 V devices. It has one write port and one read port that share the clock, so
-every cycle is a write, a read or idle. The read path is dynamic: each bit column is split into two local bit
-lines of eight 8T read stacks, each with a forced keeper, and the two lines meet in a static NAND2 that drives
-the global bit line into an output latch. The forced keeper is held off by a PMOS and cut from its feedback
-inverter by a transmission gate while T is low, so a selected stack discharges its line with no contention.
-T and TB are copies of the decoder's replica word line, delayed by a current-starved chain.
+transistor level on the kit's 1.8 V devices. It has one write port and two read ports, A and B, that share
+the clock, so every cycle is a write, a read on one or both ports at any two addresses, or idle. The read path
+is dynamic: each bit column is split into two segments of eight 10T cells, and each segment has one local bit
+line for each port, each with a forced keeper. The two local bit lines of a port meet in a static NAND2 that
+drives that port's global bit line into an output latch. The forced keeper is held off by a PMOS and cut from
+its feedback inverter by a transmission gate while T is low, so a selected stack discharges its line with no
+contention. T and TB are copies of the decoder's replica word line, delayed by a current-starved chain; each
+port has its own decoder, replica row, chain and bias.
 
 ```
-            A[3:0] D[15:0] WE RE RST_N                     DLY[1:0]
-                  |                                            |
-          +-------v--------+   OPEN   +-----------------+  +---v-------------+
- CLK ---->| curkey_ctrl    |<---------| precharge_gen   |  | delay_bias      |<-- RE
-          | input latches  |--------->| PREB LE RCLK    |  | VBN VBP         |
-          +---+--------+---+ WEL REL  | WCLK WDRV       |  +---+-------------+
-              | AL     | DL           +--+----------+---+      |
-          +---v------+ |    RCLK WCLK    |          |     +----v------------+
-          | decoder  |<-+----------------+          |     | delay_chain     |
-          | NAND-NOR |-- RQ RQB ------------------------->| RQ->T, RQB->TB  |
-          +---+------+ |                 PREB       |     +----+------------+
-              | RWL WWL|                   |        | LE WDRV  | T TB
-          +---v--------v-------------------v--------v----------v-----------+
-          | 16 columns: 16 x 8T cells, 2 local bit lines with forced keepers,|
-          | NAND2 global bit-line driver, write driver, output latch -> Q   |
-          +------------------------------------------------------------------+
+      A[3:0] D[15:0] WE RE AB[3:0] REB RST_N                         DLY[1:0]
+                    |                                                    |
+          +---------v-------+   OPEN   +-----------------+     +--------v--------+
+ CLK ---->| curkey_ctrl     |<---------| precharge_gen   |     | delay_bias x2   |<-- RE, REB
+          | input latches   |--------->| PREB LE RCLK    |     | VBN VBP, A and B|
+          +--+------+-----+-+ WEL REL  | WCLK WDRV       |     +--------+--------+
+             | AL   | ABL | DL  RELB   | PREB_B LE_B     |              |
+             |      |     |            | RCLK_B          |     +--------v--------+
+         +---v----+ +v---------+       +--+----------+---+     | delay_chain x2  |
+         |decoder | |read      |<-- RCLK WCLK RCLK_B   |       | RQ->T, RQB->TB  |
+         |NAND-NOR| |decoder B |-- RQ RQB, RQ_B RQB_B ---------->| RQ_B->T_B ...   |
+         +---+----+ +----+-----+              |        |       +--------+--------+
+             | RWL WWL   | RWLB      PREB PREB_B  LE LE_B WDRV          | T TB T_B TB_B
+         +---v-----------v-------------------v--------v------------------v--------+
+         | 16 columns: 16 x 10T cells, 4 local bit lines with forced keepers,     |
+         | 2 NAND2 global bit-line drivers, write driver, output latches -> Q, QB |
+         +------------------------------------------------------------------------+
 ```
 
 ## Results
