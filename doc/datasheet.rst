@@ -1,12 +1,14 @@
 Curkey datasheet
 ================
 
-Curkey is a 16-word by 16-bit register file for SKY130 at 1.8 V, with one write port and one read port on a
-shared clock. The read path is dynamic. Each bit column has two local bit lines of eight 8T read stacks, each
-line with a forced keeper, and a static NAND2 that drives the global bit line into a transparent output latch.
-The forced keeper is held off while T is low, so a selected stack discharges its line with no contention. T
-and TB come from a current-starved delay chain that follows the decoder's replica word line, and the chain's
-bias runs only while RE is high.
+Curkey is a 16-word by 16-bit register file for SKY130 at 1.8 V, with one write port and two read ports, A
+and B, on a shared clock. In each cycle it writes one word, or reads one word on each enabled read port, at
+any two addresses, the same one included. The read path is dynamic. Each bit column has two segments of eight
+10T cells, each segment has one local bit line for each port with a forced keeper, and each port has a static
+NAND2 that drives its global bit line into a transparent output latch. The forced keeper is held off while T
+is low, so a selected stack discharges its line with no contention. T and TB come from a current-starved
+delay chain that follows the port's replica word line, and each port's chain bias runs only while its read
+enable is high.
 
 Pins
 ----
@@ -23,27 +25,36 @@ Pins
      - clock, 100 MHz nominal. The high phase reads or writes, the low phase precharges.
    * - RST_N
      - in
-     - asynchronous reset, active low. It clears the latched WE and RE, so nothing is written or read
+     - asynchronous reset, active low. It clears the latched WE, RE and REB, so nothing is written or read
        while it is low.
    * - RE
      - in
-     - read enable. It also enables the delay-chain bias, so it must rise one precharge phase (5 ns)
-       before the rising edge of the first read.
+     - port A's read enable. It also enables port A's delay-chain bias, so it must rise one precharge phase
+       (5 ns) before the rising edge of port A's first read.
    * - WE
      - in
-     - write enable. WE wins when both enables are high.
+     - write enable. WE wins over both read enables, so a write cycle reads neither port.
    * - A[3:0]
      - in
-     - word address
+     - port A's word address, and the address of a write
    * - D[15:0]
      - in
      - write data
+   * - REB
+     - in
+     - port B's read enable, with the same wake-up rule for port B's bias as RE
+   * - AB[3:0]
+     - in
+     - port B's word address
    * - DLY[1:0]
      - in
-     - static forced-off window setting, 2'b01 by default. Every figure below is at 2'b01.
+     - static forced-off window setting for both ports, 2'b01 by default. Every figure below is at 2'b01.
    * - Q[15:0]
      - out
-     - read data, characterised into 20 fF each
+     - port A's read data, characterised into 20 fF each
+   * - QB[15:0]
+     - out
+     - port B's read data, characterised into 20 fF each
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
@@ -51,22 +62,24 @@ Pins
 Timing
 ------
 
-Every input is latched at the rising edge of CLK. A read cycle puts the addressed word on Q at the access
-time after that edge, and Q holds it through the following write and idle cycles until the next read.
+Every input is latched at the rising edge of CLK. A read cycle puts port A's word on Q and port B's word on
+QB at the access time after that edge, and each output holds its last read through the following write and
+idle cycles, and through cycles in which only the other port reads, until its own port reads again.
 
 ::
 
                         |----tSU----|--tH--|
                          __________________
-        A D WE RE ______X___  valid  ______X______________________
+  A AB D WE RE REB ______X___  valid  ______X______________________
                                      ____________________
         CLK       __________________|                    |________
                                     |-----tACC-----|
-        Q         =================================X= word read ==
+        Q, QB     =================================X= word read ==
 
-Q is a transparent latch on a global bit line that returns to 0 in precharge. When the value that
-discharges the local bit line is read twice in a row, Q dips at the start of the second read and settles
-again by the access time, so Q is valid from the access time until the next rising edge.
+Q and QB are transparent latches on global bit lines that return to 0 in precharge. When the value that
+discharges the local bit line is read twice in a row on a port, its output dips at the start of the second
+read and settles again by the access time, so Q and QB are valid from the access time until the next rising
+edge.
 
 .. list-table::
    :header-rows: 1
@@ -83,10 +96,10 @@ again by the access time, so Q is valid from the access time until the next risi
    * - input hold after the rising edge of CLK
      - tH
      - at least 0.3 ns
-   * - RE high before the rising edge of the first read
+   * - RE or REB high before the rising edge of its port's first read
      - tWAKE
      - at least 5 ns
-   * - read access time, CLK rising 50 % to Q 50 %, into 20 fF
+   * - read access time, CLK rising 50 % to Q or QB 50 %, into 20 fF
      - tACC
      - at most 3.5 ns (1.37 ns worst, see Results)
 
