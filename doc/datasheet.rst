@@ -232,8 +232,10 @@ The drawn column
 
 .. image:: curkey_column.png
 
-The bit column is drawn in Magic from the PDK's own device generators (layout/curkey_column.tcl, 6.90 by
-77.70 um, bottom to the left). ``make layout-png`` draws the picture with KLayout.
+The two-port bit column is drawn by one Magic script (layout/curkey_column.tcl, bottom to the left): 9.10 by
+67.16 um, with a 10T cell of 9.10 by 2.58 um (23.5 um2) drawn from rectangles and the keepers and NAND2s of
+both ports placed from the PDK's own device generators. :doc:`curkey_column` describes the floorplan, the
+cell and its drawing record. ``make layout-png`` draws the picture with KLayout.
 
 .. include:: keeper_comparison.rst
 

@@ -30,6 +30,22 @@ port has its own decoder, replica row, chain and bias.
          +------------------------------------------------------------------------+
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | clock, 100 MHz nominal; the high phase reads or writes, the low phase precharges |
+| RST_N | in | asynchronous reset, active low; clears the latched WE, RE and REB |
+| WE, A[3:0], D[15:0] | in | write enable, address of the write and of port A's read, write data; WE wins over both read enables |
+| RE, A[3:0] | in | port A's read enable and address; RE also wakes port A's delay-chain bias, 5 ns before the first read |
+| REB, AB[3:0] | in | port B's read enable and address, with the same wake-up rule for port B's bias |
+| DLY[1:0] | in | static forced-off window setting of both ports, 2'b01 by default |
+| Q[15:0] | out | port A's read data, held until port A's next read |
+| QB[15:0] | out | port B's read data, held until port B's next read |
+| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 125 C |
+
+Inputs set up 1.5 ns before the rising edge of CLK and hold 0.3 ns after it.
+
 ## Results
 
 The bit column (sixteen cells, both local bit lines with their forced keepers and the NAND2) is drawn in
@@ -96,10 +112,10 @@ tests and then `signoff run` on every configuration in `signoff/`.
 | spice/ | the levels above them: column, array (and its critical view) and macro, and the column's wire estimates for the schematic reference |
 | layout/ | the Magic script that draws the bit column (`make layout` writes build/layout/curkey_column.gds) |
 | rtl/ | the input latches and reset in SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells, and the real-number model of the macro |
-| benches/ | ngspice decks for the benches of `signoff/curkey.toml`, the command benches of the model, the logic and the flow with the logic testbenches, and the configurations of the hand runs (reference, read mismatch, keeper comparison) |
+| benches/ | ngspice decks for the benches of `signoff/curkey.toml`, the command benches of the model, the logic and the flow with the logic testbenches, and the configurations of the hand runs (reference, read mismatch, keeper comparison, leakage after a write) |
 | measure/ | measurement code: waveforms, crossings, patterns, pin drive, mismatch spread, the model's interface and block figures, the keeper comparison, logic and timing reports |
 | scripts/ | the netlist writer for the synthesised logic, the plot scripts and the datasheet's plots and table of rows (`make datasheet-plots`, `make datasheet-rows`) |
 | flow/ | the stock OpenROAD flow's configuration, constraints and hooks for curkey_ctrl |
 | tests/ | tests of the measurement and netlist code, their inputs, and the planted faults |
-| doc/ | datasheet, design review, timing, crossings, design notes |
+| doc/ | datasheet, drawn column, design review, timing, crossings, design notes |
 | signoff/ | the configurations of the macro and of the drawn column, the locked limits and the open items |
