@@ -11,10 +11,12 @@ Runs
 ----
 
 ``make crossings`` makes every run below, each in its own folder under ``build/crossings/``, with at most
-three simulations at a time and one ngspice thread each. The droop runs on the column's own configuration, so
-it simulates the extracted column (folders ``droop_*``), and the leakage simulates the macro with its sixteen
-extracted columns. Every other bench reaches only leaf schematics. A crossing is a
-locked corner with one override, so it keeps that corner's res and cap.
+three simulations at a time and one ngspice thread each. The droop and coupling runs are on the column's own
+configuration, so they simulate the extracted column (folders ``droop_*``), and the leakage simulates the
+macro with its sixteen extracted columns. Every other bench reaches only leaf schematics. A crossing is a
+locked corner with one override, so it keeps that corner's res and cap. The benches cover port B beside port
+A: periphery runs both ports' decoders, precharge and chains, bias_wake both biases, and cell_mismatch reads
+the cell through both ports.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +28,7 @@ locked corner with one override, so it keeps that corner's res and cap.
    * - ss_cold_1v98
      - ss_cold, ``--at vdd=1.98``
      - ss, -40 C, 1.98 V
-     - cell_mismatch (no mismatch), lbl, out_latch, periphery, ctrl_hold, bias_wake, droop
+     - cell_mismatch (no mismatch), lbl, out_latch, periphery, ctrl_hold, bias_wake, droop, coupling
    * - ff_hot_1v62
      - ff_hot, ``--at vdd=1.62``
      - ff, 125 C, 1.62 V
@@ -55,7 +57,7 @@ locked corner with one override, so it keeps that corner's res and cap.
 The benches stand for the blocks as follows: cell_mismatch for the bit cell, lbl for the local bit line with
 its forced keeper, out_latch for the global bit line driver and output latch, periphery for the decoder,
 precharge generator and write driver, ctrl_hold for the input latches, bias_wake for the delay chain and its
-bias, and droop for the column. The leakage is not run at the four crossings, because ff_hot already has
+bias, and droop and coupling for the column. The leakage is not run at the four crossings, because ff_hot already has
 the fastest devices at the highest supply and temperature, and each crossing lowers one of them.
 
 Leakage with the clock stopped high
@@ -86,10 +88,13 @@ compares stage by stage.
 Results
 -------
 
-All figures are from one run of ``make crossings``. The droop and the leakage are on the extracted column,
-every other figure on the schematics.
-The limits are those of the rows of ``signoff/curkey.toml`` that judge each figure, and the specification's
-20 uA for the leakage. A column is a run folder from the table above. An empty cell was not run.
+The figures are from one set of the runs of ``make crossings`` on the two-port design, made with the same
+``signoff sim`` commands as the target but one simulation at a time in two streams beside a CI run, with the
+same run folders. The leakage run with the clock stopped high after a read was not repeated for two ports;
+the case of the clock stopped high after a write, which finding 22 of :doc:`design_review` adds, is the
+hand run below. The droop and coupling are on the extracted column, every other figure on the schematics.
+The limits are those of the rows of ``signoff/curkey.toml`` and ``signoff/column.toml`` that judge each
+figure. A column is a run folder from the table above. An empty cell was not run or has no limit.
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +107,7 @@ The limits are those of the rows of ``signoff/curkey.toml`` that judge each figu
      - fs_hot
      - mismatch_fs_hot
      - mismatch_ss_hot
-     - leakage_clock_high
-   * - cell_mismatch, errors
+   * - cell_mismatch, errors (both ports)
      - 0
      - 0
      - 0
@@ -111,6 +115,29 @@ The limits are those of the rows of ``signoff/curkey.toml`` that judge each figu
      - 0
      - 0 in 40 samples
      - 0 in 40 samples
+   * - cell_mismatch, write_margin_ns
+     -
+     - 4.72
+     - 4.72
+     - 4.73
+     - 4.67
+     -
+     -
+   * - cell_mismatch, read0_margin_mv (worse port)
+     -
+     - 1140
+     - 842
+     - 1017
+     - 773
+     -
+     -
+   * - cell_mismatch, read1_margin_mv (worse port)
+     -
+     - 818
+     - 768
+     - 590
+     - 819
+     -
      -
    * - lbl, keeper_gate_drop_mv
      - at most 100
@@ -118,7 +145,6 @@ The limits are those of the rows of ``signoff/curkey.toml`` that judge each figu
      - 6.7
      - 10.0
      - 5.1
-     -
      -
      -
    * - lbl, hold_drop_mv
@@ -129,14 +155,12 @@ The limits are those of the rows of ``signoff/curkey.toml`` that judge each figu
      - 35.5
      -
      -
-     -
    * - out_latch, t_latch_ns
      - at most 0.6
      - 0.187
      - 0.212
      - 0.287
      - 0.232
-     -
      -
      -
    * - out_latch, hold_errors
@@ -147,41 +171,44 @@ The limits are those of the rows of ``signoff/curkey.toml`` that judge each figu
      - 0
      -
      -
-     -
    * - periphery, t_open_close_ns
      - at most 0.2
-     - 0.039
+     - 0.040
      - 0.047
-     - 0.043
-     - 0.056
-     -
+     - 0.044
+     - 0.057
      -
      -
    * - periphery, wdrv_lag_ns
      - at least 0
-     - 0.188
-     - 0.272
-     - 0.280
-     - 0.242
+     - 0.203
+     - 0.288
+     - 0.301
+     - 0.259
      -
      -
-     -
-   * - periphery, preb_lead_ns
+   * - periphery, preb_lead_ns and preb_lead_b_ns
      - at least 0
-     - 0.100
-     - 0.135
-     - 0.163
-     - 0.145
+     - 0.053, 0.049
+     - 0.084, 0.079
+     - 0.079, 0.072
+     - 0.098, 0.094
      -
      -
-     -
-   * - periphery, preb_lag_ns
+   * - periphery, preb_lag_ns and preb_lag_b_ns
      - at least 0
-     - 0.213
-     - 0.302
-     - 0.313
-     - 0.278
+     - 0.291, 0.289
+     - 0.402, 0.400
+     - 0.406, 0.403
+     - 0.386, 0.384
      -
+     -
+   * - periphery, preb_b_idle_mv
+     - at most 100
+     - 0.002
+     - 0.005
+     - 0.002
+     - 0.005
      -
      -
    * - ctrl_hold, hold_errors
@@ -192,59 +219,68 @@ The limits are those of the rows of ``signoff/curkey.toml`` that judge each figu
      - 0
      -
      -
-     -
    * - ctrl_hold, setup_ns
      - at most 1.2
-     - 0.572
-     - 0.555
-     - 0.932
-     - 0.573
+     - 0.423
+     - 0.393
+     - 0.680
+     - 0.421
      -
      -
-     -
-   * - bias_wake, t_wake_ns
+   * - bias_wake, t_wake_ns (worse of both biases)
      - at most 5
-     - 1.12
-     - 1.75
-     - 1.72
-     - 2.51
+     - 1.14
+     - 1.78
+     - 1.76
+     - 2.54
      -
      -
+   * - bias_wake, bias_after_write_ua
+     - at most 0.1
+     - 0.00004
+     - 0.0014
+     - 0.00002
+     - 0.0011
      -
-   * - droop, droop_mv
+     -
+   * - droop, droop_mv (extracted column)
      - at most 150
-     - 53.5
-     - 29.0
-     - 30.0
-     - 39.2
+     - 14.5
+     - 3.0
+     - 3.1
+     - 9.3
      -
      -
-     -
-   * - leakage, i_leak_high_ua
-     - at most 20
-     -
-     -
-     -
-     -
-     -
-     -
-     - 2.03
-   * - leakage, i_leak_ua (clock stopped low, same run)
-     - at most 20
+   * - coupling, coupling_mv (extracted column)
+     - at most 150
+     - 12.8
+     - 1.9
+     - 1.6
+     - 8.2
      -
      -
-     -
-     -
-     -
-     -
-     - 2.50
 
-Every block works at every crossing. The input latches first missed both of their rows at sf, -40 C, with
-the setup at 1.37 ns and six hold errors, because the delay cells ahead of the latches settled too late with
-slow PMOS at the cold end. The RTL now uses the shorter kit delay cell, and that crossing is kept as the rows
-``input_setup_sf_cold`` and ``input_hold_sf_cold`` of the configuration (the failure note "Input latches
-settle late at sf, -40 C").
+Every block works at every crossing, on both ports. ``signoff sim`` printed the rows bias_after_write,
+droop and coupling as not measured in some of these runs, because a single figure far below its limit looks
+to it like a value printed without its unit's prefix. The figures above are read from each run's log, where
+they are printed in the units that the rows state. In ``signoff run`` the same rows are met.
 
-The leakage currents are still falling slowly at the end of each window (about 0.5 % over the last 2.5 ns in
-a scratch rerun with the current written out), so the averages err a little high. In the stopped-high
-stretch T was high and VBN at VDD, so the bias was off as intended.
+Leakage with the clock stopped high after a write
+-------------------------------------------------
+
+A write cycle with RE and REB high is legal, because WE wins. ``make leakage-after-write`` runs the leakage
+bench on a copy whose pin drive, after the leakage sequence, reads word 0 on both ports, writes word 0 with
+both read enables high and then stops the clock high with RE, REB and WE low. Its run at ff_hot
+(build/hand/leakage_after_write, sixteen extracted columns) gave 3.62 uA averaged over the last 10 ns of the
+stopped-high stretch, against the 20 uA limit, with both ports' read-back of word 0 correct. Before the
+bias enable ignored a read enable latched in a write cycle, this case drew about 92 uA for one port.
+
+Input latches at the corners
+----------------------------
+
+OPEN drives one more enable latch and its inverter four more address latches for port B, which costs hold
+margin. ``ctrl_hold`` at the five corners and at sf, -40 C (``signoff sim signoff/curkey.toml ctrl_hold
+--corner CORNER``, one folder per corner, schematic) gave no hold error anywhere and a setup of at most
+0.701 ns (ss_cold) against 1.2 ns. Copies of the same decks with a heavier OPEN wire found the latches
+failing when OPEN falls 0.287 ns after the clock at ss_cold and 0.2815 ns at fs_cold, about 10 ps earlier
+than with one read port, which leaves about 0.07 ns over the 0.2 ns of the ``open_close`` row.

@@ -213,6 +213,11 @@ does not see.
 The slowest sample is 1.44 ns, 2.06 ns inside the specification's 3.5 ns, and no sample brings the window
 near 1.3 times the local bit line stage.
 
+These figures are from the single-port column. ``make read-mismatch`` now samples both ports in the same
+runs (rows ``read_access_sample_access_b`` and ``read_access_sample_window_b`` beside port A's), but it has
+not yet been run on the two-port column. One attempt was stopped after its first runs, because beside a CI
+run it took the machine out of memory (the failure note "CI out of memory with the two-port benches").
+
 Run time
 --------
 
