@@ -102,7 +102,7 @@ delay-sweep: all
 # Read waveform of the datasheet, from the extracted column in a signoff run at tt
 READ_WAVES ?= build/signoff/curkey/spec/read_access/tt_temp_-40/read_access.txt
 plots:
-	python3 scripts/plot_read_access.py $(READ_WAVES) doc/read_access_tt.png 70
+	python3 scripts/plot_read_access.py $(READ_WAVES) doc/read_access_tt.png 50
 
 build/reference/curkey_column_reference.spice: spice/curkey_column.spice spice/curkey_column_wires.spice
 	@mkdir -p $(dir $@)

@@ -18,10 +18,14 @@ It is a hand run and not part of CI. Both netlists carry the same array loads, w
 (see "Array wiring" below), so the difference between them is the column's own wiring.
 
 The extracted figures are from ``read_access`` in the signoff run of the last whole ``.ci/run`` in a clean
-clone. The reference figures are from one run of ``make reference`` (one folder per corner under
-build/reference/), made before the input delay cells were shortened. That change does not reach the read
-path after the clock edge: the extracted figures before and after it agree to the fifth digit. Each tt figure
-is the worse of -40 C and 125 C, and the worst is over every corner and both temperature ends.
+clone, on the two-port column. The reference figures are from one run of ``make reference`` on the same
+design (one folder per corner under build/reference/). Its tt runs were made while the replica rows still
+carried the wire of 16 column pitches instead of 17 (42.2 against 44.9 fF on RQ), which moves only the
+replica and T, not the read path; the other corners ran on the final netlists. Each tt figure is the worse of -40 C and 125 C, and
+the worst is over every corner and both temperature ends. Port A reads through Q, port B through QB, in the
+same cycles of one sequence.
+
+Port A:
 
 .. list-table::
    :header-rows: 1
@@ -37,58 +41,122 @@ is the worse of -40 C and 125 C, and the worst is over every corner and both tem
    * - decoder, clock to far-end read word line
      - 1.20
      - 0.60
-     - 0.408
-     - 0.410
-     - 0.586
-     - 0.590
+     - 0.422
+     - 0.424
+     - 0.612
+     - 0.617
      - ss_cold, -40 C
    * - local bit line
      - 0.65
      - 0.25
-     - 0.089
-     - 0.121
-     - 0.132
-     - 0.175
+     - 0.094
+     - 0.139
+     - 0.141
+     - 0.203
      - ss_cold, 125 C
    * - global bit line
      - 0.35
      - 0.15
-     - 0.142
-     - 0.192
-     - 0.238
-     - 0.318
+     - 0.145
+     - 0.203
+     - 0.242
+     - 0.337
      - ss_cold, -40 C
    * - latch into 20 fF
      - 0.60
      - 0.30
-     - 0.181
+     - 0.182
      - 0.193
-     - 0.277
-     - 0.304
+     - 0.280
+     - 0.306
      - ss_cold, -40 C
-   * - read path, clock to latched Q
+   * - read path, clock to latched output
      - 2.80
      - 1.30
-     - 0.807
-     - 0.895
-     - 1.228
-     - 1.372
+     - 0.829
+     - 0.941
+     - 1.274
+     - 1.451
      - ss_cold, -40 C
    * - forced-off window over the local bit line stage (least)
      - at least 1.3
      -
-     - 5.76
-     - 4.27
-     - 5.51
-     - 3.95
+     - 5.64
+     - 3.86
+     - 5.49
+     - 3.63
      - ff_hot, 125 C
 
-At the worst corner the extracted column costs 0.144 ns over the reference, a fifth of the 0.7 ns reserve
-for extraction. Stage by stage at ss_cold and -40 C the differences are 0.004 ns in the decoder, 0.038 ns on
-the local bit line, 0.081 ns on the global bit line and 0.027 ns in the latch, which sees the slower global
-bit line edge. The global bit line stage is the one with the least room. Its NAND2 pulls up through
-high-threshold PMOS, and the first drawing put it over its budget (the failure note "Global bit line stage
-over budget on the extracted column"). The drawn lines carry more than the estimates:
+Port B:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Budget, worst corner (ns)
+     - Typical target (ns)
+     - Reference, tt (ns)
+     - Extracted, tt (ns)
+     - Reference, worst (ns)
+     - Extracted, worst (ns)
+     - Worst at
+   * - decoder, clock to far-end read word line
+     - 1.20
+     - 0.60
+     - 0.415
+     - 0.417
+     - 0.599
+     - 0.604
+     - ss_cold, -40 C
+   * - local bit line
+     - 0.65
+     - 0.25
+     - 0.092
+     - 0.129
+     - 0.138
+     - 0.187
+     - ss_cold, 125 C
+   * - global bit line
+     - 0.35
+     - 0.15
+     - 0.144
+     - 0.184
+     - 0.241
+     - 0.304
+     - ss_cold, -40 C
+   * - latch into 20 fF
+     - 0.60
+     - 0.30
+     - 0.183
+     - 0.192
+     - 0.280
+     - 0.298
+     - ss_cold, -40 C
+   * - read path, clock to latched output
+     - 2.80
+     - 1.30
+     - 0.821
+     - 0.896
+     - 1.257
+     - 1.375
+     - ss_cold, -40 C
+   * - forced-off window over the local bit line stage (least)
+     - at least 1.3
+     -
+     - 5.74
+     - 4.15
+     - 5.56
+     - 3.87
+     - ff_hot, 125 C
+
+At the worst corner the extracted column costs 0.177 ns over the reference on port A and 0.118 ns on port B,
+well inside the 0.7 ns reserve for extraction. Stage by stage at ss_cold the extraction adds 0.005 ns in the
+decoder, about 0.06 ns on the local bit line, 0.095 ns (port A) and 0.063 ns (port B) on the global bit line,
+and 0.026 ns in the latch. The global bit line stage of port A is again the one with the least room, 0.337 ns
+against its 0.35 ns budget: LBL1 passes through port B's keeper strip on its way to port A's NAND2 (11.4 fF
+against 9.1 fF for LBL0), and GBL leaves the strip on metal3 past both strips. Port B's lines are the shorter
+pair into their NAND2, so port B is 0.08 ns faster at the worst corner. The drawn lines carry more than the
+estimates:
 
 .. list-table::
    :header-rows: 1
@@ -96,42 +164,48 @@ over budget on the extracted column"). The drawn lines carry more than the estim
    * - Net of one column
      - Estimate (fF)
      - Extracted (fF)
-   * - each local bit line
+   * - each local bit line, port A (LBL0, LBL1)
      - 4
-     - 10.0
-   * - global bit line
+     - 9.1, 11.4
+   * - each local bit line, port B (LBL_B0, LBL_B1)
+     - 4
+     - 9.9, 8.4
+   * - global bit line, GBL and GBL_B
      - 6
-     - 8.6
+     - 8.9 and 7.4
    * - write bit line, WBL and WBLB
      - 10
-     - 12.5 and 16.2
-   * - each read word line, one column pitch
+     - 12.8 and 16.2
+   * - each read word line, RWL and RWLB, one column pitch
      -
-     - 1.9
+     - 2.64 and 2.40
    * - each write word line, one column pitch
      -
-     - 2.0
+     - 2.49
    * - PREB, T and TB, one column pitch
      -
-     - 5.7, 5.1 and 6.5
+     - 6.73, 5.83 and 7.23 (port B 6.67, 5.87 and 6.95)
 
-The window stays long against the local bit line, at least 3.95 times it, which costs nothing in speed
-because the read path does not wait for T. In the same CI run every read returned its data at all ten
-points, T rose at least 0.16 ns after the global bit line had switched (ff_hot, 125 C), and at least 2.93 ns
-before the clock fell (ss_cold, -40 C).
+The window stays long against the local bit line, at least 3.63 times it, which costs nothing in speed
+because the read path does not wait for T. In the same CI run every read of both ports returned its data at
+all ten points, T rose at least 0.178 ns (T_B 0.206 ns) after the global bit line had switched (ff_hot), and
+at least 2.83 ns before the clock fell (ss_cold, -40 C).
 
 Array wiring
 ------------
 
-The array is not drawn, so its wires stay estimates, now taken from the drawn column. Each extracted column
-already holds its own stretch of every word line, PREB, T and TB, so the full array adds only a lead-in of
-one column pitch. The critical view has real cells in column 15 only, so it adds the stretch of the other
-fifteen columns and the lead-in, sixteen pitches of the extracted figures above (30 fF on a read word line,
-32 fF on a write word line, and 91, 82 and 104 fF on PREB, T and TB). Its stand-ins for the undrawn columns
-carry the extracted bit-line loads. The heavier T and TB slow the edges of T, which can be seen in the read
-below, but T still rises at least 2.93 ns before the clock falls.
+The array is not drawn, so its wires stay estimates, now taken from the drawn two-port column at its 9.1 um
+pitch. Each extracted column already holds its own stretch of every word line, PREB, T and TB, so the full
+array adds only a lead-in of one column pitch. The critical view has real cells in column 15 only, so it adds
+the stretch of the other fifteen columns and the lead-in, sixteen pitches of the extracted figures above
+(42.2 fF on a read word line, 38.4 fF on port B's, 39.8 fF on a write word line, and 107.7, 93.3 and
+115.7 fF on PREB, T and TB, with 106.7, 93.9 and 111.2 fF on port B's). The replica rows of both decoders,
+the periphery bench and the model bench carry seventeen pitches, the sixteen columns and the lead-in (44.9 fF
+on RQ and RQB, 40.8 fF on RQ_B and RQB_B, 42.3 fF on WQ). The stand-ins for the undrawn columns carry the
+extracted bit-line loads.
 
-A read of a stored 1 after a 0 at tt and -40 C on the extracted column, from the same CI run, is shown below
+The first read of port A in the access sequence, word 0 holding ones while port B reads word 1 beside it, at
+tt and -40 C on the extracted column, from the same CI run, is shown below
 (``make plots`` draws it from the files of a signoff run). The local bit line falls and the global bit line
 switches well before T rises, so the selected stack never meets the keeper.
 

@@ -39,7 +39,7 @@ def main(argv):
         axis.set_ylim(-0.1, 2.0)
         axis.grid(True, linewidth=0.3)
     axes[-1].set_xlabel("time after the clock edge (ns)")
-    figure.suptitle("Read of a stored 1 after a 0, far column, word 0")
+    figure.suptitle("Read of a stored 1, far column, word 0")
     figure.tight_layout()
     figure.savefig(argv[2], dpi=90)
     return 0
