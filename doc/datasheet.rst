@@ -101,7 +101,7 @@ edge.
      - at least 5 ns
    * - read access time, CLK rising 50 % to Q or QB 50 %, into 20 fF
      - tACC
-     - at most 3.5 ns (1.37 ns worst, see Results)
+     - at most 3.5 ns (1.45 ns on Q and 1.38 ns on QB worst, see Results)
 
 Operating range
 ---------------
@@ -138,44 +138,59 @@ named in the table of rows below, on the extracted column unless the source says
      - Worst
      - Where
      - Source
-   * - read access time, CLK to Q
+   * - read access time, CLK to Q (port A)
      - at most 3.5 ns
-     - 1.374 ns
+     - 1.451 ns
      - ss_cold, -40 C
      - extracted column
-   * - function, three patterns, critical row and column
+   * - read access time, CLK to QB (port B)
+     - at most 3.5 ns
+     - 1.375 ns
+     - ss_cold, -40 C
+     - extracted column
+   * - function, three patterns, critical row and column, each port
      - 0 errors
      - 0 errors, 93 bits
      - every corner, 1.62 and 1.98 V
      - extracted column
-   * - function, whole macro at 100 MHz
+   * - function, whole macro at 100 MHz, each port
      - 0 errors
      - 0 errors, 768 bits
      - tt
      - 16 extracted columns
    * - droop of a line that must stay high, 50 ns
      - at most 150 mV
-     - 42.7 mV
+     - 7.85 mV
      - ff_hot
      - extracted column
-   * - read power, 100 MHz, alternating data
+   * - coupling from the other port's falling line
+     - at most 150 mV
+     - 7.14 mV
+     - tt
+     - extracted column
+   * - read power, 100 MHz, alternating data, port A alone
      - at most 0.8 mW
-     - 0.674 mW
+     - 0.711 mW
      - tt
      - 16 extracted columns
-   * - leakage, clock stopped low, RE low
+   * - read power, both ports
+     - at most 1.6 mW
+     - 1.358 mW
+     - tt
+     - 16 extracted columns
+   * - leakage, clock stopped low, RE and REB low
      - at most 20 uA (5 uA stretch)
-     - 2.63 uA
+     - 3.72 uA
      - ff_hot
      - 16 extracted columns
-   * - delay-bias wake-up
+   * - delay-bias wake-up, both biases
      - at most 5 ns
      - 2.87 ns
      - fs_cold
      - schematic
-   * - model access time against the transistors
+   * - model access time against the transistors, port A
      - within 15 %
-     - 0.08 %
+     - 0.53 %
      - tt
      - model and extracted column
 

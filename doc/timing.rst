@@ -328,18 +328,17 @@ took 56 s and 116 s for the macro and 32 s and 79 s for the critical view.
 CI time
 -------
 
-The last whole run of ``.ci/run`` in a clean clone, on the commit that adds the model, the logic bench and
-the flow, took 35 minutes: 9 s for the build and the tests, 13 s for signoff/column.toml and 2148 s for
-signoff/curkey.toml, of which 185 s went to the three planted faults. Its new runs took 182 s (model, tt),
-149 s (model, ff_hot), 51 s (flow) and 1 s (logic bench), and the macro run 1148 s. The table below is from
-the run before it.
+The whole run of ``.ci/run`` in a clean clone with an empty HOME, on the commit that adds the second read
+port, took 91 minutes (5434 s): 13 s for the build and the tests, 76 s for ``signoff run`` on signoff/column.toml
+and 5341 s for ``signoff run`` on signoff/curkey.toml, of which 4967 s went to the rows and the rest to the
+three planted faults. That is three times the 30-minute aim. Two hand runs of the crossings, one
+simulation each and small blocks only, ran beside it on the two cores that it left free.
 
-The table is from one whole run of ``.ci/run`` in a clean clone of the commit that records the extracted
-read path, on this 8-core machine, in which signoff ran up to eight simulations side by side. Each run's time
-is its wall time there, so it includes the slowing of a shared machine. The whole of ``.ci/run`` took 34
-minutes: 2 s for the build and the tests, 12 s for ``signoff run`` on signoff/column.toml and 2016 s for
-``signoff run`` on signoff/curkey.toml. The run before it, on the commit that drew the column, took 31
-minutes with 1766 s for signoff/curkey.toml; each bench there was 10 to 20 % faster, with the same figures.
+signoff ran six simulations at a time, not eight, because the two-port benches take more memory than the
+machine has for eight: the macro run takes 4.0 GB and each critical run 2.4 GB, and an earlier attempt with
+eight at a time lost runs to the out-of-memory killer (the failure note "CI out of memory with the two-port
+benches"). Each run's time below is its wall time in that CI run, so it includes the slowing of a shared
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -348,40 +347,42 @@ minutes with 1766 s for signoff/curkey.toml; each bench there was 10 to 20 % fas
      - Runs
      - Wall time of one run
      - CPU minutes in all
-   * - macro (96 cycles, 16 extracted columns)
+   * - macro (96 cycles, 16 extracted columns, both ports)
      - 1
-     - 1230 s
-     - 20.5
-   * - critical (96 cycles, critical view with the extracted column)
+     - 2444 s
+     - 40.7
+   * - critical (96 cycles, critical view with the extracted column, both ports)
      - 10
-     - 546 to 785 s
-     - 106.6
-   * - read_access (extracted column)
+     - 1198 to 1877 s
+     - 245.4
+   * - read_access (extracted column, both ports)
      - 10
-     - 171 to 188 s
-     - 29.7
+     - 349 to 401 s
+     - 63.6
    * - read_power, leakage
      - 1, 1
-     - 180 s, 380 s
-     - 9.3
+     - 566 s, 645 s
+     - 20.2
    * - bias_wake, ctrl_hold, periphery, out_latch
      - 5, 6, 5, 5
-     - 21 to 114 s
-     - 21.2
+     - 19 to 303 s
+     - 57.7
    * - droop, lbl
      - 1, 5
-     - 7 to 8 s
-     - 0.7
+     - 9 to 15 s
+     - 1.0
    * - cell_mismatch
      - 40
-     - 16 to 32 s
-     - 14.6
+     - 32 to 41 s
+     - 23.3
+   * - model, flow, logic_bench
+     - 2, 1, 1
+     - 1 to 411 s
+     - 14.2
 
-The runs add up to 203 CPU minutes, 25 minutes on eight cores, but CI takes 34, past its aim of 30. signoff
-starts the runs in the order of the specification's rows, so the macro run, which serves the third row,
-starts only when the first of the ten critical runs ends, 774 s into the run, and its 1230 s make the tail in
-which fewer than eight runs are left.
-
-The critical and macro runs set the length of CI: ten critical runs at nine to thirteen minutes each, then
-the macro run at 20 minutes. The whole-macro benches
-peak at about 3 GB each and the critical ones at 1.7 GB, so eight side by side stay well inside 24 GB.
+The runs add up to about 466 CPU minutes, 78 minutes on six at a time, against 203 CPU minutes for the
+single-port design. The probe above predicted the macro at about 34 minutes and each critical run at about
+15 minutes at tt on a quiet machine; in CI the macro took 41 minutes and the critical runs 20 to 31 minutes,
+because six ran side by side. The critical runs set the length of CI: their ten runs alone are more than
+half of its CPU time. Shortening them (fewer cycles in the critical view, or a lighter stand-in for the
+undrawn columns) is the next step to bring CI back toward its aim; nothing was changed for it here.
