@@ -168,11 +168,12 @@ reading only, for faults in the drawn column, the model and the logic flow.
      - Global placement in the stock flow removes every buffer not marked dont-touch, so the 22 delay cells
        ahead of the input latches vanish and the flow times a netlist that is not the block.
      - major
-     - The flow script sets dont-touch on the 22 delay instances after synthesis and fails unless the routed
-       netlist holds all 22.
-     - ``flow``: flow/dont_touch.tcl marks the 22 delay cells (and the inverter of OPEN) dont-touch right
-       after synthesis, and benches/flow.py fails unless the routed netlist still holds all 22. In a scratch
-       copy without the hook the flow removed all 22 and the bench exited with an error.
+     - The flow script sets dont-touch on the delay instances after synthesis and fails unless the routed
+       netlist holds them all (22 with one read port, 27 with two).
+     - ``flow``: flow/dont_touch.tcl marks the 27 delay cells (and the inverter of OPEN) dont-touch right
+       after synthesis, and benches/flow.py fails unless the routed netlist still holds all 27. In a scratch
+       copy without the hook, made with one read port, the flow removed all 22 and the bench exited with an
+       error.
    * - 20
      - The march self-test at the slow corner sets the next cycle's enables at the falling edge of CLK, so RE
        and REB would rise about 3 ns before most of its reads, against the 5 ns wake-up that the pins
