@@ -160,8 +160,8 @@ read-mismatch: all $(REFERENCE_NETLISTS)
 
 # Crossings of the specification's ranges, by hand: each block's shortest bench once at each crossing,
 # then the write with mismatch at fs and ss taken to 125 C, and the leakage with the clock stopped high.
-# The droop and coupling run on the column's own configuration, so they are the extracted column. Every run has its own
-# folder, and -j 3 keeps each to three simulations at a time.
+# The droop and coupling run on the column's own configuration, so they are the extracted column. Every
+# run has its own folder, and -j 3 keeps each to three simulations at a time.
 CROSSING_BENCHES := cell_mismatch lbl out_latch periphery ctrl_hold bias_wake
 CROSSINGS := ss_cold_1v98:ss_cold:vdd=1.98 ff_hot_1v62:ff_hot:vdd=1.62 sf_cold:sf_hot:temp=-40 fs_hot:fs_cold:temp=125
 MISMATCH_CROSSINGS := fs_hot:fs_cold ss_hot:ss_cold
