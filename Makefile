@@ -285,3 +285,19 @@ datasheet-rows:
 	python3 scripts/datasheet.py rows --out doc/datasheet_rows.rst \
 		--table signoff/curkey.toml $(DATASHEET_VALUES) "$(DATASHEET_RUN)" \
 		--table signoff/column.toml $(COLUMN_VALUES) "$(COLUMN_RUN)"
+
+# Worst value of every row before and after a change, from the committed table of rows at BEFORE_REV
+# and the table now in doc/: make datasheet-compare BEFORE_REV=abc1234 BEFORE_RUN="..." DATASHEET_RUN="..."
+BEFORE_REV ?=
+BEFORE_RUN ?=
+
+.PHONY: datasheet-compare
+
+datasheet-compare:
+	@test -n "$(BEFORE_REV)" -a -n "$(BEFORE_RUN)" -a -n "$(DATASHEET_RUN)" || \
+		{ echo "name the commit and run before, and the run after: BEFORE_REV=... BEFORE_RUN=... DATASHEET_RUN=..."; exit 1; }
+	@mkdir -p build/compare
+	git show $(BEFORE_REV):doc/datasheet_rows.rst >build/compare/datasheet_rows_$(BEFORE_REV).rst
+	python3 scripts/datasheet.py compare --out doc/datasheet_compare.rst \
+		--before build/compare/datasheet_rows_$(BEFORE_REV).rst "$(BEFORE_RUN)" \
+		--after doc/datasheet_rows.rst "$(DATASHEET_RUN)"
