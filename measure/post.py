@@ -9,10 +9,13 @@ import sys
 
 from . import patterns, stimulus
 from .patterns import BITS
-from .wave import MeasureError, first_crossing, last_crossing, read_wrdata, value_at, window_max
+from .wave import MeasureError, crossings, first_crossing, last_crossing, read_wrdata, value_at, window_max
 
 CRITICAL_COLUMN = BITS - 1
 CRITICAL_WORD = 0
+
+# An output has moved once it is 10 % of the supply away from the rail that it held before the read
+HOLD_LEVEL = 0.1
 
 # Nets as the decks save them: pins at the top, the rest inside the macro instance
 NETS = {
@@ -187,6 +190,38 @@ def read_access_figures(waves, cycles, vdd, port="a"):
     return figures
 
 
+def output_hold(waves, cycles, vdd, port="a", bits=range(BITS)):
+    """Least time from CLK rising to the first move of any of the port's outputs, over every read.
+
+    The rail that an output held is its value just before the read's edge, where the bench samples the
+    previous read. Any move counts, the dip of a second read of the discharging value included.
+    """
+    time = _time(waves)
+    clock = _named(waves, net("clock"))
+    outputs = {bit: _named(waves, net("output", port, bit=bit)) for bit in bits}
+    holds = []
+    for index, _, _ in patterns.expected_reads(cycles, port):
+        edge = stimulus.edge_time(index)
+        clock_rise = first_crossing(time, clock, vdd / 2, "rise", edge - 0.5e-9, edge + 0.5e-9)
+        before = stimulus.sample_time(index - 1)
+        stop = stimulus.sample_time(index)
+        for bit, output in outputs.items():
+            held = value_at(time, output, before)
+            if held >= (1 - HOLD_LEVEL) * vdd:
+                moves = crossings(time, output, (1 - HOLD_LEVEL) * vdd, "fall")
+            elif held <= HOLD_LEVEL * vdd:
+                moves = crossings(time, output, HOLD_LEVEL * vdd, "rise")
+            else:
+                raise MeasureError("%s is at %.3f V, on neither rail, before the read at %.4g s"
+                                   % (net("output", port, bit=bit), held, edge))
+            moves = moves[(moves >= before) & (moves <= stop)]
+            if moves.size:
+                holds.append(moves[0] - clock_rise)
+    if not holds:
+        raise MeasureError("no read moved an output of port %s" % port)
+    return min(holds)
+
+
 BENCHES = ("macro", "critical", "read_access")
 
 
@@ -201,7 +236,10 @@ def figures_for(bench, folder, vdd):
         figures["write_release_margin_ns"] = write_release_margin(waves, cycles, vdd) * 1e9
         return figures
     figures = read_access_figures(waves, cycles, vdd)
-    figures.update({"%s_b" % name: value for name, value in read_access_figures(waves, cycles, vdd, "b").items()})
+    figures["t_q_hold_ns"] = output_hold(waves, cycles, vdd) * 1e9
+    figures_b = read_access_figures(waves, cycles, vdd, "b")
+    figures_b["t_q_hold_ns"] = output_hold(waves, cycles, vdd, "b") * 1e9
+    figures.update({"%s_b" % name: value for name, value in figures_b.items()})
     return figures
 
 

@@ -1,9 +1,12 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import post, stimulus
 from measure.patterns import Cycle
-from measure.wave import MeasureError
+from measure.wave import MeasureError, read_wrdata
 
 VDD = 1.8
 
@@ -133,3 +136,56 @@ def test_function_figures_count_each_port_apart():
     figures = post.function_figures(waves, cycles, VDD, critical_only=False)
     assert (figures["errors"], figures["bits_checked"]) == (0, 16)
     assert (figures["errors_b"], figures["bits_checked_b"]) == (1, 16)
+
+
+CASES = Path(__file__).parent / "cases"
+HOLD_CYCLES = [Cycle("write", 0, 0xFFFF, we=1), Cycle("read", 0, re=1, address_b=0, re_b=1),
+               Cycle("read", 1, re=1, address_b=0, re_b=1), Cycle("idle")]
+HOLD_BITS = (0, 15)
+
+
+def hold_ns(name, port):
+    waves = read_wrdata(CASES / name)
+    return post.output_hold(waves, HOLD_CYCLES, VDD, port, HOLD_BITS) * 1e9
+
+
+def test_output_hold_is_the_earliest_move_of_any_bit():
+    # Q0 leaves 1.8 V at 30.30 ns and is 10 % down 20 ps later, 0.32 ns after CLK
+    assert hold_ns("hold_second_least.txt", "a") == pytest.approx(0.32, abs=0.002)
+
+
+def test_output_hold_counts_the_dip_of_a_second_read():
+    # QB15 dips from 1.8 to 1.2 V at the second read of the ones, and crosses 1.62 V 0.31 ns after CLK
+    assert hold_ns("hold_second_least.txt", "b") == pytest.approx(0.31, abs=0.002)
+
+
+@pytest.mark.parametrize("name, hold_a, hold_b", [("hold_second_least.txt", 0.32, 0.31),
+                                                  ("hold_first_least.txt", 0.30, 0.36)])
+def test_output_hold_takes_the_least_read_in_either_order(name, hold_a, hold_b):
+    assert hold_ns(name, "a") == pytest.approx(hold_a, abs=0.002)
+    assert hold_ns(name, "b") == pytest.approx(hold_b, abs=0.002)
+
+
+def test_output_hold_with_a_missing_output_fails():
+    waves = read_wrdata(CASES / "hold_missing_column.txt")
+    assert post.output_hold(waves, HOLD_CYCLES, VDD, "a", HOLD_BITS) == pytest.approx(0.32e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        post.output_hold(waves, HOLD_CYCLES, VDD, "b", HOLD_BITS)
+    with pytest.raises(MeasureError):
+        post.output_hold(read_wrdata(CASES / "hold_second_least.txt"), HOLD_CYCLES, VDD)
+
+
+def test_output_hold_off_both_rails_fails():
+    waves = read_wrdata(CASES / "hold_second_least.txt")
+    waves["v(q0)"] = np.where(waves["time"] < 20e-9, 0.9, waves["v(q0)"])
+    with pytest.raises(MeasureError):
+        post.output_hold(waves, HOLD_CYCLES, VDD, "a", HOLD_BITS)
+
+
+def test_garbled_waveform_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "hold_garbled.txt")
+    shutil.copy(CASES / "hold_garbled.txt", tmp_path / "read_access.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["post", "read_access"]) == 1
