@@ -163,7 +163,8 @@ read-mismatch: all $(REFERENCE_NETLISTS)
 # The droop and coupling run on the column's own configuration, so they are the extracted column. Every
 # run has its own folder, and -j 3 keeps each to three simulations at a time.
 CROSSING_BENCHES := cell_mismatch lbl out_latch periphery ctrl_hold bias_wake
-CROSSINGS := ss_cold_1v98:ss_cold:vdd=1.98 ff_hot_1v62:ff_hot:vdd=1.62 sf_cold:sf_hot:temp=-40 fs_hot:fs_cold:temp=125
+CROSSINGS := ss_cold_1v98:ss_cold:vdd=1.98 ff_hot_1v62:ff_hot:vdd=1.62 sf_cold:sf_hot:temp=-40 fs_hot:fs_cold:temp=125 \
+	ff_cold:ff_hot:temp=-40
 MISMATCH_CROSSINGS := fs_hot:fs_cold ss_hot:ss_cold
 
 crossings: all
@@ -187,12 +188,15 @@ crossings: all
 	@# The logs are read too, because --samples 0 leaves the mismatch row out and a bench that printed nothing judges no row
 	grep -H -E '^row .*, (missed|not measured)' build/crossings/*.log; test $$? = 1
 	test "$$(cat $(foreach crossing,$(CROSSINGS),build/crossings/$(firstword $(subst :, ,$(crossing))).log) \
-		| grep -c -E '^cell_mismatch .*[ ,]errors=0(,|$$)')" = 4
+		| grep -c -E '^cell_mismatch .*[ ,]errors=0(,|$$)')" = $(words $(CROSSINGS))
 	grep -q -E '^leakage .*[ ,]high_read_errors=0(,|$$)' build/crossings/leakage_clock_high.log
 
-# Leakage with the clock stopped high after a write with both read enables high, by hand. The deck is the
-# leakage bench with the pin drive of that sequence in place of its own.
-.PHONY: leakage-after-write
+# Leakage of the whole macro at ff_hot with the clock stopped high and RE and REB low, by hand: after a read
+# (the leakage bench itself) and after a write with both read enables high (a copy of the bench whose pin
+# drive ends in that write). Each run has its own folder and log.
+LEAKAGE_HAND_RUNS := leakage-after-read leakage-after-write
+
+.PHONY: $(LEAKAGE_HAND_RUNS)
 
 build/hand/leakage_after_write.sp: benches/leakage.sp
 	@mkdir -p $(dir $@)
@@ -201,12 +205,15 @@ build/hand/leakage_after_write.sp: benches/leakage.sp
 	test "$$(grep -c 'build/stimulus/leakage_after_write.spice' $@.tmp)" = 1
 	mv $@.tmp $@
 
-leakage-after-write: all build/hand/leakage_after_write.sp
-	set -o pipefail; signoff sim benches/leakage_runs.toml leakage_after_write --corner ff_hot --at clock_high=1 \
-		--out build/hand/leakage_after_write | tee build/hand/leakage_after_write.log
+leakage-after-write: build/hand/leakage_after_write.sp
+
+$(LEAKAGE_HAND_RUNS): leakage-after-%: all
+	@mkdir -p build/hand
+	set -o pipefail; signoff sim benches/leakage_runs.toml leakage_after_$* --corner ff_hot --at clock_high=1 \
+		--out build/hand/leakage_after_$* | tee build/hand/leakage_after_$*.log
 	@# signoff sim exits 0 when a row is missed, so the verdict and the read-back are taken from the log
-	grep -H -E '^row .*, (missed|not measured)' build/hand/leakage_after_write.log; test $$? = 1
-	grep -q -E '^leakage_after_write .*[ ,]high_read_errors=0(,|$$)' build/hand/leakage_after_write.log
+	grep -H -E '^row .*, (missed|not measured)' build/hand/leakage_after_$*.log; test $$? = 1
+	grep -q -E '^leakage_after_$* .*[ ,]high_read_errors=0(,|$$)' build/hand/leakage_after_$*.log
 
 clean:
 	rm -rf build

@@ -41,6 +41,10 @@ the cell through both ports.
      - fs_cold, ``--at temp=125``
      - fs, 125 C, 1.62 V
      - the same
+   * - ff_cold
+     - ff_hot, ``--at temp=-40``
+     - ff, -40 C, 1.98 V
+     - the same
    * - mismatch_fs_hot
      - fs_cold, ``--at temp=125``
      - fs, 125 C, 1.62 V
@@ -57,8 +61,10 @@ the cell through both ports.
 The benches stand for the blocks as follows: cell_mismatch for the bit cell, lbl for the local bit line with
 its forced keeper, out_latch for the global bit line driver and output latch, periphery for the decoder,
 precharge generator and write driver, ctrl_hold for the input latches, bias_wake for the delay chain and its
-bias, and droop and coupling for the column. The leakage is not run at the four crossings, because ff_hot already has
-the fastest devices at the highest supply and temperature, and each crossing lowers one of them.
+bias, and droop and coupling for the column. ff at -40 C is the fast, cold point where the precharge turns
+off closest ahead of the read word lines, which the review of the built two-port periphery found (finding 28
+of :doc:`design_review`). The leakage is not run at the crossings, because ff_hot already has the fastest
+devices at the highest supply and temperature, and each crossing lowers one of them.
 
 Leakage with the clock stopped high
 -----------------------------------
@@ -90,9 +96,9 @@ Results
 
 The figures are from one set of the runs of ``make crossings`` on the two-port design, made with the same
 ``signoff sim`` commands as the target but one simulation at a time in two streams beside a CI run, with the
-same run folders. The leakage run with the clock stopped high after a read was not repeated for two ports;
-the case of the clock stopped high after a write, which finding 22 of :doc:`design_review` adds, is the
-hand run below. The droop and coupling are on the extracted column, every other figure on the schematics.
+same run folders. The crossing ff_cold was added afterwards and has not been run yet. The leakage run with
+the clock stopped high after a read was not repeated for two ports; both cases of the clock stopped high
+are the hand runs below. The droop and coupling are on the extracted column, every other figure on the schematics.
 The limits are those of the rows of ``signoff/curkey.toml`` and ``signoff/column.toml`` that judge each
 figure. A column is a run folder from the table above. An empty cell was not run or has no limit.
 
@@ -263,17 +269,26 @@ figure. A column is a run folder from the table above. An empty cell was not run
 Every block works at every crossing, on both ports. ``signoff sim`` printed the rows bias_after_write,
 droop and coupling as not measured in some of these runs, because a single figure far below its limit looks
 to it like a value printed without its unit's prefix. The figures above are read from each run's log, where
-they are printed in the units that the rows state. In ``signoff run`` the same rows are met.
+they are printed in the units that the rows state. The benches now list these figures, and the leakage
+currents, in their ``as_printed`` keys, so that signoff judges them as printed.
 
-Leakage with the clock stopped high after a write
--------------------------------------------------
+Leakage with the clock stopped high, by hand
+--------------------------------------------
+
+Two hand runs take the whole macro with sixteen extracted columns at ff_hot to a clock stopped high with RE,
+REB and WE low, each with its own row in benches/leakage_runs.toml (at most 20 uA averaged over the last
+10 ns of the stopped-high stretch), its own run folder under build/hand/ and its own log. Each target fails
+if its row is missed or not measured, or if word 0 did not read back as all ones on both ports.
+
+``make leakage-after-read`` runs the leakage bench itself with ``clock_high`` at 1, so the clock stops high
+after a read of word 0 on both ports. This is the case that ``make crossings`` runs as leakage_clock_high,
+here with a row of its own and runnable alone. It has not been run yet on the two-port design.
 
 A write cycle with RE and REB high is legal, because WE wins. ``make leakage-after-write`` runs the leakage
-bench on a copy whose pin drive, after the leakage sequence, reads word 0 on both ports, writes word 0 with
-both read enables high and then stops the clock high with RE, REB and WE low. Its run at ff_hot
-(build/hand/leakage_after_write, sixteen extracted columns) gave 3.62 uA averaged over the last 10 ns of the
-stopped-high stretch, against the 20 uA limit, with both ports' read-back of word 0 correct. Before the
-bias enable ignored a read enable latched in a write cycle, this case drew about 92 uA for one port.
+bench on a copy whose pin drive, after the read of word 0, writes word 0 with both read enables high and
+then stops the clock high. Its run at ff_hot (build/hand/leakage_after_write) gave 3.62 uA, with both ports'
+read-back of word 0 correct. Before the bias enable ignored a read enable latched in a write cycle, this case
+drew about 92 uA for one port.
 
 Input latches at the corners
 ----------------------------
