@@ -30,7 +30,9 @@ Pins
    * - RE
      - in
      - port A's read enable. It also enables port A's delay-chain bias, so it must rise one precharge phase
-       (5 ns) before the rising edge of port A's first read.
+       (5 ns) before the rising edge of port A's first read. If RE falls between two reads of a burst, the
+       bias starts a new wake-up, so RE must again rise at least 5 ns before the next read's edge, or the
+       forced-off window of that read can be short.
    * - WE
      - in
      - write enable. WE wins over both read enables, so a write cycle reads neither port.
@@ -73,8 +75,9 @@ idle cycles, and through cycles in which only the other port reads, until its ow
   A AB D WE RE REB ______X___  valid  ______X______________________
                                      ____________________
         CLK       __________________|                    |________
+                                    |-tQH-|
                                     |-----tACC-----|
-        Q, QB     =================================X= word read ==
+        Q, QB     ==== last word read ====XXXXXXXXXX= word read ==
 
 Q and QB are transparent latches on global bit lines that return to 0 in precharge. When the value that
 discharges the local bit line is read twice in a row on a port, its output dips at the start of the second
@@ -96,12 +99,41 @@ edge.
    * - input hold after the rising edge of CLK
      - tH
      - at least 0.3 ns
-   * - RE or REB high before the rising edge of its port's first read
+   * - RE or REB high before the rising edge of its port's first read, and of the next read after it fell
+       between reads
      - tWAKE
      - at least 5 ns
    * - read access time, CLK rising 50 % to Q or QB 50 %, into 20 fF
      - tACC
      - at most 3.5 ns (1.45 ns on Q and 1.38 ns on QB worst, see Results)
+   * - output hold, CLK rising 50 % of the port's next read to the first move of Q or QB, into 20 fF
+     - tQH
+     - at least 0.1 ns (0.302 ns on Q and on QB at ff, 1.98 V, -40 C, the least found, see below)
+
+An output keeps its last read for at least the hold time tQH after the rising edge of its port's next read.
+The hold ends at the first move of any bit of that port, which is the output leaving the rail that it held
+by 10 % of the supply, and the dip of a repeated read is such a move. For example, at 1.98 V a bit at 1.98 V
+has moved once it falls below 1.782 V.
+
+The hold is shortest at the fast corner and, there, at the cold end. The figures below are from ``signoff sim`` runs of ``read_access`` at ff_hot and tt, each taken to -40 C and
+125 C (extracted column, every other block on its schematic). Q and QB agree within 0.1 ps. At ff, -40 C an
+output that was high leaves its rail 0.30 ns after the edge whether it falls to a 0 or dips in a repeated
+read of a 1, and an output that was low first rises about 0.6 ns after the edge, so the dip does not shorten
+the hold. The rows ``output_hold`` and ``output_hold_b`` judge it at every corner and both temperature ends;
+the other corners have not been run yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tQH at -40 C
+     - tQH at 125 C
+   * - ff, 1.98 V
+     - 0.302 ns
+     - 0.342 ns
+   * - tt, 1.8 V
+     - 0.404 ns
+     - 0.408 ns
 
 Operating range
 ---------------

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand
 from the specification and the kit's model and Liberty files, and a second time by reading the plan and the
 specification only, and a third time for the second read port and the march self-test by reading the plan,
-the earlier findings and the built design. The table keeps each fault that was shown, what was changed, and
-the test or run that now covers it. Rows marked "open" are listed in ``signoff/pending``.
+the earlier findings and the built design, and a fourth time for CI time and the drawn macro together with
+a review of the built two-port periphery (the last section). The table keeps each fault that was shown, what
+was changed, and the test or run that now covers it. Rows marked "open" are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +68,8 @@ the test or run that now covers it. Rows marked "open" are listed in ``signoff/p
      - Reading the discharging value twice in a row dips Q, and a first-crossing measure reports the dip.
      - minor
      - Q is valid from the access time to the next rising edge; the access time is Q's last crossing.
-     - ``read_access`` reads each value twice in a row.
+     - ``read_access`` reads each value twice in a row, and its rows ``output_hold`` and ``output_hold_b``
+       take the dip as the end of the output's hold.
    * - 9
      - Clock stopped high after a read: a bias held on by the latched read enable draws current with RE low.
      - minor
@@ -219,3 +221,96 @@ reading only, for faults in the drawn column, the model and the logic flow.
        read_access runs its port pairs as one sequence; the locked rows list the function rows first, so
        the longest runs start first; a time over the aim is written down.
      - The probe and the measured CI time in :doc:`timing`.
+
+Review of CI time, the drawn macro and the built periphery
+----------------------------------------------------------
+
+The plan's sections on CI time, the march self-test and the drawn macro were read a fourth time, with the
+earlier findings and the built two-port design, by reading only. That reading found four major faults (24
+to 27) and none in the march self-test. A second reader went through the built periphery of port B (read
+decoder, precharge generator, bias enable, second chain and bias, the macro's wiring of both ports and the
+input latches) as netlists and run logs, with one short simulation at ff, 1.98 V, -40 C. Nothing critical or
+major was found there, and the four minor points are 28 to 31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The planted fault ``bias_enable_latched`` patches the delay bias's schematic only. Once the bias is
+       drawn and listed with its layout, every bench that reaches it simulates the extraction of the
+       unpatched drawing (or LVS fails in the fault's copy), so the fault moves no figure of the model and
+       the faults check fails the change that draws the bias.
+     - major
+     - A planted fault in a drawn leaf cell patches its schematic and its layout script together and is built
+       by the netlist and layout targets, so LVS matches and the extraction carries the fault.
+     - Not yet covered. The bias is still a schematic, so the fault works as it stands. The work that draws
+       the periphery covers it, with signoff's faults check on that change.
+   * - 25
+     - The global bit line stage was 0.337 ns against its 0.35 ns row at ss_cold, -40 C, and each femtofarad
+       on the global bit line costs about 14 ps there (fitted from the reference and extracted stages of
+       both ports). A drawn latch's input wiring, or a write driver between the column and the latches, adds
+       at least 1 fF, and the critical view joins the global bit line straight to the latch, so it would not
+       see that load.
+     - major
+     - The NAND2's pull-ups are widened until the stage keeps 20 % of its budget (at most 0.28 ns) at every
+       corner and both temperature ends. The drawn floorplan puts the output latches at the column's bottom
+       edge and the write driver below them.
+     - ``read_access`` at every corner and both temperature ends on the extracted column, rows
+       ``stage_global_bit_line`` and ``stage_global_bit_line_b``, with ``droop`` and ``coupling`` run again
+       on the drawn column.
+   * - 26
+     - CI time. 300 run-minutes at six simulations at a time already take 50 minutes with perfect packing,
+       before the build, the column's configuration and the faults (about 7 minutes in the last CI), and
+       every configuration of kind analog runs after signoff/curkey.toml in the CI loop.
+     - major
+     - The 50 minutes count everything. About 250 run-minutes remain for the rows of signoff/curkey.toml,
+       and the other configurations run beside it within the same memory or are counted inside the 50
+       minutes.
+     - ``.ci/run`` in a clean clone within 50 minutes, and the table of each configuration's wall time and
+       peak memory in :doc:`timing`.
+   * - 27
+     - LVS of the assembled macro. The macro level holds four ideal capacitors (on LE, LE_B, WDRV and OPEN)
+       and the array level 54 (word-line and strip lead-ins). signoff's LVS refuses ideal elements, and
+       stripping them from the levels would leave the benches with neither an estimate nor an extraction on
+       wires that run up to about 180 um in the drawn floorplan.
+     - major
+     - make writes the assembly's LVS netlist from the levels without their capacitors. The bench netlists
+       keep a wire estimate on each net, set again from the assembly's extraction.
+     - Not yet covered, because the macro is not drawn yet. The work that draws the periphery covers it with
+       signoff on the macro's own configuration and a table of estimate against extraction for LE, LE_B,
+       WDRV, OPEN and the data lines.
+   * - 28
+     - At ff, 1.98 V, -40 C, a point that no run covered, the precharge turned off only 41 ps (port A) and
+       37 ps (port B) ahead of the read word line, and the selected stack fought the precharge device for
+       about 20 ps.
+     - minor
+     - The precharge turns off at least 0.1 ns ahead of every read word line of its port at every corner
+       and both temperature ends.
+     - The precharge rows of ``periphery`` for both ports at every corner and both temperature ends, and
+       ``make crossings`` at ff, -40 C (run folder ff_cold).
+   * - 29
+     - A read enable that falls 0.3 ns after a read and rises 1.5 ns before the next gives the bias about
+       2 ns to wake, so that read's forced-off window is 13 % short at fs_cold, though still about five
+       times the local bit line stage. No bench drops RE between reads.
+     - minor
+     - The datasheet states that a read enable falling between two reads starts a new wake-up, so it must
+       rise again 5 ns before the next read.
+     - The RE pin and tWAKE in :doc:`datasheet`.
+   * - 30
+     - ``bias_wake`` loaded T and TB with 15 fF against 93 to 116 fF in the array, so its window was shorter
+       than the real one (pessimistic).
+     - minor
+     - T and TB carry the loads of the drawn pitch.
+     - ``bias_wake`` at every corner.
+   * - 31
+     - ``periphery`` loaded T with gates of L = 0.5 um where the keepers' devices are 0.3 um long, so its
+       window figures ran slightly long. No row judges them.
+     - minor
+     - L = 0.3 um, as in the model bench.
+     - ``periphery``.
