@@ -471,5 +471,6 @@ echo "t_wake_b_ns = $&t_wake_b_ns"
 echo "t_wake_ns = $&t_wake_ns"
 echo "bias_after_write_ua = $&bias_after_write_ua"
 echo "t_after_write_mv = $&t_after_write_mv"
+rusage all
 .endc
 .end

@@ -171,5 +171,6 @@ echo "errors = $&errors"
 echo "write_margin_ns = $&write_margin_ns"
 echo "read0_margin_mv = $&read0_margin_mv"
 echo "read1_margin_mv = $&read1_margin_mv"
+rusage all
 .endc
 .end

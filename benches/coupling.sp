@@ -177,5 +177,6 @@ echo "coupling_b_mv = $&coupling_b_mv"
 echo "coupling_mv = $&coupling_mv"
 echo "aggressor_a_fall_mv = $&aggressor_a_fall_mv"
 echo "aggressor_b_fall_mv = $&aggressor_b_fall_mv"
+rusage all
 .endc
 .end

@@ -307,5 +307,6 @@ if broken = 0
   let setup_ns = worst_setup/1e-9
   echo "setup_ns = $&setup_ns"
 end
+rusage all
 .endc
 .end

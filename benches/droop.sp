@@ -102,5 +102,6 @@ let droop_mv = (vdd - lbl_min)*1e3
 let gbl_max_mv = gbl_max*1e3
 echo "droop_mv = $&droop_mv"
 echo "gbl_max_mv = $&gbl_max_mv"
+rusage all
 .endc
 .end

@@ -138,5 +138,6 @@ wrdata keeper.txt v(vdd) v(preb1) v(rwl0_1) v(rwl1_1) v(lbl1) i(vkeeper1) i(vit1
 + v(preb4) v(rwl0_4) v(rwl1_4) v(lbl4) i(vkeeper4) i(vit4) i(vitb4) v(xdrive4.t_src) v(xdrive4.tb_src)
 + v(preb5) v(rwl0_5) v(rwl1_5) v(lbl5) i(vkeeper5) i(vit5) i(vitb5) v(xdrive5.t_src) v(xdrive5.tb_src)
 + v(preb6) v(rwl0_6) v(rwl1_6) v(lbl6) i(vkeeper6) i(vit6) i(vitb6) v(xdrive6.t_src) v(xdrive6.tb_src)
+rusage all
 .endc
 .end

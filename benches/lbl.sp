@@ -87,5 +87,6 @@ echo "t_lbl_ns = $&t_lbl_ns"
 echo "keeper_gate_drop_mv = $&keeper_gate_drop_mv"
 echo "window_margin_ns = $&window_margin_ns"
 echo "hold_drop_mv = $&hold_drop_mv"
+rusage all
 .endc
 .end

@@ -97,5 +97,6 @@ if clock_high > 0.5
   end
   echo "high_read_errors = $&high_read_errors"
 end
+rusage all
 .endc
 .end

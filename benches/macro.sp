@@ -63,5 +63,6 @@ set wr_vecnames
 wrdata macro.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
 + v(q13) v(q14) v(q15) v(qb0) v(qb1) v(qb2) v(qb3) v(qb4) v(qb5) v(qb6) v(qb7) v(qb8) v(qb9)
 + v(qb10) v(qb11) v(qb12) v(qb13) v(qb14) v(qb15)
+rusage all
 .endc
 .end

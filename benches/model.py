@@ -76,7 +76,7 @@ def header(paths, title):
 
 def control(waves, vectors):
     return [".control", "set num_threads=1", "save %s" % " ".join(vectors), "run", "set wr_singlescale",
-            "set wr_vecnames", "wrdata %s %s" % (waves, " ".join(vectors)), ".endc", ".end"]
+            "set wr_vecnames", "wrdata %s %s" % (waves, " ".join(vectors)), "rusage all", ".endc", ".end"]
 
 
 # Decoder, precharge generator, delay bias and chain

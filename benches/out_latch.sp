@@ -118,5 +118,6 @@ if broken = 0
   echo "hold_disturb_pct = $&hold_disturb_pct"
   echo "hold_errors = $&hold_errors"
 end
+rusage all
 .endc
 .end

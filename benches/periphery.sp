@@ -391,5 +391,6 @@ echo "preb_lead_b_ns = $&preb_lead_b_ns"
 echo "preb_lag_b_ns = $&preb_lag_b_ns"
 echo "preb_b_idle_mv = $&preb_b_idle_mv"
 echo "unselected_wlb_max_mv = $&unselected_wlb_max_mv"
+rusage all
 .endc
 .end

@@ -63,5 +63,6 @@ let p_read_mw = -supply_current * vdd * 1e3
 let p_read_both_mw = -supply_current_both * vdd * 1e3
 echo "p_read_mw = $&p_read_mw"
 echo "p_read_both_mw = $&p_read_both_mw"
+rusage all
 .endc
 .end
