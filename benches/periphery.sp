@@ -159,12 +159,12 @@ cpreb_b preb_b vss 113.4f
 
 * T and TB: 32 curkey_lbl inputs each and the wire of 16 drawn columns and the lead-in, for each port
 xtn vss t vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-xtp vdd t vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+xtp vdd t vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtbp vdd tb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 ct t vss 99.1f
 ctb tb vss 122.9f
 xtn_b vss t_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-xtp_b vdd t_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+xtp_b vdd t_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtbp_b vdd tb_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 ct_b t_b vss 99.8f
 ctb_b tb_b vss 118.2f
