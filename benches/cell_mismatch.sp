@@ -110,7 +110,8 @@ dc vtrip 0 $&vdd 2m
 meas dc trip find v(trip_in) when v(trip_out)=$&half cross=1
 set tripval = "$&trip"
 
-tran 5p 62n
+* at most 20 ps a step, since without a cap the print step bounds every step
+tran 5p 62n 0 20p
 let sdiff = v(xcol.xcell0.s) - v(xcol.xcell0.sb)
 let lbl = v(xcol.lbl0)
 let lbl_b = v(xcol.lbl_b0)

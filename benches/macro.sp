@@ -51,7 +51,9 @@ cqb15 QB15 0 20f
 .csparam vdd={vdd}
 .csparam tstop={tstop}
 .options klu
-.tran 20p {tstop} 0 100p
+* Steps of at most 250 ps: on the critical view this took 7 % less time than 100 ps for the same errors and
+* checked bits, and 1 ns saved only 3 % more, because only the quiet part of each cycle steps longer.
+.tran 20p {tstop} 0 250p
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)

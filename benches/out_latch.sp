@@ -54,7 +54,8 @@ xl15 rest le q15 vpwr vgnd curkey_out_latch
 .control
 option numdgt=6
 save v(le) v(gbl) v(q)
-tran 2p 37n
+* at most 20 ps a step, since without a cap the print step bounds every step
+tran 2p 37n 0 20p
 let half = vdd/2
 let limit = vdd/4
 

@@ -49,4 +49,6 @@ cqb15 QB15 0 20f
 .csparam vdd={vdd}
 .csparam tstop={tstop}
 .options klu
-.tran 5p {tstop} 0 20p
+* Steps of at most 30 ps. The access time at tt agreed within 4 ps with a run at 10 ps, and at 40 ps and
+* more it came out 9 to 24 ps late.
+.tran 5p {tstop} 0 30p
