@@ -21,6 +21,10 @@ CTRL_NETLISTS = ("build/ctrl/curkey_ctrl_cells.spice", "build/ctrl/curkey_ctrl.s
 STIMULUS = "build/stimulus/read_access.spice"
 SIMULATIONS_AT_ONCE = 3
 
+# The model is compared with the transistor read access only where its agreement row stands. Elsewhere the
+# bench runs the block decks and the model alone, which is all that the leakage row needs.
+COMPARED_AT = ("tt",)
+
 EDGE = stimulus.EDGE
 PERIOD = stimulus.PERIOD
 SETUP = stimulus.SETUP
@@ -477,9 +481,10 @@ def column_results(folder, vdd):
 
 def main():
     folder, vdd, paths, corner = environment()
+    compared = corner in COMPARED_AT
     running = []
     try:
-        transistors = ngspice("read_access", folder, transistor_deck(paths), running)
+        transistors = ngspice("read_access", folder, transistor_deck(paths), running) if compared else None
         decoder_run = ngspice("decoder", folder, decoder_deck(paths), running)
         logic_run = ngspice("logic", folder, logic_deck(paths), running)
 
@@ -508,8 +513,9 @@ def main():
         cycles = patterns.SEQUENCES["read_access"]()
         result = model.model_figures(read_wrdata(os.path.join(folder, "model.txt")), cycles, vdd)
 
-        transistors.wait()
-        reference = post.figures_for("read_access", folder, vdd)
+        if compared:
+            transistors.wait()
+            reference = post.figures_for("read_access", folder, vdd)
     finally:
         for run in running:
             run.stop()
@@ -520,11 +526,12 @@ def main():
     if missing:
         raise BenchError("the model did not print %s" % ", ".join(missing))
     model_access = result["access"] * 1e9
-    transistor_access = reference["t_access_ns"]
-    figures = [
-        ("model_access_ns", model_access),
-        ("transistor_access_ns", transistor_access),
-        ("access_error_pct", 100 * abs(model_access - transistor_access) / transistor_access),
+    figures = [("model_access_ns", model_access)]
+    if compared:
+        transistor_access = reference["t_access_ns"]
+        figures += [("transistor_access_ns", transistor_access),
+                    ("access_error_pct", 100 * abs(model_access - transistor_access) / transistor_access)]
+    figures += [
         ("model_read_errors", result["read_errors"]),
         ("model_bits_checked", result["bits_checked"]),
         ("model_t_decoder_ns", printed["t_decoder_ps"] * 1e-3),
