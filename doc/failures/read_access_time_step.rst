@@ -61,4 +61,6 @@ clock edge, and the decoder and latch edges that follow it, on coarser steps, an
 come out late.
 
 Fix. The bench steps at most 30 ps, which kept both ports within 4 ps of the 10 ps run and takes 27 % fewer
-iterations than 20 ps.
+iterations than 20 ps. At ss_cold and -40 C, where the access time is longest, 30 ps gave 1.4492 ns against
+1.4506 ns at 20 ps (port B 1.3745 against 1.3752 ns), with every stage within 2 ps, in 224 s of analysis
+against 323 s.
