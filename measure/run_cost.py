@@ -1,12 +1,4 @@
-"""Cost of each bench's simulations in a signoff output folder, from ngspice's rusage lines, as an RST table.
-
-python3 -m measure.run_cost FOLDER [--not-simulated BENCH ...]
-
-FOLDER holds spec/BENCH/POINT/ as signoff run or signoff sim --out leave it. A deck bench's point holds
-run.sp, cells.spice and run.log; a command bench's point holds one NAME.sp and NAME.log for each
-simulation that it started, and each counts as a run of BENCH/NAME. A bench that starts no simulation
-(the flow, the logic bench) must be named with --not-simulated, or its folder fails.
-"""
+"""Cost of each bench's simulations in a signoff output folder, as an RST table for the timing document."""
 
 import os
 import re
@@ -16,7 +8,7 @@ from .wave import MeasureError
 
 KIT_DEVICE = "sky130_fd_pr__"
 
-# rusage all: name, pattern and conversion of each figure that we take
+# lines of rusage all that we read
 _FIELDS = {
     "time_points": ("Accepted timepoints", re.compile(r"=\s*(\d+)$")),
     "iterations": ("Transient iterations =", re.compile(r"^\s*(\d+)$")),
@@ -179,7 +171,11 @@ def device_count(*paths):
 
 # Runs of a signoff output folder
 def point_runs(bench, point):
-    """(name, deck, log) of every simulation in one point folder."""
+    """(name, deck, log) of every simulation in one point folder.
+
+    A deck bench leaves run.sp, cells.spice and run.log. A command bench leaves NAME.sp and NAME.log for each
+    simulation that it starts, and each counts as a run of BENCH/NAME.
+    """
     deck = os.path.join(point, "run.sp")
     if os.path.isfile(deck):
         return [(bench, deck, os.path.join(point, "run.log"))]
@@ -261,6 +257,10 @@ def table(costs):
 
 
 def main(argv):
+    """python3 -m measure.run_cost FOLDER [--not-simulated BENCH ...], FOLDER holding spec/BENCH/POINT/.
+
+    A bench that starts no simulation (the flow, the logic bench) must be named with --not-simulated.
+    """
     arguments = argv[1:]
     not_simulated = []
     folders = []
