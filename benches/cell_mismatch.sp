@@ -110,7 +110,8 @@ dc vtrip 0 $&vdd 2m
 meas dc trip find v(trip_in) when v(trip_out)=$&half cross=1
 set tripval = "$&trip"
 
-tran 5p 62n
+* at most 20 ps a step, since without a cap the print step bounds every step
+tran 5p 62n 0 20p
 let sdiff = v(xcol.xcell0.s) - v(xcol.xcell0.sb)
 let lbl = v(xcol.lbl0)
 let lbl_b = v(xcol.lbl_b0)
@@ -171,5 +172,6 @@ echo "errors = $&errors"
 echo "write_margin_ns = $&write_margin_ns"
 echo "read0_margin_mv = $&read0_margin_mv"
 echo "read1_margin_mv = $&read1_margin_mv"
+rusage all
 .endc
 .end

@@ -51,7 +51,9 @@ cqb15 QB15 0 20f
 .csparam vdd={vdd}
 .csparam tstop={tstop}
 .options klu
-.tran 20p {tstop} 0 100p
+* Steps of at most 250 ps: on the critical view this took 7 % less time than 100 ps for the same errors and
+* checked bits, and 1 ns saved only 3 % more, because only the quiet part of each cycle steps longer.
+.tran 20p {tstop} 0 250p
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
@@ -79,5 +81,6 @@ wrdata critical.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) 
 + v(xmacro.wwl0) v(xmacro.wwl1) v(xmacro.wwl2) v(xmacro.wwl3) v(xmacro.wwl4) v(xmacro.wwl5)
 + v(xmacro.wwl6) v(xmacro.wwl7) v(xmacro.wwl8) v(xmacro.wwl9) v(xmacro.wwl10) v(xmacro.wwl11)
 + v(xmacro.wwl12) v(xmacro.wwl13) v(xmacro.wwl14) v(xmacro.wwl15) v(xmacro.wbl15) v(xmacro.wblb15)
+rusage all
 .endc
 .end

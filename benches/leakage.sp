@@ -10,8 +10,8 @@
 .include $ROOT/build/stimulus/leakage.spice
 
 * The run stops after the all-ones stretch. With clock_high=1 (signoff sim ... --at clock_high=1) it goes
-* on through a read of word 0 on both ports and the clock left high, a hand run that no row judges. make
-* leakage-after-write runs a copy whose pin drive adds a write with both read enables high before the stop.
+* on through a read of word 0 on both ports and the clock left high, the hand run of make leakage-after-read.
+* make leakage-after-write runs a copy whose pin drive adds a write with both read enables high before the stop.
 .param clock_high=0
 .param tend={clock_high > 0.5 ? high_to + 0.5n : ones_to + 0.5n}
 
@@ -97,5 +97,6 @@ if clock_high > 0.5
   end
   echo "high_read_errors = $&high_read_errors"
 end
+rusage all
 .endc
 .end

@@ -54,7 +54,8 @@ xl15 rest le q15 vpwr vgnd curkey_out_latch
 .control
 option numdgt=6
 save v(le) v(gbl) v(q)
-tran 2p 37n
+* at most 20 ps a step, since without a cap the print step bounds every step
+tran 2p 37n 0 20p
 let half = vdd/2
 let limit = vdd/4
 
@@ -118,5 +119,6 @@ if broken = 0
   echo "hold_disturb_pct = $&hold_disturb_pct"
   echo "hold_errors = $&hold_errors"
 end
+rusage all
 .endc
 .end

@@ -159,12 +159,12 @@ cpreb_b preb_b vss 113.4f
 
 * T and TB: 32 curkey_lbl inputs each and the wire of 16 drawn columns and the lead-in, for each port
 xtn vss t vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-xtp vdd t vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+xtp vdd t vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtbp vdd tb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 ct t vss 99.1f
 ctb tb vss 122.9f
 xtn_b vss t_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-xtp_b vdd t_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+xtp_b vdd t_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtbp_b vdd tb_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 ct_b t_b vss 99.8f
 ctb_b tb_b vss 118.2f
@@ -189,7 +189,8 @@ copen open vss 10f
 option numdgt=6
 save v(clk) v(rq) v(rqb) v(t) v(tb) v(preb) v(open) v(wq) v(wdrv) v(le) v(rq_b) v(t_b) v(preb_b) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(rwlb0) v(rwlb1) v(rwlb2) v(rwlb3) v(rwlb4) v(rwlb5) v(rwlb6) v(rwlb7) v(rwlb8) v(rwlb9) v(rwlb10) v(rwlb11) v(rwlb12) v(rwlb13) v(rwlb14) v(rwlb15)
 let half = vdd/2
-tran 5p 43n
+* at most 20 ps a step, since without a cap the print step bounds every step
+tran 5p 43n 0 20p
 
 * read of word 15
 meas tran clk1 when v(clk)=$&half rise=1
@@ -391,5 +392,6 @@ echo "preb_lead_b_ns = $&preb_lead_b_ns"
 echo "preb_lag_b_ns = $&preb_lag_b_ns"
 echo "preb_b_idle_mv = $&preb_b_idle_mv"
 echo "unselected_wlb_max_mv = $&unselected_wlb_max_mv"
+rusage all
 .endc
 .end
