@@ -75,13 +75,13 @@ T {3-stack, fast RCLK rise} 310 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -1200 0 0 {name=MPREAD L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 -1170 0 1 {name=l46 sig_type=std_logic lab=RCLK}
 C {devices/lab_pin.sym} 740 -1230 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 -1200 0 0 {name=l48 sig_type=std_logic lab=RCLKB}
+C {devices/lab_pin.sym} 700 -1200 0 0 {name=l48 sig_type=std_logic lab=RCLKB_DELAYED}
 C {devices/lab_pin.sym} 740 -1200 0 1 {name=l49 sig_type=std_logic lab=VDD}
 T {10 predecoder NAND3s, ~70 fF} 830 -1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -1000 0 0 {name=MNREAD L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -1030 0 1 {name=l50 sig_type=std_logic lab=RCLK}
 C {devices/lab_pin.sym} 740 -970 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 700 -1000 0 0 {name=l52 sig_type=std_logic lab=RCLKB}
+C {devices/lab_pin.sym} 700 -1000 0 0 {name=l52 sig_type=std_logic lab=RCLKB_DELAYED}
 C {devices/lab_pin.sym} 740 -1000 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {RCLK fall, not critical} 830 -1020 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 -800 0 0 {name=MPWRITEA0 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -135,7 +135,7 @@ T {16 latch enables + 15 fF} 1350 -1020 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -800 0 0 {name=MPPRECHARGE0 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -770 0 1 {name=l86 sig_type=std_logic lab=PREBN}
 C {devices/lab_pin.sym} 1260 -830 0 1 {name=l87 sig_type=std_logic lab=PREBN_stack1}
-C {devices/lab_pin.sym} 1220 -800 0 0 {name=l88 sig_type=std_logic lab=RCLK}
+C {devices/lab_pin.sym} 1220 -800 0 0 {name=l88 sig_type=std_logic lab=RCLK_EARLY}
 C {devices/lab_pin.sym} 1260 -800 0 1 {name=l89 sig_type=std_logic lab=VDD}
 T {series pair, 2x for stack} 1350 -820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1240 -600 0 0 {name=MPPRECHARGE1 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -147,7 +147,7 @@ T {series pair, 2x for stack} 1350 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -400 0 0 {name=MNPRECHARGE0 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -430 0 1 {name=l94 sig_type=std_logic lab=PREBN}
 C {devices/lab_pin.sym} 1260 -370 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 -400 0 0 {name=l96 sig_type=std_logic lab=RCLK}
+C {devices/lab_pin.sym} 1220 -400 0 0 {name=l96 sig_type=std_logic lab=RCLK_EARLY}
 C {devices/lab_pin.sym} 1260 -400 0 1 {name=l97 sig_type=std_logic lab=VSS}
 T {fast PREB rise, 12 um load} 1350 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -200 0 0 {name=MNPRECHARGE1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -291,13 +291,13 @@ T {3-stack, fast RCLK_B rise} 2910 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 -400 0 0 {name=MPREAD_B L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -370 0 1 {name=l232 sig_type=std_logic lab=RCLK_B}
 C {devices/lab_pin.sym} 2820 -430 0 1 {name=l233 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2780 -400 0 0 {name=l234 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 2780 -400 0 0 {name=l234 sig_type=std_logic lab=RCLKB_DELAYED_B}
 C {devices/lab_pin.sym} 2820 -400 0 1 {name=l235 sig_type=std_logic lab=VDD}
 T {10 predecoder NAND3s, ~70 fF} 2910 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=MNREAD_B L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -230 0 1 {name=l236 sig_type=std_logic lab=RCLK_B}
 C {devices/lab_pin.sym} 2820 -170 0 1 {name=l237 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2780 -200 0 0 {name=l238 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 2780 -200 0 0 {name=l238 sig_type=std_logic lab=RCLKB_DELAYED_B}
 C {devices/lab_pin.sym} 2820 -200 0 1 {name=l239 sig_type=std_logic lab=VSS}
 T {RCLK_B fall, not critical} 2910 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 0 0 0 {name=MPLATCH_B L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -315,7 +315,7 @@ T {16 latch enables + 15 fF} 2910 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3320 -1200 0 0 {name=MPPRECHARGE0_B L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 3340 -1170 0 1 {name=l248 sig_type=std_logic lab=PREBN_B}
 C {devices/lab_pin.sym} 3340 -1230 0 1 {name=l249 sig_type=std_logic lab=PREBN_B_stack1}
-C {devices/lab_pin.sym} 3300 -1200 0 0 {name=l250 sig_type=std_logic lab=RCLK_B}
+C {devices/lab_pin.sym} 3300 -1200 0 0 {name=l250 sig_type=std_logic lab=RCLK_EARLY_B}
 C {devices/lab_pin.sym} 3340 -1200 0 1 {name=l251 sig_type=std_logic lab=VDD}
 T {series pair, 2x for stack} 3430 -1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3320 -1000 0 0 {name=MPPRECHARGE1_B L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -327,7 +327,7 @@ T {series pair, 2x for stack} 3430 -1020 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3320 -800 0 0 {name=MNPRECHARGE0_B L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3340 -830 0 1 {name=l256 sig_type=std_logic lab=PREBN_B}
 C {devices/lab_pin.sym} 3340 -770 0 1 {name=l257 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3300 -800 0 0 {name=l258 sig_type=std_logic lab=RCLK_B}
+C {devices/lab_pin.sym} 3300 -800 0 0 {name=l258 sig_type=std_logic lab=RCLK_EARLY_B}
 C {devices/lab_pin.sym} 3340 -800 0 1 {name=l259 sig_type=std_logic lab=VSS}
 T {fast PREB_B rise, 12 um load} 3430 -820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3320 -600 0 0 {name=MNPRECHARGE1_B L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -348,3 +348,52 @@ C {devices/lab_pin.sym} 3340 -170 0 1 {name=l269 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3300 -200 0 0 {name=l270 sig_type=std_logic lab=PREBN_B}
 C {devices/lab_pin.sym} 3340 -200 0 1 {name=l271 sig_type=std_logic lab=VSS}
 T {fall after replica, 80 fF} 3430 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3840 -1200 0 0 {name=MPEARLY L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3860 -1170 0 1 {name=l300 sig_type=std_logic lab=RCLK_EARLY}
+C {devices/lab_pin.sym} 3860 -1230 0 1 {name=l301 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3820 -1200 0 0 {name=l302 sig_type=std_logic lab=RCLKB}
+C {devices/lab_pin.sym} 3860 -1200 0 1 {name=l303 sig_type=std_logic lab=VDD}
+T {early RCLK for the precharge NOR} 3950 -1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 -1000 0 0 {name=MNEARLY L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3860 -1030 0 1 {name=l304 sig_type=std_logic lab=RCLK_EARLY}
+C {devices/lab_pin.sym} 3860 -970 0 1 {name=l305 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3820 -1000 0 0 {name=l306 sig_type=std_logic lab=RCLKB}
+C {devices/lab_pin.sym} 3860 -1000 0 1 {name=l307 sig_type=std_logic lab=VSS}
+T {early RCLK for the precharge NOR} 3950 -1020 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3840 -800 0 0 {name=MPDELAY L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3860 -770 0 1 {name=l308 sig_type=std_logic lab=RCLKB_DELAYED}
+C {devices/lab_pin.sym} 3860 -830 0 1 {name=l309 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3820 -800 0 0 {name=l310 sig_type=std_logic lab=RCLK_EARLY}
+C {devices/lab_pin.sym} 3860 -800 0 1 {name=l311 sig_type=std_logic lab=VDD}
+T {small: holds the word lines behind PREB} 3950 -820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 -600 0 0 {name=MNDELAY L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3860 -630 0 1 {name=l312 sig_type=std_logic lab=RCLKB_DELAYED}
+C {devices/lab_pin.sym} 3860 -570 0 1 {name=l313 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3820 -600 0 0 {name=l314 sig_type=std_logic lab=RCLK_EARLY}
+C {devices/lab_pin.sym} 3860 -600 0 1 {name=l315 sig_type=std_logic lab=VSS}
+T {small: holds the word lines behind PREB} 3950 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3840 -400 0 0 {name=MPEARLY_B L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3860 -370 0 1 {name=l316 sig_type=std_logic lab=RCLK_EARLY_B}
+C {devices/lab_pin.sym} 3860 -430 0 1 {name=l317 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3820 -400 0 0 {name=l318 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 3860 -400 0 1 {name=l319 sig_type=std_logic lab=VDD}
+T {early RCLK for the precharge NOR} 3950 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 -200 0 0 {name=MNEARLY_B L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3860 -230 0 1 {name=l320 sig_type=std_logic lab=RCLK_EARLY_B}
+C {devices/lab_pin.sym} 3860 -170 0 1 {name=l321 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3820 -200 0 0 {name=l322 sig_type=std_logic lab=RCLKB_B}
+C {devices/lab_pin.sym} 3860 -200 0 1 {name=l323 sig_type=std_logic lab=VSS}
+T {early RCLK for the precharge NOR} 3950 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3840 0 0 0 {name=MPDELAY_B L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3860 30 0 1 {name=l324 sig_type=std_logic lab=RCLKB_DELAYED_B}
+C {devices/lab_pin.sym} 3860 -30 0 1 {name=l325 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3820 0 0 0 {name=l326 sig_type=std_logic lab=RCLK_EARLY_B}
+C {devices/lab_pin.sym} 3860 0 0 1 {name=l327 sig_type=std_logic lab=VDD}
+T {small: holds the word lines behind PREB} 3950 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 200 0 0 {name=MNDELAY_B L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3860 170 0 1 {name=l328 sig_type=std_logic lab=RCLKB_DELAYED_B}
+C {devices/lab_pin.sym} 3860 230 0 1 {name=l329 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3820 200 0 0 {name=l330 sig_type=std_logic lab=RCLK_EARLY_B}
+C {devices/lab_pin.sym} 3860 200 0 1 {name=l331 sig_type=std_logic lab=VSS}
+T {small: holds the word lines behind PREB} 3950 180 0 0 0.25 0.25 {}
+T {PREB follows RCLK_EARLY, two inverters ahead of the decoders' RCLK, so the precharge is off well before a word line rises} 3840 -1300 0 0 0.3 0.3 {}
