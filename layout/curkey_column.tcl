@@ -317,12 +317,16 @@ proc well_row {x_left x_right} {
 # One half of a port's keeper strip: curkey_lbl and one side of that port's NAND2, from
 # the strip's n-tap row (y = 0) downward. The upper half is placed as drawn, the lower one
 # mirrored. Tracks and straps are given in column x, the devices in the group's own x.
-set strip_half 6.37
+# The NAND2 pull-ups grow downward from the PMOS row, and every row below them drops with
+# them, so the strip grows in height and keeps the column pitch.
+set pull_up_w 2.0
+set drop [expr {$pull_up_w - 1.0}]
+set strip_half [expr {6.37 + $drop}]
 array set strap_x {T 1.2 TB 1.65 PREB 2.8}
-array set strip_track {TB -0.44 T -4.985 PREB -5.445}
+array set strip_track [list TB -0.44 T [expr {-4.985 - $drop}] PREB [expr {-5.445 - $drop}]]
 
 proc keeper_half {stack} {
-    global x1 x2 x3 x4 x5 x6 column_width line_x strap_x strip_track origin_x
+    global x1 x2 x3 x4 x5 x6 column_width line_x strap_x strip_track origin_x pull_up_w drop
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8_hvt
     set left [expr {-$origin_x}]
@@ -334,13 +338,14 @@ proc keeper_half {stack} {
     device $pfet 0.42 0.15 $x3 -2.01 top
     device $pfet 0.42 0.3 $x4 -2.01 bottom
     device $pfet 0.42 0.15 $x5 -2.01 bottom
-    device $pfet 1.0 0.15 $x6 -2.3 both
-    rect nwell $left 0 $right -3.2
+    device $pfet $pull_up_w 0.15 $x6 [expr {-1.8 - $pull_up_w / 2}] both
+    rect nwell $left 0 $right [expr {-3.2 - $drop}]
 
-    # NMOS row, tops level at -3.8: inverter, gate NMOS, NAND2 stack device
-    device $nfet 0.42 0.15 $x2 -4.01 top
-    device $nfet 0.42 0.15 $x3 -4.01 bottom
-    device $nfet 1.0 0.15 $x6 -4.3 top
+    # NMOS row, tops level at -3.8 - drop: inverter, gate NMOS, NAND2 stack device
+    set n_row [expr {-$drop}]
+    device $nfet 0.42 0.15 $x2 [expr {$n_row - 4.01}] top
+    device $nfet 0.42 0.15 $x3 [expr {$n_row - 4.01}] bottom
+    device $nfet 1.0 0.15 $x6 [expr {$n_row - 4.3}] top
 
     # TB track, its gate reached in li under the line track
     rect metal1 $left -0.525 $right -0.355
@@ -371,54 +376,54 @@ proc keeper_half {stack} {
     rect locali [expr {$x6 + 0.335}] -1.78 [expr {$x6 + 0.505}] 0
 
     # inverter gates, then its output OUT down to the NMOS
-    rect metal1 [expr {$x2 - 0.145}] -3.64 [expr {$x2 + 0.145}] -2.38
+    rect metal1 [expr {$x2 - 0.145}] [expr {$n_row - 3.64}] [expr {$x2 + 0.145}] -2.38
     rect metal1 [expr {$x2 + 0.105}] -2.15 [expr {$x3 - 0.105}] -1.85
-    rect metal1 [expr {$x2 + 0.105}] -4.15 [expr {$x3 - 0.105}] -3.85
-    rect metal1 2.28 -4.15 2.42 -1.85
+    rect metal1 [expr {$x2 + 0.105}] [expr {$n_row - 4.15}] [expr {$x3 - 0.105}] [expr {$n_row - 3.85}]
+    rect metal1 2.28 [expr {$n_row - 4.15}] 2.42 -1.85
 
     # keeper gate P: transmission gate and hold PMOS, across to the keeper in li
     rect metal1 [expr {$x3 + 0.105}] -2.22 [expr {$x4 - 0.18}] -1.85
-    rect metal1 3.38 -4.15 3.52 -1.85
-    rect metal1 [expr {$x3 + 0.105}] -4.15 3.52 -3.85
+    rect metal1 3.38 [expr {$n_row - 4.15}] 3.52 -1.85
+    rect metal1 [expr {$x3 + 0.105}] [expr {$n_row - 4.15}] 3.52 [expr {$n_row - 3.85}]
     mcon 3.45 -2.975
     rect locali 3.365 -3.06 [expr {$x5 + 0.085}] -2.89
     rect locali [expr {$x5 - 0.085}] -3.06 [expr {$x5 + 0.085}] -2.41
     rect metal1 [expr {$x5 - 0.145}] -2.67 [expr {$x5 + 0.145}] -2.38
 
     # NAND2 side: gates joined, pull-up and stack to GBL, stack node N down the strip
-    rect metal1 [expr {$x6 - 0.145}] -3.64 [expr {$x6 + 0.145}] -2.96
-    rect poly [expr {$x6 - 0.165}] -3.4 [expr {$x6 + 0.165}] -3.2
+    rect metal1 [expr {$x6 - 0.145}] [expr {$n_row - 3.64}] [expr {$x6 + 0.145}] [expr {$n_row - 2.96}]
+    rect poly [expr {$x6 - 0.165}] [expr {$n_row - 3.4}] [expr {$x6 + 0.165}] [expr {$n_row - 3.2}]
     via1 5.98 -2.22
-    via1 $line_x(LBL) -4.3
+    via1 $line_x(LBL) [expr {$n_row - 4.3}]
     if {$stack eq "upper"} {
-        via1 5.98 -4.3
+        via1 5.98 [expr {$n_row - 4.3}]
     } else {
-        rect locali [expr {$x6 - 0.305}] -5.9 [expr {$x6 - 0.135}] -4.7
+        rect locali [expr {$x6 - 0.305}] [expr {$n_row - 5.9}] [expr {$x6 - 0.135}] [expr {$n_row - 4.7}]
     }
 
     # T track: gate NMOS below, hold PMOS through the NMOS row
-    rect metal1 $left -5.11 $right -4.94
-    rect metal1 [expr {$x3 - 0.145}] -4.94 [expr {$x3 + 0.145}] -4.38
-    rect metal1 [expr {$x4 - 0.07}] -4.94 [expr {$x4 + 0.07}] -2.61
+    rect metal1 $left [expr {$n_row - 5.11}] $right [expr {$n_row - 4.94}]
+    rect metal1 [expr {$x3 - 0.145}] [expr {$n_row - 4.94}] [expr {$x3 + 0.145}] [expr {$n_row - 4.38}]
+    rect metal1 [expr {$x4 - 0.07}] [expr {$n_row - 4.94}] [expr {$x4 + 0.07}] -2.61
     via1 [expr {$strap_x(T) + $left}] $strip_track(T) x
 
     # PREB track, the precharge gate reached in li under T
-    rect metal1 $left -5.59 $right -5.3
-    rect metal1 [expr {$x1 - 0.07}] -4.65 [expr {$x1 + 0.07}] -3.03
-    mcon $x1 -4.65
-    rect locali [expr {$x1 - 0.085}] -5.445 [expr {$x1 + 0.085}] -4.65
-    mcon $x1 -5.445
+    rect metal1 $left [expr {$n_row - 5.59}] $right [expr {$n_row - 5.3}]
+    rect metal1 [expr {$x1 - 0.07}] [expr {$n_row - 4.65}] [expr {$x1 + 0.07}] -3.03
+    mcon $x1 [expr {$n_row - 4.65}]
+    rect locali [expr {$x1 - 0.085}] [expr {$n_row - 5.445}] [expr {$x1 + 0.085}] [expr {$n_row - 4.65}]
+    mcon $x1 [expr {$n_row - 5.445}]
     via1 [expr {$strap_x(PREB) + $left}] $strip_track(PREB) x
 
     # inverter VSS in li down to the tap row
-    rect locali [expr {$x2 - 0.305}] -5.9 [expr {$x2 - 0.135}] -4.2
+    rect locali [expr {$x2 - 0.305}] [expr {$n_row - 5.9}] [expr {$x2 - 0.135}] [expr {$n_row - 4.2}]
 }
 
 # One port's keeper strip from its bottom n-tap row up: both keeper halves, the NAND2 and
 # its output onto metal3 down to the bottom edge. Port B's devices sit 2.2 um to the right,
 # so its local bit lines and NAND2 wire come out on the LBL_B line.
 proc keeper_strip {bottom shift gbl_x} {
-    global strip_half column_width line_x strap_x strip_track
+    global strip_half column_width line_x strap_x strip_track drop
     set top [expr {$bottom + 2 * $strip_half}]
     set middle [expr {$bottom + $strip_half}]
 
@@ -449,7 +454,7 @@ proc keeper_strip {bottom shift gbl_x} {
 
     # stack node N across the strip
     set line [expr {$shift + $line_x(LBL)}]
-    rect metal2 [expr {$line - 0.1}] [expr {$bottom + 4.3}] [expr {$line + 0.1}] [expr {$top - 4.3}]
+    rect metal2 [expr {$line - 0.1}] [expr {$bottom + 4.3 + $drop}] [expr {$line + 0.1}] [expr {$top - 4.3 - $drop}]
 
     # straps joining the two copies of T, TB and PREB
     foreach name {T TB PREB} {

@@ -129,10 +129,10 @@ cwwl14 WWL14 VSS 2.5f
 cwwl15 WWL15 VSS 2.5f
 
 * precharge and keeper-enable lead-in, one column pitch
-cpreb PREB VSS 6.7f
-ct T VSS 5.8f
-ctb TB VSS 7.2f
-cpreb_b PREB_B VSS 6.7f
-ct_b T_B VSS 5.9f
-ctb_b TB_B VSS 7.0f
+cpreb PREB VSS 7.0f
+ct T VSS 6.1f
+ctb TB VSS 7.5f
+cpreb_b PREB_B VSS 6.9f
+ct_b T_B VSS 6.2f
+ctb_b TB_B VSS 7.1f
 .ends curkey_array

@@ -25,14 +25,14 @@ xaccess0 WBL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.25 nf=1 ad=2.3925 as
 xaccess1 WBLB VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.25 nf=1 ad=2.3925 as=2.3925 pd=17.08 ps=17.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
 * wiring of a drawn column, from its extraction
-clbl0 LBL0 VSS 9.1f
-clbl1 LBL1 VSS 11.4f
-clbl_b0 LBL_B0 VSS 9.9f
-clbl_b1 LBL_B1 VSS 8.4f
-cgbl GBL VSS 8.9f
-cgbl_b GBL_B VSS 7.4f
-cwbl WBL VSS 12.8f
-cwblb WBLB VSS 16.2f
+clbl0 LBL0 VSS 9.3f
+clbl1 LBL1 VSS 11.9f
+clbl_b0 LBL_B0 VSS 10.3f
+clbl_b1 LBL_B1 VSS 8.6f
+cgbl GBL VSS 10.1f
+cgbl_b GBL_B VSS 8.4f
+cwbl WBL VSS 13.2f
+cwblb WBLB VSS 16.8f
 .ends curkey_column_row0
 
 * The supplies come first, as in the full array: ngspice replaces a late port named like a parameter.
@@ -209,12 +209,12 @@ cwwl13 WWL13 VSS 39.8f
 cwwl14 WWL14 VSS 39.8f
 cwwl15 WWL15 VSS 39.8f
 
-* precharge and keeper-enable wires, 16 pitches of 6.73, 5.83 and 7.23 fF for port A and 6.67, 5.87
-* and 6.95 fF for port B
-cpreb PREB VSS 107.7f
-ct T VSS 93.3f
-ctb TB VSS 115.7f
-cpreb_b PREB_B VSS 106.7f
-ct_b T_B VSS 93.9f
-ctb_b TB_B VSS 111.2f
+* precharge and keeper-enable wires, 16 pitches of 7.00, 6.14 and 7.50 fF for port A and 6.90, 6.17
+* and 7.14 fF for port B
+cpreb PREB VSS 112.0f
+ct T VSS 98.2f
+ctb TB VSS 120.0f
+cpreb_b PREB_B VSS 110.4f
+ct_b T_B VSS 98.7f
+ctb_b TB_B VSS 114.2f
 .ends curkey_array
