@@ -140,6 +140,7 @@ MISMATCH_BENCH ?= read_access
 MISMATCH_SAMPLES ?= 20
 MISMATCH_SEED ?= 1
 MISMATCH_CORNERS ?= ss_cold fs_cold
+MISMATCH_JOBS ?= 3
 
 read-mismatch: all $(REFERENCE_NETLISTS)
 	@if [ "$(MISMATCH_BENCH)" = read_access ] && ! grep -q '^name = "curkey_column"' $(CONFIG); then \
@@ -147,7 +148,7 @@ read-mismatch: all $(REFERENCE_NETLISTS)
 	@mkdir -p build/mismatch/$(MISMATCH_BENCH)
 	set -o pipefail; for corner in $(MISMATCH_CORNERS); do \
 		signoff sim $(HAND_RUNS) $(MISMATCH_BENCH) --corner $$corner --samples $(MISMATCH_SAMPLES) \
-			--seed $(MISMATCH_SEED) $(if $(filter read_access_reference,$(MISMATCH_BENCH)),--schematic) -j 3 --out build/mismatch/$(MISMATCH_BENCH)/$$corner \
+			--seed $(MISMATCH_SEED) $(if $(filter read_access_reference,$(MISMATCH_BENCH)),--schematic) -j $(MISMATCH_JOBS) --out build/mismatch/$(MISMATCH_BENCH)/$$corner \
 			| tee build/mismatch/$(MISMATCH_BENCH)/$$corner.log || exit 1; \
 	done
 	set -e; for port in "" _b; do \
