@@ -6,7 +6,7 @@ bit lines with their forced keepers and the NAND2 that drives the port's global 
 Magic script, layout/curkey_column.tcl, which paints the bit cell from rectangles and places the keepers
 and NAND2s with the PDK's own device generators. ``make layout`` writes build/layout/curkey_column.gds.
 
-The column is 9.10 by 67.16 um (611.2 um2, 38.2 um2 a bit). The bit cell is 9.10 by 2.58 um (23.5 um2).
+The column is 9.10 by 71.16 um (647.6 um2, 40.5 um2 a bit). The bit cell is 9.10 by 2.58 um (23.5 um2).
 
 .. image:: curkey_column.png
 
@@ -20,7 +20,12 @@ read stack has the same orientation toward its local bit lines. Each segment kee
 because the S line of its end cell would otherwise come too close to the strip's well row in li.
 
 Each strip is the keeper strip of the one-port column: the keeper of the segment 0 line in its upper half,
-the keeper of the segment 1 line in its lower half, and the NAND2 split between them. Port B's strip is the
+the keeper of the segment 1 line in its lower half, and the NAND2 split between them. Each half holds a PMOS
+row (precharge, keeper inverter, transmission gate, hold PMOS, keeper and one NAND2 pull-up) above an NMOS
+row (keeper inverter, transmission gate and one NAND2 stack device). The NAND2 pull-ups are 2 um wide and
+grow downward from the PMOS row, so everything below them sits 1 um lower than in the drawing with 1 um
+pull-ups, and each strip is 14.74 um tall. Port B's strip cannot take a second finger at the column's right
+edge, which is why the strips grew in height and the column kept its pitch. Port B's strip is the
 same drawing moved 2.2 um to the right, so its local bit line vias, its NAND2 output and its stack node land
 on x positions that port A's lines do not use. Port A's segment 1 line therefore passes through port B's
 strip, and port B's segment 0 line passes through port A's strip. Both strips keep the VDD shield between
@@ -98,10 +103,10 @@ LBL_B0 (top edge) and LBL1 and LBL_B1 (bottom edge) carry labels that are not po
 Results
 -------
 
-``signoff run signoff/column.toml`` (build/signoff/column) ended with SIGNOFF PASS: zero DRC errors in the
-KLayout deck and in Magic's full rules, an LVS match of 196 devices and 60 ports against
-spice/curkey_column.spice, and the planted fault column_lbl_short caught by LVS. Both rows were simulated on
-the extracted column.
+``signoff run signoff/column.toml -j 3`` on commit b83b783 (build/signoff/column) ended with SIGNOFF PASS:
+zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match of 196 devices and 60 ports
+against spice/curkey_column.spice, and the planted fault column_lbl_short caught by LVS. Both rows were
+simulated on the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -112,30 +117,30 @@ the extracted column.
      - coupling, port B falling (mV)
      - coupling row (mV)
    * - tt
-     - 8.59
-     - 0.26
-     - 7.14
-     - 7.14
-   * - ss_cold
-     - 7.96
-     - 0.26
-     - 6.53
-     - 6.53
-   * - ff_hot
-     - 7.85
-     - 0.31
-     - 6.44
-     - 6.44
-   * - sf_hot
-     - 2.52
-     - 0.34
-     - 1.33
-     - 1.33
-   * - fs_cold
-     - 7.80
+     - 8.62
      - 0.24
-     - 6.53
-     - 6.53
+     - 7.24
+     - 7.24
+   * - ss_cold
+     - 7.93
+     - 0.23
+     - 6.61
+     - 6.61
+   * - ff_hot
+     - 8.04
+     - 0.29
+     - 6.70
+     - 6.70
+   * - sf_hot
+     - 2.77
+     - 0.32
+     - 1.60
+     - 1.60
+   * - fs_cold
+     - 7.79
+     - 0.22
+     - 6.59
+     - 6.59
 
 Both rows allow 150 mV. The coupling bench (benches/coupling.sp) runs two columns in one transient. In the
 first, port A reads word 1 (storing 1) while port B reads word 0 (storing 0) in the same segment, and
@@ -143,9 +148,9 @@ coupling_a_mv is the droop of LBL_B0. In the second the ports swap, and coupling
 Every other word stores 1, and both ports have droop.sp's timing: precharge off, 0.5 ns forced-off window,
 50 ns evaluate. LBL0's figure is close to its own droop without an aggressor, so the falling LBL_B0 adds
 little. Most of what is left on LBL0 is the step when TB falls at the end of the window (the extraction
-gives 0.24 fF from TB to LBL0, against 0.13 fF from TB_B to LBL_B0).
+gives 0.28 fF from TB to LBL0, against 0.13 fF from TB_B to LBL_B0).
 
-The same run gives 248.3 fF of wiring in the whole column. The wire capacitance of each net of one column,
+The same run gives 258.3 fF of wiring in the whole column. The wire capacitance of each net of one column,
 summed over every capacitor on the net in build/extracted/curkey_column.spice, is given below. The array and
 the critical view carry these as their wire loads.
 
@@ -165,23 +170,23 @@ the critical view carry these as their wire loads.
      - 2.49
      - 1.06
    * - PREB, T, TB
-     - 6.73, 5.83, 7.23
-     - 3.67, 1.83, 5.21
+     - 7.00, 6.14, 7.50
+     - 3.79, 1.92, 5.26
    * - PREB_B, T_B, TB_B
-     - 6.67, 5.87, 6.95
-     - 3.66, 1.86, 5.19
+     - 6.90, 6.17, 7.14
+     - 3.78, 1.94, 5.25
    * - LBL0, LBL1
-     - 9.07, 11.41
-     - 5.08, 6.47
+     - 9.31, 11.91
+     - 5.15, 6.73
    * - LBL_B0, LBL_B1
-     - 9.88, 8.40
-     - 6.57, 5.27
+     - 10.30, 8.65
+     - 6.82, 5.34
    * - GBL, GBL_B
-     - 8.94, 7.43
-     - 4.51, 4.15
+     - 10.06, 8.35
+     - 5.36, 4.90
    * - WBL, WBLB
-     - 12.82, 16.23
-     - 6.16, 6.96
+     - 13.23, 16.85
+     - 6.36, 7.21
 
 LBL1 and LBL_B0 are the longer lines of their ports, because each passes through the other port's strip.
 
@@ -215,7 +220,12 @@ one drawing and its result in ``signoff run signoff/column.toml --only drawn`` (
        substrate tap row, which counts as P diffusion.
    * - Compact cell, 3
      - Tap row narrowed from 0.40 to 0.32 um.
-     - DRC clean in both decks, LVS match. This is the drawing in use.
+     - DRC clean in both decks, LVS match. Column 9.10 by 67.16 um.
+   * - Wider pull-ups
+     - NAND2 pull-ups from 1 to 2 um, with the NMOS row, the T and PREB tracks and the tap rows of each strip
+       half moved 1 um down.
+     - DRC clean in both decks, LVS match and the planted fault caught at the first run. Column 9.10 by
+       71.16 um. This is the drawing in use.
 
 The aim was 15 um2 a bit for the cell, and the compact cell misses it at 23.5 um2. The column width is set
 by the two keeper strips (9.10 um, with port B's strip moved 2.2 um to the right), and at that width a
