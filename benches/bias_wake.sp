@@ -18,8 +18,8 @@ vdly1 dly1_src 0 0
 
 * one bias and chain of each port for each delay from read enable to the next rising edge
 * Each T and TB carries the gates of its port's 32 curkey_lbl (M2 and M1 on T, M3 on TB) and the wire of
-* sixteen drawn columns and the lead-in, as in the model bench: 99.1 and 122.9 fF for port A, 99.8 and
-* 118.2 fF for port B.
+* sixteen drawn columns and the lead-in, as in the model bench: 104.4 and 127.5 fF for port A, 104.9 and
+* 121.4 fF for port B.
 
 .param rise0=0.8n
 vrq0 rq0_src 0 pwl(0 {vdd} {tclkfall} {vdd} {tclkfall+tslew} 0 {tre+rise0} 0 {tre+rise0+tslew} {vdd} {tre+rise0+period/2} {vdd} {tre+rise0+period/2+tslew} 0 {tre+rise0+period} 0 {tre+rise0+period+tslew} {vdd})
@@ -36,8 +36,8 @@ xchain0 rq0 rqb0 vbn0 vbp0 dly00 dly10 t0 tb0 vdd vss curkey_delay_chain
 xt0_n vss t0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt0_p vdd t0 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb0_p vdd tb0 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct0 t0 vss 99.1f
-ctb0 tb0 vss 122.9f
+ct0 t0 vss 104.4f
+ctb0 tb0 vss 127.5f
 rrq_b0 rq0_src rq_b0 {rsrc}
 rrqb_b0 rqb0_src rqb_b0 {rsrc}
 rreb0 reb_src reb0 {rsrc}
@@ -50,8 +50,8 @@ xchain_b0 rq_b0 rqb_b0 vbn_b0 vbp_b0 dly0_b0 dly1_b0 t_b0 tb_b0 vdd vss curkey_d
 xt_b0_n vss t_b0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_b0_p vdd t_b0 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_b0_p vdd tb_b0 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b0 t_b0 vss 99.8f
-ctb_b0 tb_b0 vss 118.2f
+ct_b0 t_b0 vss 104.9f
+ctb_b0 tb_b0 vss 121.4f
 
 .param rise1=1n
 vrq1 rq1_src 0 pwl(0 {vdd} {tclkfall} {vdd} {tclkfall+tslew} 0 {tre+rise1} 0 {tre+rise1+tslew} {vdd} {tre+rise1+period/2} {vdd} {tre+rise1+period/2+tslew} 0 {tre+rise1+period} 0 {tre+rise1+period+tslew} {vdd})
@@ -68,8 +68,8 @@ xchain1 rq1 rqb1 vbn1 vbp1 dly01 dly11 t1 tb1 vdd vss curkey_delay_chain
 xt1_n vss t1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt1_p vdd t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb1_p vdd tb1 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct1 t1 vss 99.1f
-ctb1 tb1 vss 122.9f
+ct1 t1 vss 104.4f
+ctb1 tb1 vss 127.5f
 rrq_b1 rq1_src rq_b1 {rsrc}
 rrqb_b1 rqb1_src rqb_b1 {rsrc}
 rreb1 reb_src reb1 {rsrc}
@@ -82,8 +82,8 @@ xchain_b1 rq_b1 rqb_b1 vbn_b1 vbp_b1 dly0_b1 dly1_b1 t_b1 tb_b1 vdd vss curkey_d
 xt_b1_n vss t_b1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_b1_p vdd t_b1 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_b1_p vdd tb_b1 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b1 t_b1 vss 99.8f
-ctb_b1 tb_b1 vss 118.2f
+ct_b1 t_b1 vss 104.9f
+ctb_b1 tb_b1 vss 121.4f
 
 .param rise2=1.25n
 vrq2 rq2_src 0 pwl(0 {vdd} {tclkfall} {vdd} {tclkfall+tslew} 0 {tre+rise2} 0 {tre+rise2+tslew} {vdd} {tre+rise2+period/2} {vdd} {tre+rise2+period/2+tslew} 0 {tre+rise2+period} 0 {tre+rise2+period+tslew} {vdd})
@@ -100,8 +100,8 @@ xchain2 rq2 rqb2 vbn2 vbp2 dly02 dly12 t2 tb2 vdd vss curkey_delay_chain
 xt2_n vss t2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt2_p vdd t2 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb2_p vdd tb2 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct2 t2 vss 99.1f
-ctb2 tb2 vss 122.9f
+ct2 t2 vss 104.4f
+ctb2 tb2 vss 127.5f
 rrq_b2 rq2_src rq_b2 {rsrc}
 rrqb_b2 rqb2_src rqb_b2 {rsrc}
 rreb2 reb_src reb2 {rsrc}
@@ -114,8 +114,8 @@ xchain_b2 rq_b2 rqb_b2 vbn_b2 vbp_b2 dly0_b2 dly1_b2 t_b2 tb_b2 vdd vss curkey_d
 xt_b2_n vss t_b2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_b2_p vdd t_b2 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_b2_p vdd tb_b2 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b2 t_b2 vss 99.8f
-ctb_b2 tb_b2 vss 118.2f
+ct_b2 t_b2 vss 104.9f
+ctb_b2 tb_b2 vss 121.4f
 
 .param rise3=1.5n
 vrq3 rq3_src 0 pwl(0 {vdd} {tclkfall} {vdd} {tclkfall+tslew} 0 {tre+rise3} 0 {tre+rise3+tslew} {vdd} {tre+rise3+period/2} {vdd} {tre+rise3+period/2+tslew} 0 {tre+rise3+period} 0 {tre+rise3+period+tslew} {vdd})
@@ -132,8 +132,8 @@ xchain3 rq3 rqb3 vbn3 vbp3 dly03 dly13 t3 tb3 vdd vss curkey_delay_chain
 xt3_n vss t3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt3_p vdd t3 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb3_p vdd tb3 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct3 t3 vss 99.1f
-ctb3 tb3 vss 122.9f
+ct3 t3 vss 104.4f
+ctb3 tb3 vss 127.5f
 rrq_b3 rq3_src rq_b3 {rsrc}
 rrqb_b3 rqb3_src rqb_b3 {rsrc}
 rreb3 reb_src reb3 {rsrc}
@@ -146,8 +146,8 @@ xchain_b3 rq_b3 rqb_b3 vbn_b3 vbp_b3 dly0_b3 dly1_b3 t_b3 tb_b3 vdd vss curkey_d
 xt_b3_n vss t_b3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_b3_p vdd t_b3 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_b3_p vdd tb_b3 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b3 t_b3 vss 99.8f
-ctb_b3 tb_b3 vss 118.2f
+ct_b3 t_b3 vss 104.9f
+ctb_b3 tb_b3 vss 121.4f
 
 .param rise4=2n
 vrq4 rq4_src 0 pwl(0 {vdd} {tclkfall} {vdd} {tclkfall+tslew} 0 {tre+rise4} 0 {tre+rise4+tslew} {vdd} {tre+rise4+period/2} {vdd} {tre+rise4+period/2+tslew} 0 {tre+rise4+period} 0 {tre+rise4+period+tslew} {vdd})
@@ -164,8 +164,8 @@ xchain4 rq4 rqb4 vbn4 vbp4 dly04 dly14 t4 tb4 vdd vss curkey_delay_chain
 xt4_n vss t4 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt4_p vdd t4 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb4_p vdd tb4 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct4 t4 vss 99.1f
-ctb4 tb4 vss 122.9f
+ct4 t4 vss 104.4f
+ctb4 tb4 vss 127.5f
 rrq_b4 rq4_src rq_b4 {rsrc}
 rrqb_b4 rqb4_src rqb_b4 {rsrc}
 rreb4 reb_src reb4 {rsrc}
@@ -178,8 +178,8 @@ xchain_b4 rq_b4 rqb_b4 vbn_b4 vbp_b4 dly0_b4 dly1_b4 t_b4 tb_b4 vdd vss curkey_d
 xt_b4_n vss t_b4 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_b4_p vdd t_b4 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_b4_p vdd tb_b4 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b4 t_b4 vss 99.8f
-ctb_b4 tb_b4 vss 118.2f
+ct_b4 t_b4 vss 104.9f
+ctb_b4 tb_b4 vss 121.4f
 
 .param rise5=2.5n
 vrq5 rq5_src 0 pwl(0 {vdd} {tclkfall} {vdd} {tclkfall+tslew} 0 {tre+rise5} 0 {tre+rise5+tslew} {vdd} {tre+rise5+period/2} {vdd} {tre+rise5+period/2+tslew} 0 {tre+rise5+period} 0 {tre+rise5+period+tslew} {vdd})
@@ -196,8 +196,8 @@ xchain5 rq5 rqb5 vbn5 vbp5 dly05 dly15 t5 tb5 vdd vss curkey_delay_chain
 xt5_n vss t5 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt5_p vdd t5 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb5_p vdd tb5 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct5 t5 vss 99.1f
-ctb5 tb5 vss 122.9f
+ct5 t5 vss 104.4f
+ctb5 tb5 vss 127.5f
 rrq_b5 rq5_src rq_b5 {rsrc}
 rrqb_b5 rqb5_src rqb_b5 {rsrc}
 rreb5 reb_src reb5 {rsrc}
@@ -210,8 +210,8 @@ xchain_b5 rq_b5 rqb_b5 vbn_b5 vbp_b5 dly0_b5 dly1_b5 t_b5 tb_b5 vdd vss curkey_d
 xt_b5_n vss t_b5 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_b5_p vdd t_b5 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_b5_p vdd tb_b5 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b5 t_b5 vss 99.8f
-ctb_b5 tb_b5 vss 118.2f
+ct_b5 t_b5 vss 104.9f
+ctb_b5 tb_b5 vss 121.4f
 
 .param rise6=3n
 vrq6 rq6_src 0 pwl(0 {vdd} {tclkfall} {vdd} {tclkfall+tslew} 0 {tre+rise6} 0 {tre+rise6+tslew} {vdd} {tre+rise6+period/2} {vdd} {tre+rise6+period/2+tslew} 0 {tre+rise6+period} 0 {tre+rise6+period+tslew} {vdd})
@@ -228,8 +228,8 @@ xchain6 rq6 rqb6 vbn6 vbp6 dly06 dly16 t6 tb6 vdd vss curkey_delay_chain
 xt6_n vss t6 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt6_p vdd t6 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb6_p vdd tb6 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct6 t6 vss 99.1f
-ctb6 tb6 vss 122.9f
+ct6 t6 vss 104.4f
+ctb6 tb6 vss 127.5f
 rrq_b6 rq6_src rq_b6 {rsrc}
 rrqb_b6 rqb6_src rqb_b6 {rsrc}
 rreb6 reb_src reb6 {rsrc}
@@ -242,8 +242,8 @@ xchain_b6 rq_b6 rqb_b6 vbn_b6 vbp_b6 dly0_b6 dly1_b6 t_b6 tb_b6 vdd vss curkey_d
 xt_b6_n vss t_b6 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_b6_p vdd t_b6 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_b6_p vdd tb_b6 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b6 t_b6 vss 99.8f
-ctb_b6 tb_b6 vss 118.2f
+ct_b6 t_b6 vss 104.9f
+ctb_b6 tb_b6 vss 121.4f
 
 .param rise7=4n
 vrq7 rq7_src 0 pwl(0 {vdd} {tclkfall} {vdd} {tclkfall+tslew} 0 {tre+rise7} 0 {tre+rise7+tslew} {vdd} {tre+rise7+period/2} {vdd} {tre+rise7+period/2+tslew} 0 {tre+rise7+period} 0 {tre+rise7+period+tslew} {vdd})
@@ -260,8 +260,8 @@ xchain7 rq7 rqb7 vbn7 vbp7 dly07 dly17 t7 tb7 vdd vss curkey_delay_chain
 xt7_n vss t7 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt7_p vdd t7 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb7_p vdd tb7 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct7 t7 vss 99.1f
-ctb7 tb7 vss 122.9f
+ct7 t7 vss 104.4f
+ctb7 tb7 vss 127.5f
 rrq_b7 rq7_src rq_b7 {rsrc}
 rrqb_b7 rqb7_src rqb_b7 {rsrc}
 rreb7 reb_src reb7 {rsrc}
@@ -274,8 +274,8 @@ xchain_b7 rq_b7 rqb_b7 vbn_b7 vbp_b7 dly0_b7 dly1_b7 t_b7 tb_b7 vdd vss curkey_d
 xt_b7_n vss t_b7 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_b7_p vdd t_b7 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_b7_p vdd tb_b7 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b7 t_b7 vss 99.8f
-ctb_b7 tb_b7 vss 118.2f
+ct_b7 t_b7 vss 104.9f
+ctb_b7 tb_b7 vss 121.4f
 
 .param rise8=5n
 vrq8 rq8_src 0 pwl(0 {vdd} {tclkfall} {vdd} {tclkfall+tslew} 0 {tre+rise8} 0 {tre+rise8+tslew} {vdd} {tre+rise8+period/2} {vdd} {tre+rise8+period/2+tslew} 0 {tre+rise8+period} 0 {tre+rise8+period+tslew} {vdd})
@@ -292,8 +292,8 @@ xchain8 rq8 rqb8 vbn8 vbp8 dly08 dly18 t8 tb8 vdd vss curkey_delay_chain
 xt8_n vss t8 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt8_p vdd t8 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb8_p vdd tb8 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct8 t8 vss 99.1f
-ctb8 tb8 vss 122.9f
+ct8 t8 vss 104.4f
+ctb8 tb8 vss 127.5f
 rrq_b8 rq8_src rq_b8 {rsrc}
 rrqb_b8 rqb8_src rqb_b8 {rsrc}
 rreb8 reb_src reb8 {rsrc}
@@ -306,8 +306,8 @@ xchain_b8 rq_b8 rqb_b8 vbn_b8 vbp_b8 dly0_b8 dly1_b8 t_b8 tb_b8 vdd vss curkey_d
 xt_b8_n vss t_b8 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_b8_p vdd t_b8 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_b8_p vdd tb_b8 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b8 t_b8 vss 99.8f
-ctb_b8 tb_b8 vss 118.2f
+ct_b8 t_b8 vss 104.9f
+ctb_b8 tb_b8 vss 121.4f
 
 .param rise9=6n
 vrq9 rq9_src 0 pwl(0 {vdd} {tclkfall} {vdd} {tclkfall+tslew} 0 {tre+rise9} 0 {tre+rise9+tslew} {vdd} {tre+rise9+period/2} {vdd} {tre+rise9+period/2+tslew} 0 {tre+rise9+period} 0 {tre+rise9+period+tslew} {vdd})
@@ -324,8 +324,8 @@ xchain9 rq9 rqb9 vbn9 vbp9 dly09 dly19 t9 tb9 vdd vss curkey_delay_chain
 xt9_n vss t9 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt9_p vdd t9 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb9_p vdd tb9 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct9 t9 vss 99.1f
-ctb9 tb9 vss 122.9f
+ct9 t9 vss 104.4f
+ctb9 tb9 vss 127.5f
 rrq_b9 rq9_src rq_b9 {rsrc}
 rrqb_b9 rqb9_src rqb_b9 {rsrc}
 rreb9 reb_src reb9 {rsrc}
@@ -338,8 +338,8 @@ xchain_b9 rq_b9 rqb_b9 vbn_b9 vbp_b9 dly0_b9 dly1_b9 t_b9 tb_b9 vdd vss curkey_d
 xt_b9_n vss t_b9 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_b9_p vdd t_b9 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_b9_p vdd tb_b9 vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b9 t_b9 vss 99.8f
-ctb_b9 tb_b9 vss 118.2f
+ct_b9 t_b9 vss 104.9f
+ctb_b9 tb_b9 vss 121.4f
 
 * the state after a write with RE high and the clock stopped high: RE low, the read enable and the
 * write latched, T low because the write never raised RQ. The bias has its own supply to read its current.
@@ -358,8 +358,8 @@ xchain_after_write rq_after_write rqb_after_write vbn_after_write vbp_after_writ
 xt_after_write_n vss t_after_write vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xt_after_write_p vdd t_after_write vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtb_after_write_p vdd tb_after_write vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_after_write t_after_write vss 99.1f
-ctb_after_write tb_after_write vss 122.9f
+ct_after_write t_after_write vss 104.4f
+ctb_after_write tb_after_write vss 127.5f
 
 
 .control

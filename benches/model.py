@@ -106,16 +106,16 @@ xwwlgate{n} 0 wwl{n} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104 as=
 cwwl{n} wwl{n} 0 42.3f"""
 
 PERIPHERY_LOADS = """\
-* PREB: 32 precharge gates, 107.7 fF across the array and 6.7 fF in the drawn column
+* PREB: 32 precharge gates, 112.0 fF across the array and 7.0 fF in the drawn column
 xprebgate vdd_load preb vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=26.88 nf=1 ad=7.8 as=7.8 pd=54.34 ps=54.34
-cpreb preb 0 114.4f
-* T: 32 transmission-gate NMOS and 32 hold PMOS, 93.3 fF and 5.8 fF
+cpreb preb 0 119.0f
+* T: 32 transmission-gate NMOS and 32 hold PMOS, 98.2 fF and 6.1 fF
 xtn 0 t 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtp vdd_load t vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct t 0 99.1f
-* TB: 32 transmission-gate PMOS, 115.7 fF and 7.2 fF
+ct t 0 104.4f
+* TB: 32 transmission-gate PMOS, 120.0 fF and 7.5 fF
 xtbp vdd_load tb vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ctb tb 0 122.9f
+ctb tb 0 127.5f
 * LE: sixteen output latches, 1.26 um of NMOS and of PMOS gate each, and 15 fF
 xlen 0 latch_enable 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20.16 nf=1 ad=5.85 as=5.85 pd=40.9 ps=40.9
 xlep vdd_load latch_enable vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=20.16 nf=1 ad=5.85 as=5.85 pd=40.9 ps=40.9
@@ -137,12 +137,12 @@ crwlb{n} rwlb{n} 0 40.8f"""
 PORT_B_LOADS = """\
 * port B: PREB_B, T_B, TB_B and LE_B with port A's gates and port B's own wires
 xprebgate_b vdd_load preb_b vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=26.88 nf=1 ad=7.8 as=7.8 pd=54.34 ps=54.34
-cpreb_b preb_b 0 113.4f
+cpreb_b preb_b 0 117.3f
 xtn_b 0 t_b 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xtp_b vdd_load t_b vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b t_b 0 99.8f
+ct_b t_b 0 104.9f
 xtbp_b vdd_load tb_b vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ctb_b tb_b 0 118.2f
+ctb_b tb_b 0 121.4f
 xlen_b 0 latch_enable_b 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20.16 nf=1 ad=5.85 as=5.85 pd=40.9 ps=40.9
 xlep_b vdd_load latch_enable_b vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=20.16 nf=1 ad=5.85 as=5.85 pd=40.9 ps=40.9
 cle_b latch_enable_b 0 15f"""

@@ -152,37 +152,37 @@ xwwlgate15 vss wwl15 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=17.6 nf=1 ad=5.104
 cwwl15 wwl15 vss 42.3f
 
 * 32 precharge gates of curkey_lbl and the wire of 16 drawn columns and the lead-in, for each port
-xprebgate vdd preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=26.88 nf=1 ad=7.8 as=7.8 pd=54.34 ps=54.34
-cpreb preb vss 114.4f
-xprebgate_b vdd preb_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=26.88 nf=1 ad=7.8 as=7.8 pd=54.34 ps=54.34
-cpreb_b preb_b vss 113.4f
+xprebgate vdd preb vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=26.88 nf=1 ad=7.8 as=7.8 pd=54.34 ps=54.34
+cpreb preb vss 119.0f
+xprebgate_b vdd preb_b vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=26.88 nf=1 ad=7.8 as=7.8 pd=54.34 ps=54.34
+cpreb_b preb_b vss 117.3f
 
 * T and TB: 32 curkey_lbl inputs each and the wire of 16 drawn columns and the lead-in, for each port
 xtn vss t vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-xtp vdd t vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-xtbp vdd tb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct t vss 99.1f
-ctb tb vss 122.9f
+xtp vdd t vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+xtbp vdd tb vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+ct t vss 104.4f
+ctb tb vss 127.5f
 xtn_b vss t_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-xtp_b vdd t_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-xtbp_b vdd tb_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
-ct_b t_b vss 99.8f
-ctb_b tb_b vss 118.2f
+xtp_b vdd t_b vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.3 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+xtbp_b vdd tb_b vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=13.44 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+ct_b t_b vss 104.9f
+ctb_b tb_b vss 121.4f
 
 * estimated inputs: 16 latch enables for each port, 16 write drivers, the input latches, with their wires
 * OPEN keeps the 22 latch gates of the first cut (11 um), more than the inverter and three enable
 * latches that it now drives.
 xlen vss le vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlep vdd le vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlep vdd le vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cle le vss 15f
 xlen_b vss le_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlep_b vdd le_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlep_b vdd le_b vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cle_b le_b vss 15f
 xwdrvn vss wdrv vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xwdrvp vdd wdrv vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwdrvp vdd wdrv vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwdrv wdrv vss 15f
 xopenn vss open vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xopenp vdd open vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xopenp vdd open vdd vdd sky130_fd_pr__pfet_01v8_hvt l=0.15 w=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 copen open vss 10f
 
 .control
