@@ -14,7 +14,9 @@ loads and ``bias_wake`` kept the first cut's 15 fF. The 0.5 um length of the lum
 Fix. ``bias_wake`` now loads every T and TB as the model bench does: the lumped gates of 32 curkey_lbl (an
 NMOS of 13.44 um on T, a high-threshold PMOS of 13.44 um at 0.3 um on T and one at 0.15 um on TB) and the
 wire of seventeen pitches, 99.1 and 122.9 fF on port A and 99.8 and 118.2 fF on port B. ``periphery`` keeps
-its loads with the T device at 0.3 um.
+its loads with the T device at 0.3 um. Since the column was drawn again with the wider NAND2 pull-ups, the
+wire is 104.4 and 127.5 fF (104.9 and 121.4 fF on port B's) in both benches and the model bench, and the
+lumped PMOS gates of ``periphery`` are high-threshold, as in the cells.
 
 The heavier T lengthens the settled window, and the first windows come within 5 % of it sooner. With
 ``signoff sim`` at fs_cold, on the schematic bias and chain, t_wake_ns went from 2.875 to 2.825 ns (window
