@@ -166,16 +166,16 @@ estimates:
      - Extracted (fF)
    * - each local bit line, port A (LBL0, LBL1)
      - 4
-     - 9.1, 11.4
+     - 9.3, 11.9
    * - each local bit line, port B (LBL_B0, LBL_B1)
      - 4
-     - 9.9, 8.4
+     - 10.3, 8.7
    * - global bit line, GBL and GBL_B
      - 6
-     - 8.9 and 7.4
+     - 10.1 and 8.4
    * - write bit line, WBL and WBLB
      - 10
-     - 12.8 and 16.2
+     - 13.2 and 16.9
    * - each read word line, RWL and RWLB, one column pitch
      -
      - 2.64 and 2.40
@@ -184,7 +184,7 @@ estimates:
      - 2.49
    * - PREB, T and TB, one column pitch
      -
-     - 6.73, 5.83 and 7.23 (port B 6.67, 5.87 and 6.95)
+     - 7.00, 6.14 and 7.50 (port B 6.90, 6.17 and 7.14)
 
 The window stays long against the local bit line, at least 3.63 times it, which costs nothing in speed
 because the read path does not wait for T. In the same CI run every read of both ports returned its data at
@@ -198,10 +198,11 @@ The array is not drawn, so its wires stay estimates, now taken from the drawn tw
 pitch. Each extracted column already holds its own stretch of every word line, PREB, T and TB, so the full
 array adds only a lead-in of one column pitch. The critical view has real cells in column 15 only, so it adds
 the stretch of the other fifteen columns and the lead-in, sixteen pitches of the extracted figures above
-(42.2 fF on a read word line, 38.4 fF on port B's, 39.8 fF on a write word line, and 107.7, 93.3 and
-115.7 fF on PREB, T and TB, with 106.7, 93.9 and 111.2 fF on port B's). The replica rows of both decoders,
+(42.2 fF on a read word line, 38.4 fF on port B's, 39.8 fF on a write word line, and 112.0, 98.2 and
+120.0 fF on PREB, T and TB, with 110.4, 98.7 and 114.2 fF on port B's). The replica rows of both decoders,
 the periphery bench and the model bench carry seventeen pitches, the sixteen columns and the lead-in (44.9 fF
-on RQ and RQB, 40.8 fF on RQ_B and RQB_B, 42.3 fF on WQ). The stand-ins for the undrawn columns carry the
+on RQ and RQB, 40.8 fF on RQ_B and RQB_B, 42.3 fF on WQ), and the periphery, bias_wake and model benches
+119.0, 104.4 and 127.5 fF on PREB, T and TB (117.3, 104.9 and 121.4 fF on port B's). The stand-ins for the undrawn columns carry the
 extracted bit-line loads.
 
 The first read of port A in the access sequence, word 0 holding ones while port B reads word 1 beside it, at

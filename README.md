@@ -37,7 +37,7 @@ port has its own decoder, replica row, chain and bias.
 | CLK | in | clock, 100 MHz nominal; the high phase reads or writes, the low phase precharges |
 | RST_N | in | asynchronous reset, active low; clears the latched WE, RE and REB |
 | WE, A[3:0], D[15:0] | in | write enable, address of the write and of port A's read, write data; WE wins over both read enables |
-| RE, A[3:0] | in | port A's read enable and address; RE also wakes port A's delay-chain bias, 5 ns before the first read |
+| RE, A[3:0] | in | port A's read enable and address; RE also wakes port A's delay-chain bias, 5 ns before the first read, and again before the next read if it fell between reads |
 | REB, AB[3:0] | in | port B's read enable and address, with the same wake-up rule for port B's bias |
 | DLY[1:0] | in | static forced-off window setting of both ports, 2'b01 by default |
 | Q[15:0] | out | port A's read data, held until port A's next read |
