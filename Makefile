@@ -186,10 +186,13 @@ crossings: all
 	signoff sim $(CONFIG) leakage --corner ff_hot --at clock_high=1 -j 3 --out build/crossings/leakage_clock_high \
 		| tee build/crossings/leakage_clock_high.log || status=1; \
 	exit $$status
-	@# The logs are read too, because --samples 0 leaves the mismatch row out and a bench that printed nothing judges no row
+	@# The logs are read too, because --samples 0 leaves the mismatch row out and a bench that printed nothing
+	@# judges no row. The errors are read from each run's own log, since signoff's summary line is cut short.
 	grep -H -E '^row .*, (missed|not measured)' build/crossings/*.log; test $$? = 1
 	test "$$(cat $(foreach crossing,$(CROSSINGS),build/crossings/$(firstword $(subst :, ,$(crossing))).log) \
-		| grep -c -E '^cell_mismatch .*[ ,]errors=0(,|$$)')" = $(words $(CROSSINGS))
+		| grep -c -E '^cell_mismatch ')" = $(words $(CROSSINGS))
+	test "$$(cat $(foreach crossing,$(CROSSINGS),build/crossings/$(firstword $(subst :, ,$(crossing)))/spec/cell_mismatch/*/run.log) \
+		| grep -c -x 'errors = 0')" = $(words $(CROSSINGS))
 	grep -q -E '^leakage .*[ ,]high_read_errors=0(,|$$)' build/crossings/leakage_clock_high.log
 
 # Leakage of the whole macro at ff_hot with the clock stopped high and RE and REB low, by hand: after a read
