@@ -94,13 +94,13 @@ compares stage by stage.
 Results
 -------
 
-The figures are from one set of the runs of ``make crossings`` on the two-port design, made with the same
-``signoff sim`` commands as the target but one simulation at a time in two streams beside a CI run, with the
-same run folders. The crossing ff_cold was added afterwards and has not been run yet. The leakage run with
-the clock stopped high after a read was not repeated for two ports; both cases of the clock stopped high
-are the hand runs below. The droop and coupling are on the extracted column, every other figure on the schematics.
-The limits are those of the rows of ``signoff/curkey.toml`` and ``signoff/column.toml`` that judge each
-figure. A column is a run folder from the table above. An empty cell was not run or has no limit.
+The figures are from one run of ``make crossings`` on commit 05aba0e, the design with the 2 um NAND2
+pull-ups, the redrawn column and the precharge taken ahead of the delayed RCLK, in the run folders of the
+table above. The droop and coupling are on the extracted column, every other figure on the schematics. The
+limits are those of the rows of ``signoff/curkey.toml`` and ``signoff/column.toml`` that judge each figure,
+and each figure is the worst that signoff printed for its row in that folder. The precharge rows are held at
+both temperature ends, so their periphery runs also took each crossing to the other end of the range, and
+the figure is the worse of the two. A column is a run folder. An empty cell was not run or has no limit.
 
 .. list-table::
    :header-rows: 1
@@ -111,9 +111,11 @@ figure. A column is a run folder from the table above. An empty cell was not run
      - ff_hot_1v62
      - sf_cold
      - fs_hot
+     - ff_cold
      - mismatch_fs_hot
      - mismatch_ss_hot
    * - cell_mismatch, errors (both ports)
+     - 0
      - 0
      - 0
      - 0
@@ -127,49 +129,56 @@ figure. A column is a run folder from the table above. An empty cell was not run
      - 4.72
      - 4.73
      - 4.67
+     - 4.74
      -
      -
    * - cell_mismatch, read0_margin_mv (worse port)
      -
-     - 1140
-     - 842
-     - 1017
-     - 773
+     - 1116
+     - 820
+     - 1001
+     - 747
+     - 1113
      -
      -
    * - cell_mismatch, read1_margin_mv (worse port)
      -
-     - 818
-     - 768
-     - 590
-     - 819
+     - 843
+     - 789
+     - 609
+     - 843
+     - 851
      -
      -
    * - lbl, keeper_gate_drop_mv
      - at most 100
-     - 8.3
-     - 6.7
-     - 10.0
-     - 5.1
+     - 8.0
+     - 6.3
+     - 9.6
+     - 4.9
+     - 8.2
      -
      -
    * - lbl, hold_drop_mv
      - at most 100
-     - 46.6
-     - 18.7
-     - 16.7
-     - 35.5
+     - 44.4
+     - 17.8
+     - 15.8
+     - 34.1
+     - 30.2
      -
      -
    * - out_latch, t_latch_ns
      - at most 0.6
-     - 0.187
-     - 0.212
-     - 0.287
-     - 0.232
+     - 0.190
+     - 0.214
+     - 0.290
+     - 0.234
+     - 0.144
      -
      -
    * - out_latch, hold_errors
+     - 0
      - 0
      - 0
      - 0
@@ -179,45 +188,51 @@ figure. A column is a run folder from the table above. An empty cell was not run
      -
    * - periphery, t_open_close_ns
      - at most 0.2
-     - 0.040
-     - 0.047
-     - 0.044
-     - 0.057
+     - 0.039
+     - 0.046
+     - 0.043
+     - 0.056
+     - 0.029
      -
      -
    * - periphery, wdrv_lag_ns
      - at least 0
      - 0.203
-     - 0.288
-     - 0.301
-     - 0.259
+     - 0.286
+     - 0.300
+     - 0.258
+     - 0.209
      -
      -
    * - periphery, preb_lead_ns and preb_lead_b_ns
-     - at least 0
-     - 0.053, 0.049
-     - 0.084, 0.079
-     - 0.079, 0.072
-     - 0.098, 0.094
+     - at least 0.1
+     - 0.180, 0.177
+     - 0.221, 0.216
+     - 0.247, 0.241
+     - 0.276, 0.272
+     - 0.141, 0.137
      -
      -
    * - periphery, preb_lag_ns and preb_lag_b_ns
      - at least 0
-     - 0.291, 0.289
-     - 0.402, 0.400
-     - 0.406, 0.403
-     - 0.386, 0.384
+     - 0.294, 0.291
+     - 0.405, 0.402
+     - 0.410, 0.407
+     - 0.390, 0.387
+     - 0.290, 0.289
      -
      -
    * - periphery, preb_b_idle_mv
      - at most 100
+     - 0.003
+     - 0.006
+     - 0.003
+     - 0.006
      - 0.002
-     - 0.005
-     - 0.002
-     - 0.005
      -
      -
    * - ctrl_hold, hold_errors
+     - 0
      - 0
      - 0
      - 0
@@ -227,18 +242,20 @@ figure. A column is a run folder from the table above. An empty cell was not run
      -
    * - ctrl_hold, setup_ns
      - at most 1.2
-     - 0.423
-     - 0.393
-     - 0.680
-     - 0.421
+     - 0.430
+     - 0.377
+     - 0.686
+     - 0.424
+     - 0.280
      -
      -
    * - bias_wake, t_wake_ns (worse of both biases)
      - at most 5
-     - 1.14
-     - 1.78
-     - 1.76
-     - 2.54
+     - 1.08
+     - 1.69
+     - 1.67
+     - 2.47
+     - 0.80
      -
      -
    * - bias_wake, bias_after_write_ua
@@ -247,30 +264,33 @@ figure. A column is a run folder from the table above. An empty cell was not run
      - 0.0014
      - 0.00002
      - 0.0011
+     - 0.00004
      -
      -
    * - droop, droop_mv (extracted column)
      - at most 150
-     - 14.5
-     - 3.0
-     - 3.1
+     - 14.3
+     - 3.2
+     - 3.3
+     - 9.3
      - 9.3
      -
      -
    * - coupling, coupling_mv (extracted column)
      - at most 150
-     - 12.8
+     - 12.7
+     - 2.2
      - 1.9
-     - 1.6
      - 8.2
+     - 7.7
      -
      -
 
-Every block works at every crossing, on both ports. ``signoff sim`` printed the rows bias_after_write,
-droop and coupling as not measured in some of these runs, because a single figure far below its limit looks
-to it like a value printed without its unit's prefix. The figures above are read from each run's log, where
-they are printed in the units that the rows state. The benches now list these figures, and the leakage
-currents, in their ``as_printed`` keys, so that signoff judges them as printed.
+Every block works at every crossing, on both ports, and every row that judges a figure above was met. The
+precharge turns off least ahead of the read word lines at ff and -40 C, 0.141 ns on port A and 0.137 ns on
+port B, against the 0.1 ns that the rows now ask. Before the precharge was taken ahead of the delayed RCLK
+the same point gave 41 and 37 ps. The crossings' leakage run with the clock stopped high after a read,
+leakage_clock_high, is the case of ``make leakage-after-read`` below.
 
 Leakage with the clock stopped high, by hand
 --------------------------------------------
@@ -282,7 +302,11 @@ if its row is missed or not measured, or if word 0 did not read back as all ones
 
 ``make leakage-after-read`` runs the leakage bench itself with ``clock_high`` at 1, so the clock stops high
 after a read of word 0 on both ports. This is the case that ``make crossings`` runs as leakage_clock_high,
-here with a row of its own and runnable alone. It has not been run yet on the two-port design.
+here with a row of its own and runnable alone. On commit 05aba0e that run, made by ``make crossings`` (folder
+build/crossings/leakage_clock_high), gave 3.11 uA with the clock stopped high after the read, against 3.67 uA
+with the clock stopped low in the same run, and both ports read word 0 back as all ones. So the bias is
+off in that state, as it must be with RE and REB low once T has risen (a bias held on draws tens of
+microamperes).
 
 A write cycle with RE and REB high is legal, because WE wins. ``make leakage-after-write`` runs the leakage
 bench on a copy whose pin drive, after the read of word 0, writes word 0 with both read enables high and

@@ -258,9 +258,9 @@ major was found there, and the four minor points are 28 to 31.
        at least 1 fF, and the critical view joins the global bit line straight to the latch, so it would not
        see that load.
      - major
-     - The NAND2's pull-ups are widened until the stage keeps 20 % of its budget (at most 0.28 ns) at every
-       corner and both temperature ends. The drawn floorplan puts the output latches at the column's bottom
-       edge and the write driver below them.
+     - The NAND2's pull-ups are widened from 1 to 2 um, so the stage keeps 20 % of its budget (at most
+       0.28 ns) at every corner and both temperature ends. The drawn floorplan puts the output latches at
+       the column's bottom edge and the write driver below them.
      - ``read_access`` at every corner and both temperature ends on the extracted column, rows
        ``stage_global_bit_line`` and ``stage_global_bit_line_b``, with ``droop`` and ``coupling`` run again
        on the drawn column.
@@ -290,8 +290,9 @@ major was found there, and the four minor points are 28 to 31.
        37 ps (port B) ahead of the read word line, and the selected stack fought the precharge device for
        about 20 ps.
      - minor
-     - The precharge turns off at least 0.1 ns ahead of every read word line of its port at every corner
-       and both temperature ends.
+     - The precharge NOR takes the clock-qualified read enable from a new early node, and the decoders get
+       it two inverters later, so the precharge turns off at least 0.1 ns ahead of every read word line of
+       its port at every corner and both temperature ends.
      - The precharge rows of ``periphery`` for both ports at every corner and both temperature ends, and
        ``make crossings`` at ff, -40 C (run folder ff_cold).
    * - 29

@@ -255,43 +255,56 @@ least 1.3 times the local bit line stage in every sample, not only at the nomina
 (10001 to 10020) at ss_cold and at fs_cold, both at -40 C, with one run folder per corner under
 build/mismatch/read_access/. Its configuration holds the window of every sample to that ratio, and
 ``python3 -m measure.spread`` then prints the spread of the access time and the least window ratio. The
-figures below are from one run of that target (the spread script labels them "schematic", as signoff does for
-any run in which some block is a schematic; the column in them is the extracted one). It was made while the
-stand-ins for the undrawn columns still carried 10.4 fF on their global bit lines, a load that column 15
-does not see.
+figures below are from one run of that target with ``MISMATCH_JOBS=6`` on commit 8a1fc7b, whose
+read_access deck, netlists and column are those of the design as it now stands. The column in them is the
+extracted two-port column with the 2 um NAND2 pull-ups (the spread script labels them "schematic", as signoff
+does for any run in which some block is a schematic). Both ports are read in the same runs, port A through
+Q and port B through QB.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, port
      - Samples
      - Access time, mean (ns)
      - Standard deviation (ns)
      - Least (ns)
      - Most (ns)
      - Least window ratio
-   * - ss_cold, -40 C
+   * - ss_cold, -40 C, port A
      - 20
-     - 1.381
-     - 0.023
-     - 1.333
-     - 1.438
-     - 7.41
-   * - fs_cold, -40 C
+     - 1.476
+     - 0.017
+     - 1.448
+     - 1.511
+     - 6.39
+   * - ss_cold, -40 C, port B
      - 20
-     - 1.035
-     - 0.014
-     - 1.005
-     - 1.068
-     - 7.76
+     - 1.419
+     - 0.018
+     - 1.392
+     - 1.458
+     - 7.13
+   * - fs_cold, -40 C, port A
+     - 20
+     - 1.142
+     - 0.012
+     - 1.118
+     - 1.168
+     - 6.64
+   * - fs_cold, -40 C, port B
+     - 20
+     - 1.100
+     - 0.012
+     - 1.079
+     - 1.125
+     - 7.40
 
-The slowest sample is 1.44 ns, 2.06 ns inside the specification's 3.5 ns, and no sample brings the window
-near 1.3 times the local bit line stage.
-
-These figures are from the single-port column. ``make read-mismatch`` now samples both ports in the same
-runs (rows ``read_access_sample_access_b`` and ``read_access_sample_window_b`` beside port A's), but it has
-not yet been run on the two-port column. One attempt was stopped after its first runs, because beside a CI
-run it took the machine out of memory (the failure note "CI out of memory with the two-port benches").
+The slowest sample is 1.51 ns on port A, about 2 ns inside the specification's 3.5 ns, and no sample of
+either port brings the window near 1.3 times the local bit line stage. Against the single-port column (mean
+1.381 ns and least window ratio 7.41 at ss_cold) the mean is 0.095 ns slower, which is the nominal change: the
+two-port column's longer lines and the two gate delays now ahead of the decoders. The spread is a little
+smaller (0.017 against 0.023 ns).
 
 Run time
 --------
