@@ -1,5 +1,6 @@
 """Cost of each bench's simulations in a signoff output folder, as an RST table for the timing document."""
 
+import argparse
 import os
 import re
 import sys
@@ -257,27 +258,13 @@ def table(costs):
 
 
 def main(argv):
-    """python3 -m measure.run_cost FOLDER [--not-simulated BENCH ...], FOLDER holding spec/BENCH/POINT/.
-
-    A bench that starts no simulation (the flow, the logic bench) must be named with --not-simulated.
-    """
-    arguments = argv[1:]
-    not_simulated = []
-    folders = []
-    while arguments:
-        word = arguments.pop(0)
-        if word == "--not-simulated":
-            if not arguments:
-                sys.stderr.write("--not-simulated needs a bench name\n")
-                return 2
-            not_simulated.append(arguments.pop(0))
-        else:
-            folders.append(word)
-    if len(folders) != 1:
-        sys.stderr.write("usage: python3 -m measure.run_cost FOLDER [--not-simulated BENCH ...]\n")
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m measure.run_cost")
+    parser.add_argument("folder", help="signoff output folder holding spec/BENCH/POINT/")
+    parser.add_argument("--not-simulated", action="append", default=[], metavar="BENCH",
+                        help="a bench that starts no ngspice run, such as the flow or the logic bench")
+    options = parser.parse_args(argv[1:])
     try:
-        sys.stdout.write(table(folder_costs(folders[0], not_simulated)))
+        sys.stdout.write(table(folder_costs(options.folder, options.not_simulated)))
     except MeasureError as error:
         sys.stderr.write("run_cost: %s\n" % error)
         return 1
