@@ -105,22 +105,23 @@ edge.
      - at least 5 ns
    * - read access time, CLK rising 50 % to Q or QB 50 %, into 20 fF
      - tACC
-     - at most 3.5 ns (1.45 ns on Q and 1.38 ns on QB worst, see Results)
+     - at most 3.5 ns (1.47 ns on Q and 1.41 ns on QB worst, see Results)
    * - output hold, CLK rising 50 % of the port's next read to the first move of Q or QB, into 20 fF
      - tQH
-     - at least 0.1 ns (0.302 ns on Q and on QB at ff, 1.98 V, -40 C, the least found, see below)
+     - at least 0.1 ns (0.282 ns on Q and on QB worst, at ff, 1.98 V, -40 C, see below)
 
 An output keeps its last read for at least the hold time tQH after the rising edge of its port's next read.
 The hold ends at the first move of any bit of that port, which is the output leaving the rail that it held
 by 10 % of the supply, and the dip of a repeated read is such a move. For example, at 1.98 V a bit at 1.98 V
 has moved once it falls below 1.782 V.
 
-The hold is shortest at the fast corner and, there, at the cold end. The figures below are from ``signoff sim`` runs of ``read_access`` at ff_hot and tt, each taken to -40 C and
-125 C (extracted column, every other block on its schematic). Q and QB agree within 0.1 ps. At ff, -40 C an
-output that was high leaves its rail 0.30 ns after the edge whether it falls to a 0 or dips in a repeated
-read of a 1, and an output that was low first rises about 0.6 ns after the edge, so the dip does not shorten
-the hold. The rows ``output_hold`` and ``output_hold_b`` judge it at every corner and both temperature ends;
-the other corners have not been run yet.
+The hold is shortest at the fast corner and, there, at the cold end. The rows ``output_hold`` and
+``output_hold_b`` judge it at every corner and both temperature ends. The figures below are from
+``read_access`` in the signoff run named in the table of rows (extracted column, every other block on its
+schematic), and Q and QB agree within 0.1 ps. The hold ends when the latch opens on the global bit line,
+which is still low from the precharge: an output that was high leaves its rail then, whether it goes on to a
+0 or comes back in a repeated read of a 1, and an output that was low moves only when the global bit line
+rises, later. The read waveform below shows such a dip at tt.
 
 .. list-table::
    :header-rows: 1
@@ -129,11 +130,20 @@ the other corners have not been run yet.
      - tQH at -40 C
      - tQH at 125 C
    * - ff, 1.98 V
-     - 0.302 ns
-     - 0.342 ns
+     - 0.282 ns
+     - 0.316 ns
    * - tt, 1.8 V
-     - 0.404 ns
-     - 0.408 ns
+     - 0.377 ns
+     - 0.373 ns
+   * - sf, 1.62 V
+     - 0.548 ns
+     - 0.454 ns
+   * - fs, 1.62 V
+     - 0.475 ns
+     - 0.462 ns
+   * - ss, 1.62 V
+     - 0.645 ns
+     - 0.550 ns
 
 Operating range
 ---------------
@@ -172,12 +182,12 @@ named in the table of rows below, on the extracted column unless the source says
      - Source
    * - read access time, CLK to Q (port A)
      - at most 3.5 ns
-     - 1.451 ns
+     - 1.474 ns
      - ss_cold, -40 C
      - extracted column
    * - read access time, CLK to QB (port B)
      - at most 3.5 ns
-     - 1.375 ns
+     - 1.413 ns
      - ss_cold, -40 C
      - extracted column
    * - function, three patterns, critical row and column, each port
@@ -192,37 +202,37 @@ named in the table of rows below, on the extracted column unless the source says
      - 16 extracted columns
    * - droop of a line that must stay high, 50 ns
      - at most 150 mV
-     - 7.85 mV
+     - 8.04 mV
      - ff_hot
      - extracted column
    * - coupling from the other port's falling line
      - at most 150 mV
-     - 7.14 mV
+     - 7.24 mV
      - tt
      - extracted column
    * - read power, 100 MHz, alternating data, port A alone
      - at most 0.8 mW
-     - 0.711 mW
+     - 0.729 mW
      - tt
      - 16 extracted columns
    * - read power, both ports
      - at most 1.6 mW
-     - 1.358 mW
+     - 1.393 mW
      - tt
      - 16 extracted columns
    * - leakage, clock stopped low, RE and REB low
      - at most 20 uA (5 uA stretch)
-     - 3.72 uA
+     - 3.68 uA
      - ff_hot
      - 16 extracted columns
    * - delay-bias wake-up, both biases
      - at most 5 ns
-     - 2.87 ns
+     - 2.82 ns
      - fs_cold
      - schematic
    * - model access time against the transistors, port A
      - within 15 %
-     - 0.53 %
+     - 0.81 %
      - tt
      - model and extracted column
 
@@ -250,8 +260,9 @@ Forced-off window against the delay code
 at -40 C, and at fs_cold taken to 125 C, and ``make window-plot`` draws the window over the local bit line
 stage from those runs. Every code keeps the window more than 4.3 times the stage, against the 1.3 that a
 read needs, so every code is usable. The window shortens by 15 to 24 % from code 00 to code 11, and the
-access time does not move with the code. These runs were made before the input latches and the replica
-rows were changed (see the failure notes), and have not been repeated since.
+access time does not move with the code. These runs were made on the single-port column, before the input
+latches and the replica rows were changed (see the failure notes), and have not been repeated on the
+two-port design.
 
 Leakage against temperature
 ---------------------------
@@ -261,17 +272,17 @@ Leakage against temperature
 ``make leakage-sweep`` runs the leakage bench on the whole macro with 16 extracted columns, clock stopped low
 and RE low, at ff (1.98 V) at -40, 27, 85 and 125 C and at tt (1.8 V) at 27 and 125 C. ``make leakage-plot``
 draws it. The leakage is 0.048, 0.084, 0.779 and 2.50 uA at ff from -40 to 125 C, and 0.064 and 0.379 uA at
-tt, so the macro stays under the 5 uA stretch goal across the range. These runs were made before the input
-latches and the replica rows were changed, and the signoff run after the change gave 2.63 uA at ff_hot and
-125 C.
+tt, so the macro stays under the 5 uA stretch goal across the range. These runs were made on the
+single-port design, before the input latches and the replica rows were changed, and have not been repeated
+on the two-port design, whose signoff run gave 3.68 uA at ff_hot and 125 C.
 
 Read waveform
 -------------
 
 .. image:: read_access_tt.png
 
-One read of a discharging value at tt on the extracted column, drawn by ``make plots`` from the waveforms
-of a ``read_access`` run. The local bit line falls and the global bit line rises while T is still low, and
+One read of a discharging value at tt and -40 C on the extracted column, drawn by ``make plots`` from the
+waveforms of ``read_access`` in the signoff run named in the table of rows. The local bit line falls and the global bit line rises while T is still low, and
 T rises well after the global bit line has switched.
 
 The drawn column
@@ -280,7 +291,7 @@ The drawn column
 .. image:: curkey_column.png
 
 The two-port bit column is drawn by one Magic script (layout/curkey_column.tcl, bottom to the left): 9.10 by
-67.16 um, with a 10T cell of 9.10 by 2.58 um (23.5 um2) drawn from rectangles and the keepers and NAND2s of
+71.16 um, with a 10T cell of 9.10 by 2.58 um (23.5 um2) drawn from rectangles and the keepers and NAND2s of
 both ports placed from the PDK's own device generators. :doc:`curkey_column` describes the floorplan, the
 cell and its drawing record. ``make layout-png`` draws the picture with KLayout.
 

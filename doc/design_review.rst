@@ -272,8 +272,9 @@ major was found there, and the four minor points are 28 to 31.
      - The 50 minutes count everything. About 250 run-minutes remain for the rows of signoff/curkey.toml,
        and the other configurations run beside it within the same memory or are counted inside the 50
        minutes.
-     - ``.ci/run`` in a clean clone within 50 minutes, and the table of each configuration's wall time and
-       peak memory in :doc:`timing`.
+     - ``.ci/run`` in a clean clone, with the table of each bench's runs, time points, peak memory and time
+       in :doc:`timing`. The first attempt took 55 minutes, so the 50 minutes are not yet met; the analysis
+       of what remains is in :doc:`timing`.
    * - 27
      - LVS of the assembled macro. The macro level holds four ideal capacitors (on LE, LE_B, WDRV and OPEN)
        and the array level 54 (word-line and strip lead-ins). signoff's LVS refuses ideal elements, and

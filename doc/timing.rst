@@ -9,19 +9,8 @@ the NAND2 to the global bit line, and the latch to Q. The forced-off window runs
 word line RQ to T at the far column, and must outlast the local bit line's discharge.
 
 ``read_access`` simulates the extracted column in place 15 of the critical array, with every other block on
-its schematic, and prints every stage. We compare it with a schematic reference, which is curkey_column with
-estimated wire loads of 4 fF on each local bit line, 6 fF on the global bit line and 10 fF on each write bit
-line, placed in the same array under the name curkey_column_reference. Because of that name, signoff never
-puts the extracted netlist in its place. ``make reference`` builds the reference column and array from the
-plain column and its estimates and runs the same deck at the five locked corners, each at -40 C and 125 C.
-It is a hand run and not part of CI. Both netlists carry the same array loads, which follow the drawn pitch
-(see "Array wiring" below), so the difference between them is the column's own wiring.
-
-The extracted figures are from ``read_access`` in the signoff run of the last whole ``.ci/run`` in a clean
-clone, on the two-port column. The reference figures are from one run of ``make reference`` on the same
-design (one folder per corner under build/reference/). Its tt runs were made while the replica rows still
-carried the wire of 16 column pitches instead of 17 (42.2 against 44.9 fF on RQ), which moves only the
-replica and T, not the read path; the other corners ran on the final netlists. Each tt figure is the worse of -40 C and 125 C, and
+its schematic, and prints every stage. The figures below are from ``read_access`` in the signoff run of the
+CI run of ``.ci/run`` in a clean clone on commit d8e57ca. Each tt figure is the worse of -40 C and 125 C, and
 the worst is over every corner and both temperature ends. Port A reads through Q, port B through QB, in the
 same cycles of one sequence.
 
@@ -33,58 +22,44 @@ Port A:
    * - Stage
      - Budget, worst corner (ns)
      - Typical target (ns)
-     - Reference, tt (ns)
      - Extracted, tt (ns)
-     - Reference, worst (ns)
      - Extracted, worst (ns)
      - Worst at
    * - decoder, clock to far-end read word line
      - 1.20
      - 0.60
-     - 0.422
-     - 0.424
-     - 0.612
-     - 0.617
+     - 0.540
+     - 0.780
      - ss_cold, -40 C
    * - local bit line
      - 0.65
      - 0.25
-     - 0.094
-     - 0.139
-     - 0.141
-     - 0.203
+     - 0.145
+     - 0.210
      - ss_cold, 125 C
    * - global bit line
      - 0.35
      - 0.15
-     - 0.145
-     - 0.203
-     - 0.242
-     - 0.337
+     - 0.141
+     - 0.232
      - ss_cold, -40 C
    * - latch into 20 fF
      - 0.60
      - 0.30
-     - 0.182
-     - 0.193
-     - 0.280
-     - 0.306
+     - 0.183
+     - 0.270
      - ss_cold, -40 C
    * - read path, clock to latched output
      - 2.80
      - 1.30
-     - 0.829
-     - 0.941
-     - 1.274
-     - 1.451
+     - 0.998
+     - 1.474
      - ss_cold, -40 C
    * - forced-off window over the local bit line stage (least)
      - at least 1.3
      -
-     - 5.64
-     - 3.86
-     - 5.49
-     - 3.63
+     - 3.76
+     - 3.55
      - ff_hot, 125 C
 
 Port B:
@@ -95,68 +70,63 @@ Port B:
    * - Stage
      - Budget, worst corner (ns)
      - Typical target (ns)
-     - Reference, tt (ns)
      - Extracted, tt (ns)
-     - Reference, worst (ns)
      - Extracted, worst (ns)
      - Worst at
    * - decoder, clock to far-end read word line
      - 1.20
      - 0.60
-     - 0.415
-     - 0.417
-     - 0.599
-     - 0.604
+     - 0.532
+     - 0.766
      - ss_cold, -40 C
    * - local bit line
      - 0.65
      - 0.25
-     - 0.092
-     - 0.129
-     - 0.138
-     - 0.187
+     - 0.134
+     - 0.194
      - ss_cold, 125 C
    * - global bit line
      - 0.35
      - 0.15
-     - 0.144
-     - 0.184
-     - 0.241
-     - 0.304
+     - 0.126
+     - 0.209
      - ss_cold, -40 C
    * - latch into 20 fF
      - 0.60
      - 0.30
-     - 0.183
-     - 0.192
-     - 0.280
-     - 0.298
+     - 0.182
+     - 0.265
      - ss_cold, -40 C
    * - read path, clock to latched output
      - 2.80
      - 1.30
-     - 0.821
-     - 0.896
-     - 1.257
-     - 1.375
+     - 0.961
+     - 1.413
      - ss_cold, -40 C
    * - forced-off window over the local bit line stage (least)
      - at least 1.3
      -
-     - 5.74
-     - 4.15
-     - 5.56
-     - 3.87
+     - 4.03
+     - 3.75
      - ff_hot, 125 C
 
-At the worst corner the extracted column costs 0.177 ns over the reference on port A and 0.118 ns on port B,
-well inside the 0.7 ns reserve for extraction. Stage by stage at ss_cold the extraction adds 0.005 ns in the
-decoder, about 0.06 ns on the local bit line, 0.095 ns (port A) and 0.063 ns (port B) on the global bit line,
-and 0.026 ns in the latch. The global bit line stage of port A is again the one with the least room, 0.337 ns
-against its 0.35 ns budget: LBL1 passes through port B's keeper strip on its way to port A's NAND2 (11.4 fF
-against 9.1 fF for LBL0), and GBL leaves the strip on metal3 past both strips. Port B's lines are the shorter
-pair into their NAND2, so port B is 0.08 ns faster at the worst corner. The drawn lines carry more than the
-estimates:
+The global bit line stage keeps more than a third of its budget at the worst corner, 0.232 ns on port A
+against 0.35 ns, because the NAND2's pull-ups are 2 um (they were 1 um and the stage 0.337 ns, the failure
+note "Global bit line stage at 96 % of its budget on the two-port column"). The drawn output latches will
+add their input wiring to this stage. The decoder is now the stage that moved most: it takes the
+clock-qualified read enable two inverters after the node that turns the precharge off, which costs 0.16 ns at
+ss_cold and leaves the precharge at least 0.137 ns ahead of every read word line (the failure note
+"Precharge released only tens of picoseconds before the word lines").
+
+We compare the extracted column with a schematic reference, which is curkey_column with estimated wire
+loads of 4 fF on each local bit line, 6 fF on the global bit line and 10 fF on each write bit line, placed
+in the same array under the name curkey_column_reference. Because of that name, signoff never puts the
+extracted netlist in its place. ``make reference`` builds the reference column and array from the plain
+column and its estimates and runs the same deck at the five locked corners, each at -40 C and 125 C. It is a
+hand run and not part of CI, and it was last run on the design before the 2 um pull-ups and the delayed
+decoder enable: there the extracted column cost 0.177 ns over the reference on port A and 0.118 ns on port B
+at the worst corner, well inside the 0.7 ns reserve for extraction, most of it on the local and global bit
+lines. It has not been run again on the present design. The drawn lines carry more than the estimates:
 
 .. list-table::
    :header-rows: 1
@@ -186,10 +156,11 @@ estimates:
      -
      - 7.00, 6.14 and 7.50 (port B 6.90, 6.17 and 7.14)
 
-The window stays long against the local bit line, at least 3.63 times it, which costs nothing in speed
+The window stays long against the local bit line, at least 3.55 times it, which costs nothing in speed
 because the read path does not wait for T. In the same CI run every read of both ports returned its data at
-all ten points, T rose at least 0.178 ns (T_B 0.206 ns) after the global bit line had switched (ff_hot), and
-at least 2.83 ns before the clock fell (ss_cold, -40 C).
+all ten points, T rose at least 0.224 ns (T_B 0.248 ns) after the global bit line had switched (ff_hot), and
+at least 2.66 ns before the clock fell (ss_cold, -40 C). Q and QB held their previous value for at least
+0.282 ns after the clock edge (ff_hot, -40 C), against the 0.1 ns of the output-hold rows.
 
 Array wiring
 ------------
@@ -309,94 +280,169 @@ smaller (0.017 against 0.023 ns).
 Run time
 --------
 
-Before the two-port benches were run in CI, the whole-macro and critical benches were run with their pin
-drive cut to 4 and 12 cycles (``make timing`` does the four-cycle case), on the two-port netlist with the
-extracted two-port column, one ngspice thread each, side by side with other simulations on this 8-core
-machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Wall time
-     - Peak memory
-   * - whole macro, 4 cycles, tt
-     - 123 s
-     - 4.0 GB
-   * - whole macro, 12 cycles, tt
-     - 287 s
-     - 4.0 GB
-   * - critical, 4 cycles, tt, both supplies side by side
-     - 79 s
-     - 2.4 GB each
-   * - critical, 12 cycles, tt, both supplies side by side
-     - 151 s
-     - 2.4 GB each
-
-A cycle of the two-port macro costs about 20.5 s at tt and its set-up about 40 s, so the 96-cycle macro run
-was expected to take about 34 minutes, against 20.5 minutes for the single-port macro. A cycle of the
-critical view costs about 9 s, so each critical run was expected to take about 15 minutes at tt, against 9
-to 13 minutes before. The single-port probes, made before the PMOS were moved to the high-threshold device,
-took 56 s and 116 s for the macro and 32 s and 79 s for the critical view.
-
-CI time
--------
-
-The whole run of ``.ci/run`` in a clean clone with an empty HOME, on the commit that adds the second read
-port, took 91 minutes (5434 s): 13 s for the build and the tests, 76 s for ``signoff run`` on signoff/column.toml
-and 5341 s for ``signoff run`` on signoff/curkey.toml, of which 4967 s went to the rows and the rest to the
-three planted faults. That is three times the 30-minute aim. Two hand runs of the crossings, one
-simulation each and small blocks only, ran beside it on the two cores that it left free.
-
-signoff ran six simulations at a time, not eight, because the two-port benches take more memory than the
-machine has for eight: the macro run takes 4.0 GB and each critical run 2.4 GB, and an earlier attempt with
-eight at a time lost runs to the out-of-memory killer (the failure note "CI out of memory with the two-port
-benches"). Each run's time below is its wall time in that CI run, so it includes the slowing of a shared
-machine.
+A run costs about 0.67 MB of memory for each kit device that it simulates, because ngspice builds the
+kit's model for every instance, and its time goes as the devices times the Newton iterations. The table
+below is from the CI run of ``.ci/run`` in a clean clone on commit d8e57ca (``python3 -m measure.run_cost
+build/signoff/curkey --not-simulated flow --not-simulated logic_bench``, which reads ngspice's ``rusage all``
+at the end of each run's log), with seven simulations side by side. The last column is one run of the same
+bench at tt, made after that CI run with ``signoff sim signoff/curkey.toml BENCH --corner tt`` on the same
+design, at most one other simulation beside it on the otherwise idle machine (critical at 1.62 V,
+read_access at -40 C, periphery at 27 C, cell_mismatch without a mismatch sample).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - Wall time of one run
-     - CPU minutes in all
-   * - macro (96 cycles, 16 extracted columns, both ports)
-     - 1
-     - 2444 s
-     - 40.7
-   * - critical (96 cycles, critical view with the extracted column, both ports)
-     - 10
-     - 1198 to 1877 s
-     - 245.4
-   * - read_access (extracted column, both ports)
-     - 10
-     - 349 to 401 s
-     - 63.6
-   * - read_power, leakage
-     - 1, 1
-     - 566 s, 645 s
-     - 20.2
-   * - bias_wake, ctrl_hold, periphery, out_latch
-     - 5, 6, 5, 5
-     - 19 to 303 s
-     - 57.7
-   * - droop, lbl
-     - 1, 5
-     - 9 to 15 s
-     - 1.0
-   * - cell_mismatch
-     - 40
-     - 32 to 41 s
-     - 23.3
-   * - model, flow, logic_bench
-     - 2, 1, 1
-     - 1 to 411 s
-     - 14.2
+     - Runs in CI
+     - Kit devices
+     - Time points of one run
+     - Peak memory (MB)
+     - Time of each run in CI (s)
+     - One run at tt, alone (s)
+@TABLE@
 
-The runs add up to about 466 CPU minutes, 78 minutes on six at a time, against 203 CPU minutes for the
-single-port design. The probe above predicted the macro at about 34 minutes and each critical run at about
-15 minutes at tt on a quiet machine; in CI the macro took 41 minutes and the critical runs 20 to 31 minutes,
-because six ran side by side. The critical runs set the length of CI: their ten runs alone are more than
-half of its CPU time. Shortening them (fewer cycles in the critical view, or a lighter stand-in for the
-undrawn columns) is the next step to bring CI back toward its aim; nothing was changed for it here.
+The model bench runs its block decks, the model in d_cosim and, at tt only, the transistor read access of
+the critical view (3,616 devices, 2,389 MB, 307 s); its command took 5.1 minutes at tt and 2.4 minutes at
+ff_hot in CI. The flow took 72 s and the logic bench a few seconds. The column's own configuration ran its
+DRC, LVS, extraction and ten droop and coupling runs of the 196-device column in 216 s beside the macro's.
+
+Where the time points come from:
+
+- critical and macro run 970 ns at a maximum step of 250 ps, which alone gives 3,880 points. The pin drive
+  has eight distinct corner times a cycle in the critical bench and six in the macro bench, fixed by the
+  clock edges, the 1.5 ns setup limit and the 0.3 ns hold-limit disturbance, and ngspice starts again with
+  short steps after each of them. The rest are the circuit's own edges (word lines, local and global bit
+  lines, latches), so a cycle takes 100 to 125 points.
+- read_access runs 140 ns at a maximum step of 30 ps, which gives 4,667 points, so its points are set by the
+  step. A longer step reads the access time late (see "Read access time read late with a long time step" in
+  failures/).
+- read_power (250 ns at 100 ps) and leakage (388 ns at 200 ps) take 2,500 and 1,940 points from the step
+  and the rest from the writes and reads.
+- The block benches and cell_mismatch are capped at 20 ps, so their points are their length over 20 ps
+  (bias_wake 22 ns, periphery 43 ns, ctrl_hold 46 ns, out_latch 37 ns, cell_mismatch 62 ns). lbl steps at
+  its 2 ps print step over 34 ns, and droop at its 5 ps print step, both on fewer than 200 devices.
+
+The iterations, not the points, set the time of the long runs. The critical view takes about 60,000 Newton
+iterations at tt, ff_hot and sf_hot, and about 85,000 to 92,000 at ss_cold and fs_cold, whose runs are the
+longest (1,425 to 1,446 s in CI).
+
+Runs side by side slow each other on this machine more than the single tt critical run of the plan showed.
+The tt critical run at 1.62 V took 988 s in CI, with six other simulations beside it, and @ALONE_CRITICAL@ s
+with at most one beside it, so seven at a time give about @THROUGHPUT@ times the work of one. The simulations
+share the memory bandwidth of the machine, and the kit's per-instance models make each run walk gigabytes
+of memory on every iteration.
+
+CI time
+-------
+
+The whole run of ``.ci/run`` in a clean clone with an empty HOME, on commit d8e57ca, took 55 minutes
+(3300 s), against the 50 minutes aimed at and the 74 minutes (4421 s) of the two-port design before this
+work: 15 s for the build and the tests, 216 s for ``signoff run`` on signoff/column.toml, which now runs
+beside signoff/curkey.toml, and 3279 s for ``signoff run`` on signoff/curkey.toml, of which 3146 s went to
+the rows and 132 s to the three planted faults. Both configurations ended SIGNOFF PASS. ``.ci/run`` gave
+signoff seven simulations at a time: it allows three whole-macro runs of 4.1 GB and a critical-view run of
+2.45 GB in every other place, which is what this 24 GB machine holds (the failure note "CI out of memory
+with the two-port benches"). The runs added up to 351 minutes of simulation, against 466 before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Minutes of simulation in CI, before
+     - After
+     - What changed
+   * - macro
+     - 40.7
+     - 29.7
+     - maximum step 250 ps instead of 100 ps
+   * - critical
+     - 245.4
+     - 194.9
+     - maximum step 250 ps instead of 100 ps
+   * - read_access
+     - 63.6
+     - 49.8
+     - maximum step 30 ps instead of 20 ps
+   * - read_power, leakage
+     - 20.2
+     - 20.7
+     -
+   * - bias_wake, ctrl_hold, periphery, out_latch
+     - 57.7
+     - 27.8
+     - capped at 20 ps instead of their 2 to 5 ps print step; periphery has 15 runs instead of 5, for its
+       rows at both temperature ends
+   * - droop, lbl
+     - 1.0
+     - 1.2
+     -
+   * - cell_mismatch
+     - 23.3
+     - 15.8
+     - capped at 20 ps
+   * - model, flow, logic_bench
+     - 14.2
+     - 12.3
+     - the transistor read access of the model bench at tt only
+   * - planted faults, after the rows
+     - about 7 minutes of wall time
+     - 2.2 minutes of wall time
+     - bias_enable_latched reruns the model bench at ff_hot, now without its transistor read access
+
+The order of the runs follows the rows, locked ones first. The macro run and six critical runs started at
+once (tt, ss_cold and ff_hot at both supplies), the other four critical runs at 17 to 18 minutes, and the
+read_access runs from 24 minutes as the slow critical runs ended. The macro ended at 30 minutes and the last
+critical run (fs_cold at 1.98 V) at 42 minutes. read_power and leakage, the two whole-macro runs of about
+ten minutes, start only after the forty cell_mismatch runs, so they began at 42 minutes and leakage ended
+the rows at 52.8 minutes. The faults then took the rest.
+
+The 50 minutes are not met. This run is the first recorded attempt at them, and 55 minutes is the best time
+so far. What remains, as far as this run shows it:
+
+- The work itself. 351 minutes of simulation at seven at a time is 50.1 minutes with perfect packing, and the
+  faults add 2.2 minutes, so no order of these runs brings CI within 50 minutes on this machine.
+- The critical view is 195 of the 351 minutes, and its cold corners take half again as many iterations as
+  the warm ones. Every device in it carries a checked bit or a judged word line, so a lighter view has to
+  come from the stand-in columns' segment-1 local bit lines (210 of 3,616 devices, whose lines hold the
+  NAND2's other input high) or from fewer iterations, and either must leave errors, checked bits and the
+  figures of the row unchanged.
+- An eighth simulation would not help in proportion, because the runs already share the memory bandwidth,
+  and it does not fit in memory in the worst mix of three whole-macro runs beside five critical-view runs
+  (3 x 3.9 + 5 x 2.4 = 23.7 GB).
+- The tail: leakage and read_power start 42 minutes in, in the locked order of the rows, and take ten
+  minutes each.
+
+Before and after
+----------------
+
+The table below gives the worst value of every row before this work (the CI run on commit 31d2a1f) and
+after it (the CI run on commit d8e57ca), each over every corner, supply, temperature and sample that the
+row names, with the limit as it now stands (``make datasheet-compare``). Error counts and checked bits are
+the same in both. The levers of the run time alone moved no access time by more than 2 ps, no leakage and
+no count: each was measured on one bench at one corner before it was kept (read_access at tt, -40 C, went
+from 0.8978 to 0.8996 ns with the 30 ps step, against 0.8956 ns at 10 ps, and at ss_cold from 1.4506 to
+1.4492 ns; the tt critical run kept its errors and checked bits with the 250 ps step; steps of 40 ps and
+more on read_access read the access time 9 to 24 ps late and were dropped).
+
+The figures that moved more were moved by the design changes made in the same work:
+
+- Access time, +23 ps on port A and +38 ps on port B at ss_cold, -40 C: the decoder takes the clock-qualified
+  read enable two inverters later (+163 ps), so that the precharge turns off at least 0.1 ns ahead of the
+  word lines, and the 2 um NAND2 pull-ups take 105 ps (96 ps) off the global bit line and 37 ps (34 ps) off
+  the latch, which now sees a sharper edge. T rises later by the same decoder delay, so the time from T to
+  the falling clock shrank by 171 ps, and the window ratio by 2 to 3 %.
+- The precharge lead, +88 ps: the purpose of that change.
+- Read power, +2.6 % for port A alone and for both ports: the two inverters on each port's clock-qualified
+  read enable and the wider NAND2s switch every read.
+- The model's agreement, 0.53 % to 0.81 %: the model follows the transistors within 8 ps at tt (0.945
+  against 0.953 ns), taking its stage delays from the same block runs.
+- bias_wake, -52 ps at fs_cold: the bench now carries the array's load on T and TB (the failure note "Delay-bias
+  and periphery benches loaded T lighter than the array").
+- keeper_forced_off and keeper_hold, -4.4 %: the lbl bench's line carries the gates of the wider NAND2
+  pull-ups.
+- droop +0.3 % and coupling +1.3 %: the NAND2's trip point rises with the wider pull-ups.
+- precharge_idle_b, 0.0045 to 0.0058 mV: a few microvolts on a line that must not move at all.
+- unselected_word_lines -1.4 %, input setup +4 and +6 ps, output_latch +4 ps: the step caps of 250 ps and
+  20 ps, within the resolution of those benches.
+
+.. include:: datasheet_compare.rst

@@ -49,46 +49,52 @@ Inputs set up 1.5 ns before the rising edge of CLK and hold 0.3 ns after it.
 ## Results
 
 The bit column (sixteen 10T cells, both ports' local bit lines with their forced keepers and both NAND2s) is
-drawn in Magic, 9.10 by 67.16 um with a 10T cell of 23.5 um2, and passes DRC in the kit's KLayout deck and in
+drawn in Magic, 9.10 by 71.16 um with a 10T cell of 23.5 um2, and passes DRC in the kit's KLayout deck and in
 Magic's full rules, and LVS against its schematic. Every bench that reaches the column simulates its
 extracted netlist, and the other blocks are simulated on their schematics with wire loads taken from the
-drawn column. Every figure below is from one whole run of `.ci/run` in a clean clone with an empty HOME
-(`signoff run` on `signoff/column.toml` and `signoff/curkey.toml`, both SIGNOFF PASS). The worst value is
-over the corners that the row names.
+drawn column. Every figure below is from one whole run of `.ci/run` in a clean clone with an empty HOME on
+commit d8e57ca (`signoff run` on `signoff/column.toml` and `signoff/curkey.toml`, both SIGNOFF PASS). The
+worst value is over the corners that the row names.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Read access time, clock to latched Q (port A) | at most 3.5 ns | 1.45 ns | ss_cold, -40 C | extracted column | met |
-| Read access time, clock to latched QB (port B) | at most 3.5 ns | 1.38 ns | ss_cold, -40 C | extracted column | met |
+| Read access time, clock to latched Q (port A) | at most 3.5 ns | 1.474 ns | ss_cold, -40 C | extracted column | met |
+| Read access time, clock to latched QB (port B) | at most 3.5 ns | 1.413 ns | ss_cold, -40 C | extracted column | met |
+| Output hold, clock to the first move of Q and of QB | at least 0.1 ns | 0.282 ns | ff_hot, -40 C | extracted column | met |
+| Global bit line stage, port A / port B | at most 0.35 ns | 0.232 / 0.209 ns | ss_cold, -40 C | extracted column | met |
+| Precharge off before the read word lines, port A / port B | at least 0.1 ns | 0.141 / 0.137 ns | ff_hot, -40 C | schematic | met |
 | All bits written and read, critical row and column, every corner, port A / port B | 0 errors, 93 bits | 0 errors, 93 bits / 0 errors, 93 bits | every corner, 1.62 and 1.98 V | extracted column | met |
 | Whole macro at 100 MHz, three patterns, port A / port B | 0 errors, 768 bits | 0 errors, 768 bits / 0 errors, 768 bits | tt | 16 extracted columns | met |
-| Droop of a line that must stay high, 50 ns | at most 150 mV | 7.85 mV | ff_hot (column alone: every corner) | extracted column | met |
-| Coupling: line that must stay high beside the other port's falling line | at most 150 mV | 7.14 mV | tt (every corner) | extracted column | met |
+| Droop of a line that must stay high, 50 ns | at most 150 mV | 8.04 mV | ff_hot (column alone: 8.62 mV, tt) | extracted column | met |
+| Coupling: line that must stay high beside the other port's falling line | at most 150 mV | 7.24 mV | tt (every corner) | extracted column | met |
 | Mismatch, single-cell write and read through both ports, 40 samples | no failure | no failure | ss_cold | extracted column | met |
-| Read power, 100 MHz, alternating data, port A reading, port B idle | at most 0.8 mW | 0.711 mW | tt | 16 extracted columns | met |
-| Read power, both ports reading alternating data | at most 1.6 mW | 1.358 mW | tt | 16 extracted columns | met |
-| Macro leakage, clock stopped, RE and REB low | at most 20 uA | 3.72 uA | ff_hot | 16 extracted columns | met |
-| Macro leakage, stretch | at most 5 uA | 3.72 uA | ff_hot | 16 extracted columns | met |
-| Delay-bias wake-up, worse of both biases | at most 5 ns | 2.87 ns | fs_cold | schematic | met |
+| Read power, 100 MHz, alternating data, port A reading, port B idle | at most 0.8 mW | 0.729 mW | tt | 16 extracted columns | met |
+| Read power, both ports reading alternating data | at most 1.6 mW | 1.393 mW | tt | 16 extracted columns | met |
+| Macro leakage, clock stopped, RE and REB low | at most 20 uA | 3.68 uA | ff_hot | 16 extracted columns | met |
+| Macro leakage, stretch | at most 5 uA | 3.68 uA | ff_hot | 16 extracted columns | met |
+| Delay-bias wake-up, worse of both biases | at most 5 ns | 2.82 ns | fs_cold | schematic | met |
 | Delay bias after a write with the clock stopped high | at most 0.1 uA | 0.0017 uA | ff_hot | schematic | met |
 | Column DRC and LVS | clean, match | clean, match |  | drawn column | met |
-| Model access time against the extracted column (port A) | within 15 % | 0.53 % (0.906 against 0.911 ns) | tt | model, extracted column | met |
-| Model reads in d_cosim | 0 errors | 0 errors, 128 bits | tt | model | met |
-| Model standby leakage, worst stopped state | at most 20 uA | 4.36 uA | ff_hot | model | met |
+| Model access time against the extracted column (port A) | within 15 % | 0.81 % (0.945 against 0.953 ns) | tt | model, extracted column | met |
+| Model reads in d_cosim | 0 errors | 0 errors | tt | model | met |
+| Model standby leakage, worst stopped state | at most 20 uA | 4.32 uA | ff_hot | model | met |
 | Logic bench, three patterns, and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL | RTL in Icarus | met |
 | Stock flow on curkey_ctrl, routed, 27 delay cells kept | 0 violations | 0 |  | routed layout | met |
 | Flow setup and hold slack, 5 % derate | at least 0 ns | setup 0.019, hold 0.153 ns | slow (setup), fast (hold) Liberty | routed layout | met |
 
-The read path against the plan's budget, worst corner, extracted column, port A (port B): decoder 0.62
-(0.60) ns of 1.20, local bit line 0.20 (0.19) of 0.65, global bit line 0.34 (0.30) of 0.35, latch 0.31 (0.30)
-of 0.60. The column's wiring costs 0.18 ns (0.12 ns) over its schematic reference at the worst corner,
-against a reserve of 0.7 ns. The forced-off window is at least 3.63 times the local bit line stage. The
-leakage with the clock stopped high after a write with RE and REB high, a hand run, is 3.62 uA at ff_hot. In
-doc/, "Timing and run time" has the stages on the reference and the extracted column, the wire loads, the
-read waveform and the run times, "The drawn bit column" the cell and its drawing record, "Crossings of the
-corners" the hand runs where a process meets the other end of a range, "Design review" the faults found in
-the plan and what covers each, "Datasheet" the pins, timing, operating range, plots, the keeper comparison and
-every row at every corner, and failures/ a short note on each design failure met so far.
+The read path against the plan's budget, worst corner, extracted column, port A (port B): decoder 0.78
+(0.77) ns of 1.20, local bit line 0.21 (0.19) of 0.65, global bit line 0.23 (0.21) of 0.35, latch 0.27 (0.26)
+of 0.60. The decoder carries two inverters ahead of its clock-qualified read enable, so that the precharge
+turns off at least 0.1 ns before any read word line rises, and the NAND2's pull-ups are 2 um, so that the
+global bit line stage keeps a fifth of its budget for the wiring of the drawn output latches. The
+forced-off window is at least 3.55 times the local bit line stage. The leakage with the clock stopped high
+after a read, a hand run, is 3.11 uA at ff_hot. The whole of `.ci/run` took 55 minutes on this 8-core
+machine, against the 50 minutes aimed at; "Timing and run time" says where the time goes. In doc/, "Timing
+and run time" has the stages, the wire loads, the read waveform, the read mismatch and the run times, "The
+drawn bit column" the cell and its drawing record, "Crossings of the corners" the hand runs where a process
+meets the other end of a range, "Design review" the faults found in the plan and what covers each,
+"Datasheet" the pins, timing, operating range, plots, the keeper comparison and every row at every corner,
+and failures/ a short note on each design failure met so far.
 
 ![The drawn column, bottom to the left, drawn by make layout-png](doc/curkey_column.png)
 
@@ -120,8 +126,8 @@ tests and then `signoff run` on every configuration in `signoff/`.
 | layout/ | the Magic script that draws the bit column (`make layout` writes build/layout/curkey_column.gds) |
 | rtl/ | the input latches and reset in SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells, and the real-number model of the macro |
 | benches/ | ngspice decks for the benches of `signoff/curkey.toml`, the command benches of the model, the logic and the flow with the logic testbenches, and the configurations of the hand runs (reference, read mismatch, keeper comparison, leakage after a write) |
-| measure/ | measurement code: waveforms, crossings, patterns, pin drive, mismatch spread, the model's interface and block figures, the keeper comparison, logic and timing reports |
-| scripts/ | the netlist writer for the synthesised logic, the plot scripts and the datasheet's plots and table of rows (`make datasheet-plots`, `make datasheet-rows`) |
+| measure/ | measurement code: waveforms, crossings, patterns, pin drive, mismatch spread, the model's interface and block figures, the keeper comparison, logic and timing reports, and the cost of each bench's runs |
+| scripts/ | the netlist writer for the synthesised logic, the plot scripts and the datasheet's plots, its table of rows and the before-and-after table of rows (`make datasheet-plots`, `make datasheet-rows`, `make datasheet-compare`) |
 | flow/ | the stock OpenROAD flow's configuration, constraints and hooks for curkey_ctrl |
 | tests/ | tests of the measurement and netlist code, their inputs, and the planted faults |
 | doc/ | datasheet, drawn column, design review, timing, crossings, design notes |
