@@ -310,9 +310,10 @@ microamperes).
 
 A write cycle with RE and REB high is legal, because WE wins. ``make leakage-after-write`` runs the leakage
 bench on a copy whose pin drive, after the read of word 0, writes word 0 with both read enables high and
-then stops the clock high. Its run at ff_hot (build/hand/leakage_after_write) gave 3.62 uA, with both ports'
-read-back of word 0 correct. Before the bias enable ignored a read enable latched in a write cycle, this case
-drew about 92 uA for one port.
+then stops the clock high. Its run at ff_hot (build/hand/leakage_after_write) on commit 3fe5a46, the design
+of the runs above, gave 3.58 uA with both ports' read-back of word 0 correct, beside 3.11 uA after a read.
+Before the 2 um NAND2 pull-ups the same case gave 3.62 uA. Before the bias enable ignored a read enable
+latched in a write cycle, this case drew about 92 uA for one port.
 
 Input latches at the corners
 ----------------------------

@@ -282,8 +282,8 @@ Read waveform
 .. image:: read_access_tt.png
 
 One read of a discharging value at tt and -40 C on the extracted column, drawn by ``make plots`` from the
-waveforms of ``read_access`` in the signoff run named in the table of rows. The local bit line falls and the global bit line rises while T is still low, and
-T rises well after the global bit line has switched.
+waveforms of ``read_access`` in the signoff run named in the table of rows. The local bit line falls and the
+global bit line rises while T is still low, and T rises well after the global bit line has switched.
 
 The drawn column
 ----------------

@@ -168,13 +168,13 @@ Array wiring
 The array is not drawn, so its wires stay estimates, now taken from the drawn two-port column at its 9.1 um
 pitch. Each extracted column already holds its own stretch of every word line, PREB, T and TB, so the full
 array adds only a lead-in of one column pitch. The critical view has real cells in column 15 only, so it adds
-the stretch of the other fifteen columns and the lead-in, sixteen pitches of the extracted figures above
-(42.2 fF on a read word line, 38.4 fF on port B's, 39.8 fF on a write word line, and 112.0, 98.2 and
-120.0 fF on PREB, T and TB, with 110.4, 98.7 and 114.2 fF on port B's). The replica rows of both decoders,
-the periphery bench and the model bench carry seventeen pitches, the sixteen columns and the lead-in (44.9 fF
-on RQ and RQB, 40.8 fF on RQ_B and RQB_B, 42.3 fF on WQ), and the periphery, bias_wake and model benches
-119.0, 104.4 and 127.5 fF on PREB, T and TB (117.3, 104.9 and 121.4 fF on port B's). The stand-ins for the undrawn columns carry the
-extracted bit-line loads.
+the stretch of the other fifteen columns and the lead-in, sixteen pitches of the extracted figures above (42.2
+fF on a read word line, 38.4 fF on port B's, 39.8 fF on a write word line, and 112.0, 98.2 and 120.0 fF on
+PREB, T and TB, with 110.4, 98.7 and 114.2 fF on port B's). The replica rows of both decoders, the periphery
+bench and the model bench carry seventeen pitches, the sixteen columns and the lead-in (44.9 fF on RQ and RQB,
+40.8 fF on RQ_B and RQB_B, 42.3 fF on WQ), and the periphery, bias_wake and model benches 119.0, 104.4 and
+127.5 fF on PREB, T and TB (117.3, 104.9 and 121.4 fF on port B's). The stand-ins for the undrawn columns
+carry the extracted bit-line loads.
 
 The first read of port A in the access sequence, word 0 holding ones while port B reads word 1 beside it, at
 tt and -40 C on the extracted column, from the same CI run, is shown below
@@ -188,8 +188,9 @@ Delay codes
 
 DLY selects the legs of the delay chain, and the window must outlast the local bit line at every code.
 ``make delay-sweep`` runs ``read_access`` on the extracted column at the four codes at tt and ss_cold at
--40 C and at fs_cold taken to 125 C. The figures below are from one run of that target, the window first and
-its ratio to the local bit line stage after it. Every code keeps more than 4.3 times the stage, so none has
+-40 C and at fs_cold taken to 125 C. The figures below are from one run of that target on the single-port
+column, which has not been repeated on the two-port design, the window first and its ratio to the local bit
+line stage after it. Every code keeps more than 4.3 times the stage, so none has
 to be marked unusable. The span between codes is narrow, from 15 % to 24 % of the default window, and the
 access time does not move with the code.
 
@@ -286,8 +287,9 @@ below is from the CI run of ``.ci/run`` in a clean clone on commit d8e57ca (``py
 build/signoff/curkey --not-simulated flow --not-simulated logic_bench``, which reads ngspice's ``rusage all``
 at the end of each run's log), with seven simulations side by side. The last column is one run of the same
 bench at tt, made after that CI run with ``signoff sim signoff/curkey.toml BENCH --corner tt`` on the same
-design, at most one other simulation beside it on the otherwise idle machine (critical at 1.62 V,
-read_access at -40 C, periphery at 27 C, cell_mismatch without a mismatch sample).
+design, with at most one other simulation beside it on the otherwise idle machine (critical at 1.62 V,
+read_access at -40 C, periphery and ctrl_hold at 27 C, cell_mismatch without a mismatch sample). Both times
+are ngspice's own elapsed time of the run, set-up included.
 
 .. list-table::
    :header-rows: 1
@@ -299,12 +301,96 @@ read_access at -40 C, periphery at 27 C, cell_mismatch without a mismatch sample
      - Peak memory (MB)
      - Time of each run in CI (s)
      - One run at tt, alone (s)
-@TABLE@
+   * - macro
+     - 1
+     - 5,731
+     - 9,942
+     - 3906
+     - 1779
+     - 1765
+   * - critical
+     - 10
+     - 3,616
+     - 10,613 to 12,294
+     - 2393
+     - 979 to 1446
+     - 1025
+   * - read_access
+     - 10
+     - 3,616
+     - 4,913 to 4,972
+     - 2390
+     - 265 to 330
+     - 298
+   * - read_power
+     - 1
+     - 5,731
+     - 3,448
+     - 3902
+     - 592
+     - 515
+   * - leakage
+     - 1
+     - 5,731
+     - 3,753
+     - 3902
+     - 650
+     - 573
+   * - droop
+     - 1
+     - 196
+     - 10,266
+     - 163
+     - 19
+     - 16
+   * - cell_mismatch
+     - 40
+     - 218
+     - 3,302
+     - 177
+     - 21 to 30
+     - 13
+   * - bias_wake
+     - 5
+     - 2,856
+     - 1,287
+     - 2235
+     - 105 to 153
+     - 124
+   * - ctrl_hold
+     - 6
+     - 1,402
+     - 2,406
+     - 917
+     - 72 to 84
+     - 60
+   * - periphery
+     - 15
+     - 1,017
+     - 2,232 to 2,236
+     - 727
+     - 33 to 47
+     - 33
+   * - out_latch
+     - 5
+     - 200
+     - 1,933
+     - 157
+     - 2 to 4
+     - 3
+   * - lbl
+     - 5
+     - 95
+     - 17,080
+     - 94
+     - 8 to 13
+     - 11
 
-The model bench runs its block decks, the model in d_cosim and, at tt only, the transistor read access of
-the critical view (3,616 devices, 2,389 MB, 307 s); its command took 5.1 minutes at tt and 2.4 minutes at
-ff_hot in CI. The flow took 72 s and the logic bench a few seconds. The column's own configuration ran its
-DRC, LVS, extraction and ten droop and coupling runs of the 196-device column in 216 s beside the macro's.
+The model bench runs its block decks, the model in d_cosim and, at tt only, the transistor read access of the
+critical view (3,616 devices, 2,389 MB, 307 s); its command took 5.1 minutes at tt and 2.4 minutes at ff_hot
+in CI, and 249 s at tt alone. The flow took 72 s and the logic bench a few seconds. The column's own
+configuration ran its DRC, LVS, extraction and ten droop and coupling runs of the 196-device column in 216 s
+beside the macro's.
 
 Where the time points come from:
 
@@ -326,11 +412,12 @@ The iterations, not the points, set the time of the long runs. The critical view
 iterations at tt, ff_hot and sf_hot, and about 85,000 to 92,000 at ss_cold and fs_cold, whose runs are the
 longest (1,425 to 1,446 s in CI).
 
-Runs side by side slow each other on this machine more than the single tt critical run of the plan showed.
-The tt critical run at 1.62 V took 988 s in CI, with six other simulations beside it, and @ALONE_CRITICAL@ s
-with at most one beside it, so seven at a time give about @THROUGHPUT@ times the work of one. The simulations
-share the memory bandwidth of the machine, and the kit's per-instance models make each run walk gigabytes
-of memory on every iteration.
+Runs side by side barely slow each other. The tt critical run at 1.62 V took 988 s in CI, with six other
+simulations beside it, and 1,025 s after it, with one beside it, for the same 61,013 iterations. The
+machine's own speed varies more than that: the same run, on the design before the last changes to the
+decoder's enable and the NAND2, took 703 s of analysis for 62,296 iterations earlier in the same session,
+beside other work. So the memory that each run holds, not the cores, sets how many run at once, and every
+run that fits in memory adds its share.
 
 CI time
 -------
@@ -406,9 +493,10 @@ so far. What remains, as far as this run shows it:
   come from the stand-in columns' segment-1 local bit lines (210 of 3,616 devices, whose lines hold the
   NAND2's other input high) or from fewer iterations, and either must leave errors, checked bits and the
   figures of the row unchanged.
-- An eighth simulation would not help in proportion, because the runs already share the memory bandwidth,
-  and it does not fit in memory in the worst mix of three whole-macro runs beside five critical-view runs
-  (3 x 3.9 + 5 x 2.4 = 23.7 GB).
+- An eighth simulation would bring the packing bound to 44 minutes, but it does not fit in memory in the
+  worst mix of three whole-macro runs beside five critical-view runs (3 x 3.9 + 5 x 2.4 = 23.7 GB of the
+  machine's 23.5 GB). It would take critical-view runs of at most about 2.2 GB, or an order of the runs in
+  which the three whole-macro runs can never meet.
 - The tail: leakage and read_power start 42 minutes in, in the locked order of the rows, and take ten
   minutes each.
 

@@ -88,7 +88,7 @@ of 0.60. The decoder carries two inverters ahead of its clock-qualified read ena
 turns off at least 0.1 ns before any read word line rises, and the NAND2's pull-ups are 2 um, so that the
 global bit line stage keeps a fifth of its budget for the wiring of the drawn output latches. The
 forced-off window is at least 3.55 times the local bit line stage. The leakage with the clock stopped high
-after a read, a hand run, is 3.11 uA at ff_hot. The whole of `.ci/run` took 55 minutes on this 8-core
+after a read, a hand run, is 3.11 uA at ff_hot, and 3.58 uA after a write with RE and REB high. The whole of `.ci/run` took 55 minutes on this 8-core
 machine, against the 50 minutes aimed at; "Timing and run time" says where the time goes. In doc/, "Timing
 and run time" has the stages, the wire loads, the read waveform, the read mismatch and the run times, "The
 drawn bit column" the cell and its drawing record, "Crossings of the corners" the hand runs where a process
