@@ -489,10 +489,10 @@ so far. What remains, as far as this run shows it:
 - The work itself. 351 minutes of simulation at seven at a time is 50.1 minutes with perfect packing, and the
   faults add 2.2 minutes, so no order of these runs brings CI within 50 minutes on this machine.
 - The critical view is 195 of the 351 minutes, and its cold corners take half again as many iterations as
-  the warm ones. Every device in it carries a checked bit or a judged word line, so a lighter view has to
-  come from the stand-in columns' segment-1 local bit lines (210 of 3,616 devices, whose lines hold the
-  NAND2's other input high) or from fewer iterations, and either must leave errors, checked bits and the
-  figures of the row unchanged.
+  the warm ones. Nearly every device in it carries a checked bit or a judged word line. The exception is
+  the stand-in columns' segment-1 local bit lines (210 of 3,616 devices), which only hold the other input
+  of each NAND2 high, so a lighter view has to come from them or from fewer iterations, and either must
+  leave the errors, the checked bits and the figures of the row unchanged.
 - An eighth simulation would bring the packing bound to 44 minutes, but it does not fit in memory in the
   worst mix of three whole-macro runs beside five critical-view runs (3 x 3.9 + 5 x 2.4 = 23.7 GB of the
   machine's 23.5 GB). It would take critical-view runs of at most about 2.2 GB, or an order of the runs in
