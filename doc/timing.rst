@@ -9,8 +9,9 @@ the NAND2 to the global bit line, and the latch to Q. The forced-off window runs
 word line RQ to T at the far column, and must outlast the local bit line's discharge.
 
 ``read_access`` simulates the extracted column in place 15 of the critical array, with every other block on
-its schematic, and prints every stage. The figures below are from ``read_access`` in the signoff run of the
-CI run of ``.ci/run`` in a clean clone on commit d8e57ca. Each tt figure is the worse of -40 C and 125 C, and
+its schematic, and prints every stage. The extracted figures below are from ``read_access`` in the signoff run of
+the CI run of ``.ci/run`` in a clean clone on commit d8e57ca, and the reference figures from one run of
+``make reference`` on commit 5a94dd1, the same design (see below). Each tt figure is the worse of -40 C and 125 C, and
 the worst is over every corner and both temperature ends. Port A reads through Q, port B through QB, in the
 same cycles of one sequence.
 
@@ -22,43 +23,57 @@ Port A:
    * - Stage
      - Budget, worst corner (ns)
      - Typical target (ns)
+     - Reference, tt (ns)
      - Extracted, tt (ns)
+     - Reference, worst (ns)
      - Extracted, worst (ns)
      - Worst at
    * - decoder, clock to far-end read word line
      - 1.20
      - 0.60
+     - 0.537
      - 0.540
+     - 0.775
      - 0.780
      - ss_cold, -40 C
    * - local bit line
      - 0.65
      - 0.25
+     - 0.098
+     - 0.145
      - 0.145
      - 0.210
      - ss_cold, 125 C
    * - global bit line
      - 0.35
      - 0.15
+     - 0.096
      - 0.141
+     - 0.159
      - 0.232
      - ss_cold, -40 C
    * - latch into 20 fF
      - 0.60
      - 0.30
+     - 0.171
      - 0.183
+     - 0.245
      - 0.270
      - ss_cold, -40 C
    * - read path, clock to latched output
      - 2.80
      - 1.30
+     - 0.898
      - 0.998
+     - 1.321
      - 1.474
      - ss_cold, -40 C
    * - forced-off window over the local bit line stage (least)
      - at least 1.3
      -
+     - 5.51
      - 3.76
+     - 5.38
      - 3.55
      - ff_hot, 125 C
 
@@ -70,43 +85,57 @@ Port B:
    * - Stage
      - Budget, worst corner (ns)
      - Typical target (ns)
+     - Reference, tt (ns)
      - Extracted, tt (ns)
+     - Reference, worst (ns)
      - Extracted, worst (ns)
      - Worst at
    * - decoder, clock to far-end read word line
      - 1.20
      - 0.60
+     - 0.530
      - 0.532
+     - 0.762
      - 0.766
      - ss_cold, -40 C
    * - local bit line
      - 0.65
      - 0.25
+     - 0.096
      - 0.134
+     - 0.143
      - 0.194
      - ss_cold, 125 C
    * - global bit line
      - 0.35
      - 0.15
+     - 0.095
      - 0.126
+     - 0.158
      - 0.209
      - ss_cold, -40 C
    * - latch into 20 fF
      - 0.60
      - 0.30
+     - 0.173
      - 0.182
+     - 0.246
      - 0.265
      - ss_cold, -40 C
    * - read path, clock to latched output
      - 2.80
      - 1.30
+     - 0.889
      - 0.961
+     - 1.304
      - 1.413
      - ss_cold, -40 C
    * - forced-off window over the local bit line stage (least)
      - at least 1.3
      -
+     - 5.63
      - 4.03
+     - 5.39
      - 3.75
      - ff_hot, 125 C
 
@@ -123,10 +152,12 @@ loads of 4 fF on each local bit line, 6 fF on the global bit line and 10 fF on e
 in the same array under the name curkey_column_reference. Because of that name, signoff never puts the
 extracted netlist in its place. ``make reference`` builds the reference column and array from the plain
 column and its estimates and runs the same deck at the five locked corners, each at -40 C and 125 C. It is a
-hand run and not part of CI, and it was last run on the design before the 2 um pull-ups and the delayed
-decoder enable: there the extracted column cost 0.177 ns over the reference on port A and 0.118 ns on port B
-at the worst corner, well inside the 0.7 ns reserve for extraction, most of it on the local and global bit
-lines. It has not been run again on the present design. The drawn lines carry more than the estimates:
+hand run and not part of CI; its corners were run four at a time, each in its own folder under
+build/reference/. At the worst corner the extracted column costs 0.153 ns over the reference on port A and
+0.109 ns on port B, well inside the 0.7 ns reserve for extraction. Stage by stage at ss_cold the extraction
+adds 0.005 ns in the decoder, 0.065 ns (0.051 ns) on the local bit line, 0.073 ns (0.051 ns) on the global
+bit line and 0.025 ns (0.019 ns) in the latch. Before the 2 um pull-ups and the delayed decoder enable it
+cost 0.177 ns and 0.118 ns. The drawn lines carry more than the estimates:
 
 .. list-table::
    :header-rows: 1
