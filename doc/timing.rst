@@ -9,11 +9,11 @@ the NAND2 to the global bit line, and the latch to Q. The forced-off window runs
 word line RQ to T at the far column, and must outlast the local bit line's discharge.
 
 ``read_access`` simulates the extracted column in place 15 of the critical array, with every other block on
-its schematic, and prints every stage. The extracted figures below are from ``read_access`` in the signoff run of
-the CI run of ``.ci/run`` in a clean clone on commit d8e57ca, and the reference figures from one run of
-``make reference`` on commit 5a94dd1, the same design (see below). Each tt figure is the worse of -40 C and 125 C, and
-the worst is over every corner and both temperature ends. Port A reads through Q, port B through QB, in the
-same cycles of one sequence.
+its schematic, and prints every stage. The extracted figures below are from ``read_access`` in the signoff run
+of the CI run of ``.ci/run`` in a clean clone on commit d8e57ca, and the reference figures from one run of
+``make reference`` on commit 5a94dd1, the same design (see below). Each tt figure is the worse of -40 C and
+125 C, and the worst is over every corner and both temperature ends. Port A reads through Q, port B through
+QB, in the same cycles of one sequence.
 
 Port A:
 
