@@ -466,13 +466,14 @@ def compare_document(before_path, after_path, before_run, after_run):
 
     for heading in ("Row", "Limit", "Before", "Where", "After", "Where", "Change"):
         cell(heading, heading == "Row")
+    absent = ("", None, "", "")
     for row in order:
-        limit, old, old_where, unit = before.get(row, (after.get(row, ("",))[0], None, "", ""))
-        limit_after, new, new_where, unit_after = after.get(row, (limit, None, "", unit))
-        unit = unit_after or unit
+        old_limit, old, old_where, old_unit = before.get(row, absent)
+        limit, new, new_where, unit = after.get(row, absent)
+        limit, unit = limit or old_limit, unit or old_unit
         suffix = " " + unit if unit else ""
         cell(row, True)
-        cell(limit_after)
+        cell(limit)
         cell("" if row not in before else ("not measured" if old is None else number(old) + suffix))
         cell(old_where)
         cell("not in this run" if row not in after else ("not measured" if new is None else number(new) + suffix))
