@@ -1,24 +1,22 @@
 * curkey_array, critical view: real cells only on word 0 and in column 15
 * The other cells are lumped as loads: off devices carry their junction and leakage onto
-* the bit lines, and gate devices their gate charge onto the word lines.
+* the bit lines, and gate devices their gate charge onto the word lines. The segment-1 local
+* bit lines of columns 0 to 14 hold no real cell, so they move alike and are merged into one
+* of fifteen-fold devices a port, which carries all fifteen NAND2 inputs.
 
 .subckt curkey_column_row0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + RWL14 RWL15 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12
 + RWLB13 RWLB14 RWLB15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13
-+ WWL14 WWL15 WBL WBLB PREB T TB PREB_B T_B TB_B GBL GBL_B VDD VSS
++ WWL14 WWL15 WBL WBLB PREB T TB PREB_B T_B TB_B GBL GBL_B LBL1 LBL_B1 VDD VSS
 xcell0 RWL0 RWLB0 WWL0 WBL WBLB LBL0 LBL_B0 VDD VSS curkey_bitcell
 xlbl0 PREB T TB LBL0 VDD VSS curkey_lbl
-xlbl1 PREB T TB LBL1 VDD VSS curkey_lbl
 xgbl LBL0 LBL1 GBL VDD VSS curkey_gbl_driver
 xlbl_b0 PREB_B T_B TB_B LBL_B0 VDD VSS curkey_lbl
-xlbl_b1 PREB_B T_B TB_B LBL_B1 VDD VSS curkey_lbl
 xgbl_b LBL_B0 LBL_B1 GBL_B VDD VSS curkey_gbl_driver
 
-* seven and eight read stacks a port, as one off read device each
+* seven read stacks of segment 0 a port, as one off read device
 xstack0 LBL0 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xstack1 LBL1 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 xstack_b0 LBL_B0 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-xstack_b1 LBL_B1 VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
 * fifteen write access drains on each write bit line
 xaccess0 WBL VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.25 nf=1 ad=2.3925 as=2.3925 pd=17.08 ps=17.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
@@ -26,9 +24,7 @@ xaccess1 WBLB VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.25 nf=1 ad=2.3925 a
 
 * wiring of a drawn column, from its extraction
 clbl0 LBL0 VSS 9.3f
-clbl1 LBL1 VSS 11.9f
 clbl_b0 LBL_B0 VSS 10.3f
-clbl_b1 LBL_B1 VSS 8.6f
 cgbl GBL VSS 10.1f
 cgbl_b GBL_B VSS 8.4f
 cwbl WBL VSS 13.2f
@@ -49,67 +45,90 @@ cwblb WBLB VSS 16.8f
 xcolumn0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0
 + RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL0 WBLB0
-+ PREB T TB PREB_B T_B TB_B GBL0 GBL_B0 VDD VSS curkey_column_row0
++ PREB T TB PREB_B T_B TB_B GBL0 GBL_B0 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn1 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0
 + RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL1 WBLB1
-+ PREB T TB PREB_B T_B TB_B GBL1 GBL_B1 VDD VSS curkey_column_row0
++ PREB T TB PREB_B T_B TB_B GBL1 GBL_B1 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn2 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0
 + RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL2 WBLB2
-+ PREB T TB PREB_B T_B TB_B GBL2 GBL_B2 VDD VSS curkey_column_row0
++ PREB T TB PREB_B T_B TB_B GBL2 GBL_B2 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn3 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0
 + RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL3 WBLB3
-+ PREB T TB PREB_B T_B TB_B GBL3 GBL_B3 VDD VSS curkey_column_row0
++ PREB T TB PREB_B T_B TB_B GBL3 GBL_B3 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn4 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0
 + RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL4 WBLB4
-+ PREB T TB PREB_B T_B TB_B GBL4 GBL_B4 VDD VSS curkey_column_row0
++ PREB T TB PREB_B T_B TB_B GBL4 GBL_B4 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn5 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0
 + RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL5 WBLB5
-+ PREB T TB PREB_B T_B TB_B GBL5 GBL_B5 VDD VSS curkey_column_row0
++ PREB T TB PREB_B T_B TB_B GBL5 GBL_B5 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn6 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0
 + RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL6 WBLB6
-+ PREB T TB PREB_B T_B TB_B GBL6 GBL_B6 VDD VSS curkey_column_row0
++ PREB T TB PREB_B T_B TB_B GBL6 GBL_B6 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn7 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0
 + RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL7 WBLB7
-+ PREB T TB PREB_B T_B TB_B GBL7 GBL_B7 VDD VSS curkey_column_row0
++ PREB T TB PREB_B T_B TB_B GBL7 GBL_B7 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn8 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0
 + RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL8 WBLB8
-+ PREB T TB PREB_B T_B TB_B GBL8 GBL_B8 VDD VSS curkey_column_row0
++ PREB T TB PREB_B T_B TB_B GBL8 GBL_B8 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn9 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0
 + RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL9 WBLB9
-+ PREB T TB PREB_B T_B TB_B GBL9 GBL_B9 VDD VSS curkey_column_row0
++ PREB T TB PREB_B T_B TB_B GBL9 GBL_B9 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn10 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14
 + RWLB15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL10
-+ WBLB10 PREB T TB PREB_B T_B TB_B GBL10 GBL_B10 VDD VSS curkey_column_row0
++ WBLB10 PREB T TB PREB_B T_B TB_B GBL10 GBL_B10 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn11 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14
 + RWLB15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL11
-+ WBLB11 PREB T TB PREB_B T_B TB_B GBL11 GBL_B11 VDD VSS curkey_column_row0
++ WBLB11 PREB T TB PREB_B T_B TB_B GBL11 GBL_B11 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn12 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14
 + RWLB15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL12
-+ WBLB12 PREB T TB PREB_B T_B TB_B GBL12 GBL_B12 VDD VSS curkey_column_row0
++ WBLB12 PREB T TB PREB_B T_B TB_B GBL12 GBL_B12 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn13 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14
 + RWLB15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL13
-+ WBLB13 PREB T TB PREB_B T_B TB_B GBL13 GBL_B13 VDD VSS curkey_column_row0
++ WBLB13 PREB T TB PREB_B T_B TB_B GBL13 GBL_B13 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn14 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14
 + RWLB15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL14
-+ WBLB14 PREB T TB PREB_B T_B TB_B GBL14 GBL_B14 VDD VSS curkey_column_row0
++ WBLB14 PREB T TB PREB_B T_B TB_B GBL14 GBL_B14 LBL1_STANDIN LBL_B1_STANDIN VDD VSS curkey_column_row0
 xcolumn15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14
 + RWLB15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WBL15
 + WBLB15 PREB T TB PREB_B T_B TB_B GBL15 GBL_B15 VDD VSS curkey_column
+
+* Segment-1 local bit lines of columns 0 to 14, merged: each device of curkey_lbl fifteen times
+* (m=15 on a kit device equals fifteen copies), eight off read stacks and the extracted wire
+* fifteen times over. Keep in step with curkey_lbl; tests/test_critical_view.py compares them.
+xpre_standin LBL1_STANDIN PREB VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xkeep_standin LBL1_STANDIN P_STANDIN VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xinp_standin OUT_STANDIN LBL1_STANDIN VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xinn_standin OUT_STANDIN LBL1_STANDIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xm2_standin OUT_STANDIN T P_STANDIN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xm3_standin OUT_STANDIN TB P_STANDIN VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xm1_standin P_STANDIN T VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xstack1_standin LBL1_STANDIN VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+clbl1_standin LBL1_STANDIN VSS 178.5f
+
+xpre_b_standin LBL_B1_STANDIN PREB_B VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xkeep_b_standin LBL_B1_STANDIN P_B_STANDIN VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xinp_b_standin OUT_B_STANDIN LBL_B1_STANDIN VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xinn_b_standin OUT_B_STANDIN LBL_B1_STANDIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xm2_b_standin OUT_B_STANDIN T_B P_B_STANDIN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xm3_b_standin OUT_B_STANDIN TB_B P_B_STANDIN VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xm1_b_standin P_B_STANDIN T_B VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+xstack_b1_standin LBL_B1_STANDIN VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=15
+clbl_b1_standin LBL_B1_STANDIN VSS 129.0f
 
 * gates of the fifteen lumped cells on words 1 to 15, both read ports and the write port
 xreadgate1 VSS RWL1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
