@@ -44,6 +44,9 @@ PARAMETERS = (
     "window_00_ps", "window_01_ps", "window_10_ps", "window_11_ps",
     "t_open_close_ps", "t_open_reopen_ps",
     "leak_array_ua", "leak_periphery_ua", "leak_bias_ua",
+    "t_decoder_b_ps", "t_lbl_b_ps", "t_gbl_b_ps", "t_latch_b_ps", "t_open_q_b_ps",
+    "window_b_00_ps", "window_b_01_ps", "window_b_10_ps", "window_b_11_ps",
+    "leak_bias_b_ua",
 )
 
 

@@ -5,6 +5,8 @@
 // rises again once CLK is low and the replica word lines have fallen. At a rising edge the latched WE writes
 // the latched data, or else the latched RE reads, and Q first drops as the output latch opens on the precharged
 // global bit line, then takes the word after the decoder, local bit line, global bit line and latch stages.
+// Port B (AB, REB, QB) reads in the same way with its own stage delays and window; WE wins over both ports,
+// and each port's output holds its last read.
 // Delays are reals in picoseconds and leakages in microamperes, read for one corner from a file of
 // `name value` lines (PARAMETER_FILE, or +curkey_params=PATH), with typical values when neither is given.
 
@@ -15,7 +17,10 @@ module curkey_model #(
     input  logic [3:0]  A,
     input  logic [15:0] D,
     input  logic [1:0]  DLY,
-    output logic [15:0] Q
+    input  logic        REB,
+    input  logic [3:0]  AB,
+    output logic [15:0] Q,
+    output logic [15:0] QB
 );
 
     // Typical values, as the model bench wrote them at tt and 27 C from its block runs on the extracted column
@@ -33,8 +38,19 @@ module curkey_model #(
     real leak_array_ua     = 0.0242;
     real leak_periphery_ua = 0.0571;
     real leak_bias_ua      = 0.0164;
+    real t_decoder_b_ps    = 390.2;
+    real t_lbl_b_ps        = 103.2;
+    real t_gbl_b_ps        = 182.4;
+    real t_latch_b_ps      = 181.9;
+    real t_open_q_b_ps     = 465.0;
+    real window_b_00_ps    = 570.0;
+    real window_b_01_ps    = 543.1;
+    real window_b_10_ps    = 522.6;
+    real window_b_11_ps    = 508.5;
+    real leak_bias_b_ua    = 0.0164;
 
     real t_access_ps;
+    real t_access_b_ps;
     real standby_leakage_ua;
 
     // Parameter file
@@ -54,11 +70,21 @@ module curkey_model #(
         else if (name == "leak_array_ua") leak_array_ua = value;
         else if (name == "leak_periphery_ua") leak_periphery_ua = value;
         else if (name == "leak_bias_ua") leak_bias_ua = value;
+        else if (name == "t_decoder_b_ps") t_decoder_b_ps = value;
+        else if (name == "t_lbl_b_ps") t_lbl_b_ps = value;
+        else if (name == "t_gbl_b_ps") t_gbl_b_ps = value;
+        else if (name == "t_latch_b_ps") t_latch_b_ps = value;
+        else if (name == "t_open_q_b_ps") t_open_q_b_ps = value;
+        else if (name == "window_b_00_ps") window_b_00_ps = value;
+        else if (name == "window_b_01_ps") window_b_01_ps = value;
+        else if (name == "window_b_10_ps") window_b_10_ps = value;
+        else if (name == "window_b_11_ps") window_b_11_ps = value;
+        else if (name == "leak_bias_b_ua") leak_bias_b_ua = value;
         else $fatal(1, "curkey_model: unknown parameter %s", name);
     endfunction
 
     // A file must give every value, so that a short file never runs on typical ones.
-    localparam int PARAMETERS = 14;
+    localparam int PARAMETERS = 24;
 
     task automatic read_parameters(input string path);
         int    file;
@@ -101,7 +127,8 @@ module curkey_model #(
         if (path != "")
             read_parameters(path);
         t_access_ps = t_decoder_ps + t_lbl_ps + t_gbl_ps + t_latch_ps;
-        standby_leakage_ua = leak_array_ua + leak_periphery_ua + leak_bias_ua;
+        t_access_b_ps = t_decoder_b_ps + t_lbl_b_ps + t_gbl_b_ps + t_latch_b_ps;
+        standby_leakage_ua = leak_array_ua + leak_periphery_ua + leak_bias_ua + leak_bias_b_ua;
         if (path == "")
             $display("curkey_model: parameters from typical defaults");
         else
@@ -113,9 +140,17 @@ module curkey_model #(
         $display("curkey_model: t_access_ps = %0.3f", t_access_ps);
         $display("curkey_model: t_open_q_ps = %0.3f", t_open_q_ps);
         $display("curkey_model: window_01_ps = %0.3f", window_01_ps);
+        $display("curkey_model: t_decoder_b_ps = %0.3f", t_decoder_b_ps);
+        $display("curkey_model: t_lbl_b_ps = %0.3f", t_lbl_b_ps);
+        $display("curkey_model: t_gbl_b_ps = %0.3f", t_gbl_b_ps);
+        $display("curkey_model: t_latch_b_ps = %0.3f", t_latch_b_ps);
+        $display("curkey_model: t_access_b_ps = %0.3f", t_access_b_ps);
+        $display("curkey_model: t_open_q_b_ps = %0.3f", t_open_q_b_ps);
+        $display("curkey_model: window_b_01_ps = %0.3f", window_b_01_ps);
         $display("curkey_model: leak_array_ua = %0.6g", leak_array_ua);
         $display("curkey_model: leak_periphery_ua = %0.6g", leak_periphery_ua);
         $display("curkey_model: leak_bias_ua = %0.6g", leak_bias_ua);
+        $display("curkey_model: leak_bias_b_ua = %0.6g", leak_bias_b_ua);
         $display("curkey_model: standby_leakage_ua = %0.6g", standby_leakage_ua);
     end
 
@@ -128,9 +163,8 @@ module curkey_model #(
     logic [3:0]  address_b;
     logic        read_enable_b;
 
-    // Port B has no pins on the model yet, so its address and enable are held low
     curkey_ctrl latches (
-        .OPEN(open_latches), .RST_N(RST_N), .A(A), .D(D), .WE(WE), .RE(RE), .AB(4'b0000), .REB(1'b0),
+        .OPEN(open_latches), .RST_N(RST_N), .A(A), .D(D), .WE(WE), .RE(RE), .AB(AB), .REB(REB),
         .AL(address), .DL(data), .WEL(write_enable), .REL(read_enable), .ABL(address_b), .RELB(read_enable_b)
     );
 
@@ -141,57 +175,73 @@ module curkey_model #(
     logic cycle_active = 1'b0;
 
     always @(posedge CLK) begin
-        cycle_active = (write_enable !== 1'b0) || (read_enable !== 1'b0);
+        cycle_active = (write_enable !== 1'b0) || (read_enable !== 1'b0) || (read_enable_b !== 1'b0);
         open_latches <= #(t_open_close_ps) 1'b0;
     end
 
     always @(negedge CLK)
         open_latches <= #(cycle_active ? t_open_reopen_ps : t_open_close_ps) 1'b1;
 
-    // Forced-off window of the selected code
-    function automatic real window_ps(input logic [1:0] code);
+    // Forced-off window of the selected code, port A (0) or B (1)
+    function automatic real window_ps(input int port, input logic [1:0] code);
         case (code)
-            2'b00:   return window_00_ps;
-            2'b01:   return window_01_ps;
-            2'b10:   return window_10_ps;
-            2'b11:   return window_11_ps;
+            2'b00:   return port == 0 ? window_00_ps : window_b_00_ps;
+            2'b01:   return port == 0 ? window_01_ps : window_b_01_ps;
+            2'b10:   return port == 0 ? window_10_ps : window_b_10_ps;
+            2'b11:   return port == 0 ? window_11_ps : window_b_11_ps;
             default: return -1.0;
         endcase
     endfunction
 
-    // Storage and read
+    // Storage and read, port A (0) and port B (1)
     logic [15:0] memory [16];
-    logic        latch_open = 1'b0;
-    int unsigned read_count = 0;
+    logic        latch_open [2] = '{1'b0, 1'b0};
+    int unsigned read_count [2] = '{0, 0};
 
     initial begin
         Q = 'x;
+        QB = 'x;
         for (int word = 0; word < 16; word++)
             memory[word] = 'x;
     end
 
+    task automatic set_output(input int port, input logic [15:0] word);
+        if (port == 0)
+            Q = word;
+        else
+            QB = word;
+    endtask
+
     // Output latch, from its opening on the precharged line to the read word. A stored 1 discharges its local
     // bit line, so when T rises before that line has crossed half supply the keeper fights the stack and the
     // bit is unknown. Data that arrive after CLK has fallen find the latch closed.
-    task automatic deliver(input int unsigned number, input logic [15:0] word, input real window);
+    task automatic deliver(input int port, input int unsigned number, input logic [15:0] word, input real window);
         logic [15:0] result;
         real opening;
+        real access;
+        real lbl;
+        access = port == 0 ? t_access_ps : t_access_b_ps;
+        lbl = port == 0 ? t_lbl_ps : t_lbl_b_ps;
+        opening = port == 0 ? t_open_q_ps : t_open_q_b_ps;
+        if (opening > access)
+            opening = access;
         result = word;
-        opening = t_open_q_ps < t_access_ps ? t_open_q_ps : t_access_ps;
-        if (window < t_lbl_ps)
+        if (window < lbl)
             for (int bit_index = 0; bit_index < 16; bit_index++)
                 if (word[bit_index] !== 1'b0)
                     result[bit_index] = 1'bx;
         #(opening);
-        if (number == read_count && latch_open)
-            Q = '0;
-        #(t_access_ps - opening);
-        if (number == read_count)
-            Q = latch_open ? result : 'x;
+        if (number == read_count[port] && latch_open[port])
+            set_output(port, '0);
+        #(access - opening);
+        if (number == read_count[port])
+            set_output(port, latch_open[port] ? result : 'x);
     endtask
 
-    always @(negedge CLK)
-        latch_open = 1'b0;
+    always @(negedge CLK) begin
+        latch_open[0] = 1'b0;
+        latch_open[1] = 1'b0;
+    end
 
     always @(posedge CLK) begin
         if (write_enable === 1'b1) begin
@@ -209,14 +259,29 @@ module curkey_model #(
                     memory[word] = 'x;
             if (read_enable !== 1'b0)
                 Q = 'x;
-        end else if (read_enable === 1'b1) begin
-            read_count++;
-            latch_open = 1'b1;
-            fork
-                deliver(read_count, $isunknown(address) ? 16'hxxxx : memory[address], window_ps(DLY));
-            join_none
-        end else if (read_enable !== 1'b0) begin
-            Q = 'x;
+            if (read_enable_b !== 1'b0)
+                QB = 'x;
+        end else begin
+            // In Icarus 13 a process forked inside a task saw the next call's arguments, so each port forks here.
+            if (read_enable === 1'b1) begin
+                read_count[0]++;
+                latch_open[0] = 1'b1;
+                fork
+                    deliver(0, read_count[0], $isunknown(address) ? 16'hxxxx : memory[address], window_ps(0, DLY));
+                join_none
+            end else if (read_enable !== 1'b0) begin
+                Q = 'x;
+            end
+            if (read_enable_b === 1'b1) begin
+                read_count[1]++;
+                latch_open[1] = 1'b1;
+                fork
+                    deliver(1, read_count[1], $isunknown(address_b) ? 16'hxxxx : memory[address_b],
+                            window_ps(1, DLY));
+                join_none
+            end else if (read_enable_b !== 1'b0) begin
+                QB = 'x;
+            end
         end
     end
 

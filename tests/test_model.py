@@ -258,7 +258,10 @@ def parameter_file(folder, **changes):
     values = {"t_decoder_ps": 390, "t_lbl_ps": 103, "t_gbl_ps": 182, "t_latch_ps": 182, "t_open_q_ps": 465,
               "window_00_ps": 570, "window_01_ps": 543, "window_10_ps": 523, "window_11_ps": 508,
               "t_open_close_ps": 42, "t_open_reopen_ps": 997, "leak_array_ua": 0.024,
-              "leak_periphery_ua": 0.036, "leak_bias_ua": 0.016}
+              "leak_periphery_ua": 0.036, "leak_bias_ua": 0.016,
+              "t_decoder_b_ps": 380, "t_lbl_b_ps": 95, "t_gbl_b_ps": 170, "t_latch_b_ps": 180, "t_open_q_b_ps": 460,
+              "window_b_00_ps": 571, "window_b_01_ps": 544, "window_b_10_ps": 524, "window_b_11_ps": 509,
+              "leak_bias_b_ua": 0.015}
     values.update(changes)
     path = os.path.join(folder, "test.params")
     with open(path, "w") as handle:
@@ -274,9 +277,11 @@ def test_model_reads_writes_and_holds_through_reset(tmp_path):
     for name in ("t_decoder_ps", "t_lbl_ps", "window_01_ps", "leak_bias_ua"):
         assert printed[name] == pytest.approx(values[name])
     assert printed["t_access_ps"] == pytest.approx(390 + 103 + 182 + 182)
-    assert printed["standby_leakage_ua"] == pytest.approx(0.076)
+    assert printed["t_access_b_ps"] == pytest.approx(380 + 95 + 170 + 180)
+    assert printed["standby_leakage_ua"] == pytest.approx(0.091)
     reads = [line for line in output.splitlines() if line.startswith(("read", "reset"))]
-    assert reads == ["read 3 Q=ffff", "read 4 Q=0f0f", "read 3 Q=1234", "reset Q=1234"]
+    assert reads == ["read 3 Q=ffff 4 QB=0f0f", "read 4 Q=0f0f 3 QB=ffff", "read 3 Q=1234 4 QB=0f0f",
+                     "reset Q=1234"]
 
 
 def test_model_fails_the_ones_when_the_window_is_shorter_than_the_line(tmp_path):
@@ -284,8 +289,16 @@ def test_model_fails_the_ones_when_the_window_is_shorter_than_the_line(tmp_path)
     code, output = run_model(str(tmp_path), path)
     assert code == 0
     reads = [line for line in output.splitlines() if line.startswith("read")]
-    assert reads[0] == "read 3 Q=xxxx"
-    assert reads[1] == "read 4 Q=0x0x"
+    assert reads[0] == "read 3 Q=xxxx 4 QB=0f0f"
+    assert reads[1] == "read 4 Q=0x0x 3 QB=ffff"
+
+
+def test_port_b_fails_its_ones_on_its_own_window(tmp_path):
+    path, _ = parameter_file(str(tmp_path), window_b_01_ps=90)
+    code, output = run_model(str(tmp_path), path)
+    assert code == 0
+    reads = [line for line in output.splitlines() if line.startswith("read")]
+    assert reads[:2] == ["read 3 Q=ffff 4 QB=0x0x", "read 4 Q=0f0f 3 QB=xxxx"]
 
 
 def test_model_refuses_a_garbled_file(tmp_path):

@@ -19,7 +19,9 @@ module curkey_tb;
     logic [15:0] D = '0;
     logic [15:0] Q;
 
-    curkey_model dut (.CLK, .RST_N, .RE, .WE, .A, .D, .DLY(2'b01), .Q);
+    logic [15:0] QB;
+
+    curkey_model dut (.CLK, .RST_N, .RE, .WE, .A, .D, .DLY(2'b01), .REB(1'b0), .AB(4'b0000), .Q, .QB);
 
     typedef struct packed {
         logic [3:0]  address;

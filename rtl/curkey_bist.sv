@@ -1,0 +1,184 @@
+// March self-test collar of the register file.
+// In normal operation the system's A, D, WE, RE, AB and REB pass to the macro's pins. BIST_START rising, seen
+// at a falling edge of CLK, starts March C- over the sixteen words, once with the solid background (0000, FFFF)
+// and once with the checkerboard (5555, AAAA): write 0; up: read 0, write 1; up: read 1, write 0; down:
+// read 0, write 1; down: read 1, write 0; read 0. Each read reads the same word through both ports.
+//
+// Everything runs on the falling edge, so nothing driven here changes near a rising edge. At each falling
+// edge the collar compares Q and QB of the read at the rising edge just past, then sets the next cycle's
+// pins, half a period before the rising edge that takes them. RE and REB rise one cycle before the first
+// operation, for the delay-chain bias to wake, and stay high until after the last read; WE wins over them
+// in the write cycles. BIST_FAIL rises at the first wrong word on either port and stays high until the next
+// start or reset; BIST_DONE rises at the falling edge after the last read, 321 cycles after the start.
+
+module curkey_bist (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        BIST_START,
+    output logic        BIST_DONE,
+    output logic        BIST_FAIL,
+
+    // system side
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    input  logic        WE,
+    input  logic        RE,
+    input  logic [3:0]  AB,
+    input  logic        REB,
+
+    // macro side
+    output logic [3:0]  MACRO_A,
+    output logic [15:0] MACRO_D,
+    output logic        MACRO_WE,
+    output logic        MACRO_RE,
+    output logic [3:0]  MACRO_AB,
+    output logic        MACRO_REB,
+    input  logic [15:0] Q,
+    input  logic [15:0] QB
+);
+
+    localparam logic [2:0] LAST_ELEMENT = 3'd5;
+
+    typedef enum logic [1:0] {IDLE, WAKE, MARCH, CHECK_LAST} state_t;
+
+    state_t      state;
+    logic        background;    // 0 solid, 1 checkerboard
+    logic [2:0]  element;       // march element, 0 to 5
+    logic [3:0]  step;          // word count within the element
+    logic        second;        // the write of a read-write pair
+    logic        check;         // the rising edge just past read a word
+    logic        start_before;  // BIST_START at the falling edge before
+    logic [15:0] expected;
+
+    logic [3:0]  test_address;
+    logic [15:0] test_data;
+    logic        test_write;
+
+    // Background values
+    logic [15:0] zero_word;
+    logic [15:0] one_word;
+    assign zero_word = background ? 16'h5555 : 16'h0000;
+    assign one_word = background ? 16'haaaa : 16'hffff;
+
+    // Operation of the next cycle
+    // Elements 1 and 3 read 0 then write 1, elements 2 and 4 read 1 then write 0; 3 and 4 count down.
+    logic        next_write;
+    logic [15:0] next_value;
+    logic [3:0]  next_address;
+    logic        last_operation;
+
+    always_comb begin
+        next_address = (element == 3'd3 || element == 3'd4) ? 4'd15 - step : step;
+        if (element == 3'd0) begin
+            next_write = 1'b1;
+            next_value = zero_word;
+        end else if (element == LAST_ELEMENT) begin
+            next_write = 1'b0;
+            next_value = zero_word;
+        end else begin
+            next_write = second;
+            // the read finds what the previous element left; the write leaves the other value
+            if (element == 3'd1 || element == 3'd3)
+                next_value = second ? one_word : zero_word;
+            else
+                next_value = second ? zero_word : one_word;
+        end
+        last_operation = background && element == LAST_ELEMENT && step == 4'd15;
+    end
+
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            state <= IDLE;
+            start_before <= 1'b0;
+            background <= 1'b0;
+            element <= 3'd0;
+            step <= 4'd0;
+            second <= 1'b0;
+            check <= 1'b0;
+            expected <= 16'h0000;
+            test_address <= 4'd0;
+            test_data <= 16'h0000;
+            test_write <= 1'b0;
+            BIST_DONE <= 1'b0;
+            BIST_FAIL <= 1'b0;
+        end else begin
+            // the read at the rising edge just past, through both ports
+            if (check && (Q !== expected || QB !== expected))
+                BIST_FAIL <= 1'b1;
+            check <= 1'b0;
+            start_before <= BIST_START;
+            case (state)
+                IDLE: begin
+                    if (BIST_START && !start_before) begin
+                        // one cycle with both read enables high and no write, for the bias to wake
+                        state <= WAKE;
+                        background <= 1'b0;
+                        element <= 3'd0;
+                        step <= 4'd0;
+                        second <= 1'b0;
+                        test_address <= 4'd0;
+                        test_data <= 16'h0000;
+                        test_write <= 1'b0;
+                        BIST_DONE <= 1'b0;
+                        BIST_FAIL <= 1'b0;
+                    end
+                end
+                WAKE, MARCH: begin
+                    if (last_operation)
+                        state <= CHECK_LAST;
+                    else
+                        state <= MARCH;
+                    test_address <= next_address;
+                    test_data <= next_value;
+                    test_write <= next_write;
+                    check <= !next_write;
+                    expected <= next_value;
+                    if (element != 3'd0 && element != LAST_ELEMENT && !second) begin
+                        second <= 1'b1;
+                    end else begin
+                        second <= 1'b0;
+                        step <= step + 4'd1;
+                        if (step == 4'd15) begin
+                            if (element == LAST_ELEMENT) begin
+                                element <= 3'd0;
+                                background <= 1'b1;
+                            end else begin
+                                element <= element + 3'd1;
+                            end
+                        end
+                    end
+                end
+                CHECK_LAST: begin
+                    // the last read is compared above; the enables fall now
+                    state <= IDLE;
+                    test_write <= 1'b0;
+                    BIST_DONE <= 1'b1;
+                end
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // The collar drives the pins from the start until the last read is checked, the system otherwise
+    logic active;
+    assign active = state != IDLE;
+
+    always_comb begin
+        if (active) begin
+            MACRO_A = test_address;
+            MACRO_D = test_data;
+            MACRO_WE = test_write;
+            MACRO_RE = 1'b1;
+            MACRO_AB = test_address;
+            MACRO_REB = 1'b1;
+        end else begin
+            MACRO_A = A;
+            MACRO_D = D;
+            MACRO_WE = WE;
+            MACRO_RE = RE;
+            MACRO_AB = AB;
+            MACRO_REB = REB;
+        end
+    end
+
+endmodule
