@@ -1,15 +1,8 @@
-// March self-test collar of the register file.
-// In normal operation the system's A, D, WE, RE, AB and REB pass to the macro's pins. BIST_START rising, seen
-// at a falling edge of CLK, starts March C- over the sixteen words, once with the solid background (0000, FFFF)
-// and once with the checkerboard (5555, AAAA): write 0; up: read 0, write 1; up: read 1, write 0; down:
-// read 0, write 1; down: read 1, write 0; read 0. Each read reads the same word through both ports.
-//
-// Everything runs on the falling edge, so nothing driven here changes near a rising edge. At each falling
-// edge the collar compares Q and QB of the read at the rising edge just past, then sets the next cycle's
-// pins, half a period before the rising edge that takes them. RE and REB rise one cycle before the first
-// operation, for the delay-chain bias to wake, and stay high until after the last read; WE wins over them
-// in the write cycles. BIST_FAIL rises at the first wrong word on either port and stays high until the next
-// start or reset; BIST_DONE rises at the falling edge after the last read, 321 cycles after the start.
+// March self-test collar between the system and the macro's pins, which it passes through in normal operation.
+// A rising BIST_START runs March C- over the sixteen words with the solid and the checkerboard background,
+// reading each word through both ports, in 320 operations after one cycle that wakes the read biases.
+// Everything runs on the falling edge of CLK, so the pins never change near a rising edge, and Q and QB of
+// each read are compared at the falling edge after it. BIST_FAIL stays high from the first wrong word.
 
 module curkey_bist (
     input  logic        CLK,
