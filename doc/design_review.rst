@@ -273,8 +273,8 @@ major was found there, and the four minor points are 28 to 31.
        and the other configurations run beside it within the same memory or are counted inside the 50
        minutes.
      - ``.ci/run`` in a clean clone, with the table of each bench's runs, time points, peak memory and time
-       in :doc:`timing`. The first attempt took 55 minutes, so the 50 minutes are not yet met; the analysis
-       of what remains is in :doc:`timing`.
+       in :doc:`timing`. The first attempt took 55 minutes and the second, with a lighter critical view and
+       eight simulations at a time, 46 minutes.
    * - 27
      - LVS of the assembled macro. The macro level holds four ideal capacitors (on LE, LE_B, WDRV and OPEN)
        and the array level 54 (word-line and strip lead-ins). signoff's LVS refuses ideal elements, and

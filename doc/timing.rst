@@ -453,6 +453,39 @@ run that fits in memory adds its share.
 CI time
 -------
 
+The whole run of ``.ci/run`` in a clean clone with an empty HOME, on commit 180a712, took 46 minutes
+(2756 s), within the 50 minutes aimed at: 14 s for the build and the tests, 173 s for ``signoff run`` on
+signoff/column.toml beside signoff/curkey.toml, and 2737 s for ``signoff run`` on signoff/curkey.toml, of
+which 2622 s went to the rows and 114 s to the three planted faults. Both configurations ended SIGNOFF
+PASS, with 62 of 62 rows, 2 of 2 goals and 3 of 3 faults in signoff/curkey.toml, and every row's worst
+figure as printed is the one of the run on commit d8e57ca below. This was the second recorded attempt.
+
+Two changes made it:
+
+- The critical view carries the segment-1 local bit lines of the fifteen stand-in columns as one line of
+  fifteen-fold devices a port (``m=15`` on the kit's devices, which gave the same drain current as fifteen
+  copies in a check at tt). Those lines hold no real cell, so they move alike, and the merged line carries
+  all fifteen NAND2 inputs. The view drops from 3,616 to 3,392 kit devices and a critical or read_access
+  run from 2,393 to 2,254 MB. At tt, side by side with the old view, the critical run printed the same
+  errors, checked bits, word-line and write-release figures at both supplies in 2 to 3 % less time, and
+  read_access the same figures to six digits. tests/test_critical_view.py compares the merged devices
+  with curkey_lbl.
+- ``.ci/run`` now gives signoff eight simulations at a time on this machine. It still counts the worst mix
+  that signoff can start, three whole-macro runs of at most 3.9 GB beside critical-view runs in every
+  other place, now of at most 2.25 GB, and keeps 0.5 GB for the system: 3 x 3,970 + 5 x 2,290 + 500 MB
+  of the machine's 24,103 MB. The least memory available during the run, sampled every 10 s, was 1.19 GB.
+
+The runs added up to 332 minutes of simulation (critical 185, read_access 49, macro 30, cell_mismatch 14,
+leakage 10, bias_wake 10, read_power 9, periphery 9, ctrl_hold 8, model 7, the rest 2). The macro run and
+seven critical runs started at once; the last critical run (fs_cold at 1.98 V) ended at 39 minutes, the
+macro at 30, and read_power and leakage, which the locked order of the rows starts after the forty
+cell_mismatch runs, began at 34 minutes, after the macro had ended, and closed the rows at 43.6 minutes.
+The model bench runs up to three simulations of its own inside its place, so at times ten ngspice
+processes ran on the eight cores.
+
+First attempt
+~~~~~~~~~~~~~
+
 The whole run of ``.ci/run`` in a clean clone with an empty HOME, on commit d8e57ca, took 55 minutes
 (3300 s), against the 50 minutes aimed at and the 74 minutes (4421 s) of the two-port design before this
 work: 15 s for the build and the tests, 216 s for ``signoff run`` on signoff/column.toml, which now runs
@@ -514,21 +547,21 @@ critical run (fs_cold at 1.98 V) at 42 minutes. read_power and leakage, the two 
 ten minutes, start only after the forty cell_mismatch runs, so they began at 42 minutes and leakage ended
 the rows at 52.8 minutes. The faults then took the rest.
 
-The 50 minutes are not met. This run is the first recorded attempt at them, and 55 minutes is the best time
-so far. What remains, as far as this run shows it:
+This run was the first recorded attempt at the 50 minutes and missed them. What remained, as that run
+showed it:
 
-- The work itself. 351 minutes of simulation at seven at a time is 50.1 minutes with perfect packing, and the
-  faults add 2.2 minutes, so no order of these runs brings CI within 50 minutes on this machine.
-- The critical view is 195 of the 351 minutes, and its cold corners take half again as many iterations as
+- The work itself. 351 minutes of simulation at seven at a time was 50.1 minutes with perfect packing, and the
+  faults added 2.2 minutes, so no order of those runs could bring CI within 50 minutes on this machine.
+- The critical view was 195 of the 351 minutes, and its cold corners take half again as many iterations as
   the warm ones. Nearly every device in it carries a checked bit or a judged word line. The exception is
   the stand-in columns' segment-1 local bit lines (210 of 3,616 devices), which only hold the other input
   of each NAND2 high, so a lighter view has to come from them or from fewer iterations, and either must
   leave the errors, the checked bits and the figures of the row unchanged.
-- An eighth simulation would bring the packing bound to 44 minutes, but it does not fit in memory in the
+- An eighth simulation would bring the packing bound to 44 minutes, but it did not fit in memory in the
   worst mix of three whole-macro runs beside five critical-view runs (3 x 3.9 + 5 x 2.4 = 23.7 GB of the
   machine's 23.5 GB). It would take critical-view runs of at most about 2.2 GB, or an order of the runs in
   which the three whole-macro runs can never meet.
-- The tail: leakage and read_power start 42 minutes in, in the locked order of the rows, and take ten
+- The tail: leakage and read_power started 42 minutes in, in the locked order of the rows, and take ten
   minutes each.
 
 Before and after

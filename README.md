@@ -53,7 +53,7 @@ drawn in Magic, 9.10 by 71.16 um with a 10T cell of 23.5 um2, and passes DRC in 
 Magic's full rules, and LVS against its schematic. Every bench that reaches the column simulates its
 extracted netlist, and the other blocks are simulated on their schematics with wire loads taken from the
 drawn column. Every figure below is from one whole run of `.ci/run` in a clean clone with an empty HOME on
-commit d8e57ca (`signoff run` on `signoff/column.toml` and `signoff/curkey.toml`, both SIGNOFF PASS). The
+commit 180a712 (`signoff run` on `signoff/column.toml` and `signoff/curkey.toml`, both SIGNOFF PASS). The
 worst value is over the corners that the row names.
 
 | Row | Limit | Worst | Where | Netlist | Status |
@@ -88,8 +88,8 @@ of 0.60. The decoder carries two inverters ahead of its clock-qualified read ena
 turns off at least 0.1 ns before any read word line rises, and the NAND2's pull-ups are 2 um, so that the
 global bit line stage keeps a fifth of its budget for the wiring of the drawn output latches. The
 forced-off window is at least 3.55 times the local bit line stage. The leakage with the clock stopped high
-after a read, a hand run, is 3.11 uA at ff_hot, and 3.58 uA after a write with RE and REB high. The whole of `.ci/run` took 55 minutes on this 8-core
-machine, against the 50 minutes aimed at; "Timing and run time" says where the time goes. In doc/, "Timing
+after a read, a hand run, is 3.11 uA at ff_hot, and 3.58 uA after a write with RE and REB high. The whole of `.ci/run` took 46 minutes on this 8-core
+machine, within the 50 minutes aimed at; "Timing and run time" says where the time goes. In doc/, "Timing
 and run time" has the stages, the wire loads, the read waveform, the read mismatch and the run times, "The
 drawn bit column" the cell and its drawing record, "Crossings of the corners" the hand runs where a process
 meets the other end of a range, "Design review" the faults found in the plan and what covers each,
