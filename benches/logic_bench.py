@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench around the model and the reset test of curkey_ctrl, in Icarus."""
+"""Bench around the model, the reset test of curkey_ctrl and the march self-test with its faults, in Icarus."""
 
 import os
 import subprocess
@@ -15,11 +15,26 @@ from measure.wave import MeasureError  # noqa: E402
 BENCHES = ROOT / "benches" / "logic"
 CTRL = ROOT / "rtl" / "curkey_ctrl.sv"
 MODEL = ROOT / "rtl" / "curkey_model.sv"
+BIST = ROOT / "rtl" / "curkey_bist.sv"
 CTRL_NETLIST = ROOT / "build" / "ctrl" / "curkey_ctrl.json"
 
 # Three patterns of 16 reads, then 16 reads after the reset
 MODEL_READS = 64
 MODEL_RESET_SAMPLES = 8
+
+# Faults of the self-test bench by class, both ports: every cell, 24 word pairs in both orders, and every
+# neighbouring bit pair in both directions in two words
+BIST_FAULTS = {
+    "stuck_at_0": 512,
+    "stuck_at_1": 512,
+    "transition_rising": 512,
+    "transition_falling": 512,
+    "address": 96,
+    "inversion_words": 192,
+    "idempotent_words": 384,
+    "inversion_bits": 240,
+    "idempotent_bits": 480,
+}
 
 
 class BenchError(Exception):
@@ -48,7 +63,7 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"]).resolve()
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     kit = [library / "primitives.v", library / "sky130_fd_sc_hd.v"]
-    for path in kit + [CTRL, MODEL, CTRL_NETLIST]:
+    for path in kit + [CTRL, MODEL, BIST, CTRL_NETLIST, BENCHES / "curkey_bist_tb.sv"]:
         if not path.is_file():
             raise BenchError("missing %s" % path)
 
@@ -73,8 +88,23 @@ def main():
         failures += reset["failures"]
         unknown_outputs += reset["unknown_outputs"]
 
+    # March self-test, fault-free and then with every fault
+    names = ["failures", "cycles", "writes", "reads"]
+    for name in BIST_FAULTS:
+        names += ["%s_detected" % name, "%s_injected" % name]
+    bist = simulate("bist", "curkey_bist_tb", [BENCHES / "curkey_bist_tb.sv", BIST, MODEL, CTRL], kit, work, names)
+    shares = bench_log.coverage(bist, BIST_FAULTS)
+
     print("failures = %d" % failures)
     print("unknown_outputs = %d" % unknown_outputs)
+    print("bist_failures = %d" % bist["failures"])
+    print("bist_cycles = %d" % bist["cycles"])
+    print("bist_writes = %d" % bist["writes"])
+    print("bist_reads = %d" % bist["reads"])
+    for name, (detected, injected, percent) in shares.items():
+        print("bist_%s_detected = %d" % (name, detected))
+        print("bist_%s_injected = %d" % (name, injected))
+        print("bist_%s_pct = %.2f" % (name, percent))
 
 
 if __name__ == "__main__":

@@ -43,3 +43,24 @@ def results(text, bench, names):
     if missing:
         raise MeasureError("%s: no %s" % (bench, ", ".join(missing)))
     return counts
+
+
+def coverage(counts, expected):
+    """{class: (detected, injected, percent)} from a fault bench's NAME_detected and NAME_injected counts.
+
+    expected gives the number of faults that each class must have injected; a class injected otherwise, or
+    detected more often than injected, voids the log.
+    """
+    shares = {}
+    for name, count in expected.items():
+        for field in ("detected", "injected"):
+            if "%s_%s" % (name, field) not in counts:
+                raise MeasureError("no %s_%s" % (name, field))
+        detected = counts["%s_detected" % name]
+        injected = counts["%s_injected" % name]
+        if injected != count:
+            raise MeasureError("%s: %d faults injected, %d expected" % (name, injected, count))
+        if not 0 <= detected <= injected:
+            raise MeasureError("%s: %d of %d faults detected" % (name, detected, injected))
+        shares[name] = (detected, injected, 100.0 * detected / injected)
+    return shares
