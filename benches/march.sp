@@ -144,8 +144,8 @@ let fail_end = 0
 let t_last = tstop - 1e-9
 meas tran done_end find v(bist_done) at=$&t_last
 meas tran fail_end find v(bist_fail) at=$&t_last
-let march_done = done_end > half
-let march_fail = fail_end > half
+let march_done = done_end gt half
+let march_fail = fail_end gt half
 let march_cycles = (t_done - first_fall) / 10e-9
 echo "march_done = $&march_done"
 echo "march_fail = $&march_fail"

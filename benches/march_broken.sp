@@ -132,14 +132,14 @@ cqb15 QB15 0 20f
 .control
 save v(clk) v(bist_start) v(bist_done) v(bist_fail) v(re) v(reb) v(we)
 let half = vdd / 2
-stop when v(bist_fail) > $&half
+stop when v(bist_fail) gt $&half
 run
 
 * BIST_START is first seen at the falling edge after it, and the march counts cycles from there
 let first_fall = (floor((start - 5e-9) / 10e-9) + 1) * 10e-9 + 5e-9
 let t_fail = -1
 meas tran t_fail when v(bist_fail)=$&half rise=1
-let march_fail = t_fail > 0
+let march_fail = t_fail gt 0
 let fail_cycles = (t_fail - first_fall) / 10e-9
 echo "march_fail = $&march_fail"
 echo "fail_cycles = $&fail_cycles"
