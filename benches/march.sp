@@ -128,7 +128,7 @@ cqb15 QB15 0 20f
 .tran 20p {tstop} 0 250p
 
 .control
-save v(clk) v(bist_start) v(bist_done) v(bist_fail) v(re) v(reb) v(we)
+save v(clk) v(bist_start) v(bist_done) v(bist_fail) v(re) v(reb) v(we) v(a0) v(d0) v(q0) v(qb0) v(q7) v(qb7)
 let half = vdd / 2
 run
 
@@ -150,6 +150,10 @@ let march_cycles = (t_done - first_fall) / 10e-9
 echo "march_done = $&march_done"
 echo "march_fail = $&march_fail"
 echo "march_cycles = $&march_cycles"
+set wr_singlescale
+set wr_vecnames
+wrdata march.txt v(clk) v(bist_start) v(bist_done) v(bist_fail) v(re) v(reb) v(we) v(a0) v(d0) v(q0) v(qb0)
++ v(q7) v(qb7)
 rusage all
 .endc
 .end
