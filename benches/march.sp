@@ -12,7 +12,9 @@ vvdd VDD 0 {vdd}
 .param start=8n tstop=3240n
 vdrive_clk drive_clk 0 pulse(0 {vdd} 9.95n 0.1n 0.1n 4.9n 10n)
 rdrive_clk drive_clk CLK 500
-vdrive_rst_n drive_rst_n 0 pwl(0 0 2.95n 0 3.05n {vdd})
+* RST_N falls at 1 ns rather than starting low, because the collar's asynchronous reset acts only on an
+* edge in the digital simulation
+vdrive_rst_n drive_rst_n 0 pwl(0 {vdd} 0.95n {vdd} 1.05n 0 2.95n 0 3.05n {vdd})
 rdrive_rst_n drive_rst_n RST_N 1000
 vstart start_level 0 pwl(0 0 {start-0.05n} 0 {start+0.05n} {vdd})
 rstart start_level BIST_START 1000

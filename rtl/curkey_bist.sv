@@ -1,3 +1,5 @@
+`timescale 1ps/1fs
+
 // March self-test collar between the system and the macro's pins, which it passes through in normal operation.
 // A rising BIST_START runs March C- over the sixteen words with the solid and the checkerboard background,
 // reading each word through both ports, in 320 operations after one cycle that wakes the read biases.
