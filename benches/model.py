@@ -83,9 +83,11 @@ def control(waves, vectors):
             "set wr_vecnames", "wrdata %s %s" % (waves, " ".join(vectors)), "rusage all", ".endc", ".end"]
 
 
-# Decoder, precharge generator, delay bias and chain
-# Reads as (edge, word, delay code): both far words at the default code, then the other three codes
+# Decoder, precharge generator, delay biases and chains
+# Reads as (edge, word, delay code): both far words at the default code, then the other three codes. Port B
+# reads the other far word in the same cycles, as in read_access, so both ports' edges come from one run.
 DECODER_READS = ((10e-9, 15, 0b01), (20e-9, 0, 0b01), (30e-9, 15, 0b00), (40e-9, 15, 0b10), (50e-9, 15, 0b11))
+DECODER_READS_B = tuple((at, 15 - word, code) for at, word, code in DECODER_READS)
 STOP_LOW = 60e-9 - SETUP
 STOP_LOW_WINDOW = (STOP_LOW + SETTLE, STOP_LOW + SETTLE + WINDOW)
 WAKE = STOP_LOW_WINDOW[1] + stimulus.LEAKAGE_GAP
@@ -129,7 +131,7 @@ xopenn 0 open_latches 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.94 nf=1 ad=0.853 as
 xopenp vdd_load open_latches vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=7.92 nf=1 ad=2.3 as=2.3 pd=16.42 ps=16.42
 copen open_latches 0 10f"""
 
-# Port B's read word lines and the nets of its idle read path, loaded like port A's
+# Port B's read word lines and the nets of its read path, loaded like port A's
 PORT_B_WORD_LINE_LOADS = """\
 xrwlbgate{n} 0 rwlb{n} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 crwlb{n} rwlb{n} 0 40.8f"""
@@ -147,48 +149,54 @@ xlen_b 0 latch_enable_b 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20.16 nf=1 ad=5.85 
 xlep_b vdd_load latch_enable_b vdd_load vdd_load sky130_fd_pr__pfet_01v8_hvt l=0.15 w=20.16 nf=1 ad=5.85 as=5.85 pd=40.9 ps=40.9
 cle_b latch_enable_b 0 15f"""
 
-PORT_B_IDLE_PINS = ("ab0", "ab1", "ab2", "ab3", "reb", "relb")
-
 DECODER_VECTORS = ("v(clk)", "v(rwl0)", "v(rwl15)", "v(rq)", "v(t)", "v(tb)", "v(preb)", "v(latch_enable)",
-                   "v(open_latches)", "i(vperiphery)", "i(vbias)")
+                   "v(rwlb0)", "v(rwlb15)", "v(rq_b)", "v(t_b)", "v(tb_b)", "v(preb_b)", "v(latch_enable_b)",
+                   "v(open_latches)", "i(vperiphery)", "i(vbias)", "i(vbias_b)")
 
 
 def decoder_deck(paths):
-    lines = header(paths, "Curkey model bench: decoder, precharge generator, delay bias and chain")
+    lines = header(paths, "Curkey model bench: decoder, precharge generator, delay biases and chains")
     lines.append(".include %s" % paths["netlist"])
-    lines += ["", "* periphery, bias and loads on their own supplies",
-              "vperiphery vdd 0 {vdd}", "vbias vdd_bias 0 {vdd}", "vload vdd_load 0 {vdd}"]
+    lines += ["", "* periphery, each bias and the loads on their own supplies",
+              "vperiphery vdd 0 {vdd}", "vbias vdd_bias 0 {vdd}", "vbias_b vdd_bias_b 0 {vdd}",
+              "vload vdd_load 0 {vdd}"]
 
     clock = [(at, 1) for at, _, _ in DECODER_READS] + [(at + PERIOD / 2, 0) for at, _, _ in DECODER_READS]
     clock += [(STOP_HIGH_EDGE, 1), (WRITE_STOP_EDGE - PERIOD / 2, 0), (WRITE_STOP_EDGE, 1)]
     enable = [(STOP_LOW, 0), (WAKE, 1)]
     address = []
+    address_b = []
     code = []
-    for at, word, delay_code in DECODER_READS:
+    for (at, word, delay_code), (_, word_b, _) in zip(DECODER_READS, DECODER_READS_B):
         address.append((at - SETUP, word))
+        address_b.append((at - SETUP, word_b))
         code.append((at - SETUP, delay_code))
     address.append((STOP_LOW, 0))
+    address_b.append((STOP_LOW, 15))
     code.append((STOP_LOW, 0b01))
 
-    # RE falls just after the read at STOP_HIGH_EDGE and the clock stays high, so the latched REL stays high
-    # with RE low, as after a read that stops the clock. The last edge is a write with RE high, which latches
-    # both enables high, and again RE falls and the clock stays high.
+    # Both ports' enables move together. RE and REB fall just after the read at STOP_HIGH_EDGE and the clock
+    # stays high, so the latched REL and RELB stay high with the pins low, as after a read that stops the
+    # clock. The last edge is a write with both read enables high, which latches every enable high, and
+    # again the pins fall and the clock stays high.
     lines += ["", "* clock and the latched inputs through their source resistance"]
     lines += source("clock", "clk", steps(0, clock), CLOCK_RESISTANCE)
     read_pin = [(STOP_HIGH_EDGE + HOLD, 0), (WRITE_STOP_EDGE - PERIOD / 2, 1), (WRITE_STOP_EDGE + HOLD, 0)]
-    lines += source("read_enable", "re", steps(1, enable + read_pin), PIN_RESISTANCE)
-    lines += source("read_latched", "rel", steps(1, enable), PIN_RESISTANCE)
+    for suffix, name in (("", ""), ("b", "_b")):
+        lines += source("read_enable" + name, "re" + suffix, steps(1, enable + read_pin), PIN_RESISTANCE)
+        lines += source("read_latched" + name, "rel" + suffix, steps(1, enable), PIN_RESISTANCE)
     lines += source("write_latched", "wel", steps(0, [(WRITE_STOP_EDGE - SETUP, 1)]), PIN_RESISTANCE)
-    lines += ["rport_b_%s %s 0 %g" % (pin, pin, PIN_RESISTANCE) for pin in PORT_B_IDLE_PINS]
     for bit in range(4):
-        changes = [(at, (word >> bit) & 1) for at, word in address]
-        lines += source("address%d" % bit, "a%d" % bit, steps((DECODER_READS[0][1] >> bit) & 1, changes),
-                        PIN_RESISTANCE)
+        for name, pin, changes, reads in (("address", "a", address, DECODER_READS),
+                                          ("address_b", "ab", address_b, DECODER_READS_B)):
+            levels = [(at, (word >> bit) & 1) for at, word in changes]
+            lines += source("%s%d" % (name, bit), "%s%d" % (pin, bit), steps((reads[0][1] >> bit) & 1, levels),
+                            PIN_RESISTANCE)
     for bit in range(2):
         changes = [(at, (value >> bit) & 1) for at, value in code]
         lines += source("delay%d" % bit, "dly%d" % bit, steps((0b01 >> bit) & 1, changes), PIN_RESISTANCE)
 
-    # Port B stays idle on port A's supplies, so the standby leakage counts its decoder, bias and chain.
+    # Port B's decoder and chain share the periphery's supply with port A's, and its bias has its own.
     word_lines = " ".join("rwl%d" % n for n in range(16))
     write_lines = " ".join("wwl%d" % n for n in range(16))
     port_b_lines = " ".join("rwlb%d" % n for n in range(16))
@@ -198,7 +206,7 @@ def decoder_deck(paths):
               "xbias re rel wel t vbn vbp vdd_bias 0 curkey_delay_bias",
               "xchain rq rqb vbn vbp dly0 dly1 t tb vdd 0 curkey_delay_chain",
               "xdecoder_b ab0 ab1 ab2 ab3 rclk_b %s rq_b rqb_b vdd 0 curkey_read_decoder" % port_b_lines,
-              "xbias_b reb relb wel t_b vbn_b vbp_b vdd_bias 0 curkey_delay_bias",
+              "xbias_b reb relb wel t_b vbn_b vbp_b vdd_bias_b 0 curkey_delay_bias",
               "xchain_b rq_b rqb_b vbn_b vbp_b dly0 dly1 t_b tb_b vdd 0 curkey_delay_chain", ""]
     lines += WORD_LINE_NOTE.splitlines()
     for n in range(16):
@@ -212,9 +220,11 @@ def decoder_deck(paths):
     return "\n".join(lines) + "\n"
 
 
-# Extracted column with its write driver and output latch
-# Words 0 and 15 are written with ones and read in turn at these virtual edges, replaying the decoder's edges
+# Extracted column with its write driver and output latches
+# Words 0 and 15 are written with ones and read in turn at these virtual edges, replaying the decoder's edges,
+# port B reading the other word as it did in the decoder deck
 COLUMN_READS = ((12e-9, 0), (22e-9, 15))
+COLUMN_READS_B = tuple((at, 15 - word) for at, word in COLUMN_READS)
 COLUMN_WRITES = (  # (word-line rise, fall, words, data)
     (1e-9, 4e-9, "all", 0), (5e-9, 8e-9, "far", 1),
     (32e-9, 35e-9, "all", 0), (57e-9, 60e-9, "all", 1))
@@ -223,43 +233,47 @@ COLUMN_WINDOWS = tuple((end + DRIVE_LEAD + SETTLE, end + DRIVE_LEAD + SETTLE + W
                        for start, end, words, data in COLUMN_WRITES[2:])
 COLUMN_END = COLUMN_WINDOWS[-1][1] + 0.5e-9
 COLUMN_VECTORS = ("v(rwl0)", "v(rwl15)", "v(xcolumn.lbl0)", "v(xcolumn.lbl1)", "v(gbl)", "v(q)", "v(t)",
+                  "v(rwlb0)", "v(rwlb15)", "v(xcolumn.lbl_b0)", "v(xcolumn.lbl_b1)", "v(gbl_b)", "v(qb)", "v(t_b)",
                   "i(vcolumn)", "i(vdriver)", "i(vlatch)")
 
 
-def column_deck(paths, edges):
-    """edges: for words 0 and 15, as decoder_figures gives them."""
-    lines = header(paths, "Curkey model bench: extracted column with its write driver and output latch")
-    lines.append(".include %s" % paths["netlist"])
-    lines += ["", "* column, write driver and output latch on their own supplies",
-              "vcolumn vdd_column 0 {vdd}", "vdriver vdd_driver 0 {vdd}", "vlatch vdd_latch 0 {vdd}"]
-
-    # Each net follows the decoder deck's edge of the same read, delay and duration alike. A linear ramp
-    # spends 80 % of its time between 10 and 90 %.
+def replay_sources(edges, reads, port):
+    """Sources of one port's precharge, keeper enables, latch enable and far word lines, from its decoder edges."""
+    names = model.DECODER_PORT_NETS[port]
+    suffix = "" if port == "a" else "_b"
     replay = {net: [] for net in model.DECODER_NETS}
     word_line = {0: [], 15: []}
-    for at, word in COLUMN_READS:
+    for at, word in reads:
         fall = at + PERIOD / 2
         for net in model.DECODER_NETS:
             (up, up_duration), (down, down_duration) = edges[word][net]
             high = 0 if net == "tb" else 1
             changes = [(at + up, high, up_duration / 0.8), (fall + down, 1 - high, down_duration / 0.8)]
             (word_line[word] if net == "rwl" else replay[net]).extend(changes)
-    lines += ["", "* precharge, keeper enables and latch enable replayed from the decoder deck"]
-    lines += source("precharge", "preb", corners(0, replay["preb"]), PIN_RESISTANCE)
-    lines += source("enable", "t", corners(0, replay["t"]), PIN_RESISTANCE)
-    lines += source("enable_bar", "tb", corners(1, replay["tb"]), PIN_RESISTANCE)
-    lines += source("latch_enable", "latch_enable", corners(0, replay["latch_enable"]), PIN_RESISTANCE)
-    lines += source("read_far0", "rwl0", corners(0, word_line[0]), PIN_RESISTANCE)
-    lines += source("read_far15", "rwl15", corners(0, word_line[15]), PIN_RESISTANCE)
-    lines += ["rread_idle rwl_idle 0 %g" % PIN_RESISTANCE]
+    lines = source("precharge" + suffix, names["preb"], corners(0, replay["preb"]), PIN_RESISTANCE)
+    lines += source("enable" + suffix, names["t"], corners(0, replay["t"]), PIN_RESISTANCE)
+    lines += source("enable_bar" + suffix, names["tb"], corners(1, replay["tb"]), PIN_RESISTANCE)
+    lines += source("latch_enable" + suffix, names["latch_enable"], corners(0, replay["latch_enable"]),
+                    PIN_RESISTANCE)
+    for word in (0, 15):
+        lines += source("read_far%s%d" % (suffix, word), names["rwl"].format(word=word),
+                        corners(0, word_line[word]), PIN_RESISTANCE)
+    return lines
 
-    # Port B idle: word lines and T_B low, PREB_B low so its lines stay precharged, TB_B high
-    lines += ["", "* port B idle",
-              "rprecharge_b preb_b 0 %g" % PIN_RESISTANCE,
-              "renable_b t_b 0 %g" % PIN_RESISTANCE,
-              "rlatch_enable_b latch_enable_b 0 %g" % PIN_RESISTANCE,
-              "vidle_high idle_high 0 {vdd}",
-              "renable_bar_b idle_high tb_b %g" % PIN_RESISTANCE]
+
+def column_deck(paths, edges, edges_b):
+    """edges, edges_b: for words 0 and 15, as decoder_figures gives them for port A and port B."""
+    lines = header(paths, "Curkey model bench: extracted column with its write driver and output latches")
+    lines.append(".include %s" % paths["netlist"])
+    lines += ["", "* column, write driver and output latches on their own supplies",
+              "vcolumn vdd_column 0 {vdd}", "vdriver vdd_driver 0 {vdd}", "vlatch vdd_latch 0 {vdd}"]
+
+    # Each net follows the decoder deck's edge of the same read, delay and duration alike. A linear ramp
+    # spends 80 % of its time between 10 and 90 %.
+    lines += ["", "* both ports' precharge, keeper enables and latch enable replayed from the decoder deck"]
+    lines += replay_sources(edges, COLUMN_READS, "a")
+    lines += replay_sources(edges_b, COLUMN_READS_B, "b")
+    lines += ["rread_idle rwl_idle 0 %g" % PIN_RESISTANCE]
 
     far = []
     rest = []
@@ -278,7 +292,7 @@ def column_deck(paths, edges):
     lines += source("data", "d", steps(0, data), PIN_RESISTANCE)
 
     read_lines = ["rwl0"] + ["rwl_idle"] * 14 + ["rwl15"]
-    port_b_lines = ["rwl_idle"] * 16
+    port_b_lines = ["rwlb0"] + ["rwl_idle"] * 14 + ["rwlb15"]
     write_lines = ["wwl_far"] + ["wwl_rest"] * 14 + ["wwl_far"]
     lines += ["", "xcolumn %s %s %s wbl wblb preb t tb preb_b t_b tb_b gbl gbl_b vdd_column 0 curkey_column"
               % (" ".join(read_lines), " ".join(port_b_lines), " ".join(write_lines)),
@@ -335,9 +349,11 @@ def transistor_deck(paths):
 
 # Real-number model in d_cosim, driven by the read_access pins
 INPUT_PINS = (["CLK", "RST_N", "RE", "WE"] + ["A%d" % bit for bit in (3, 2, 1, 0)]
-              + ["D%d" % bit for bit in range(15, -1, -1)] + ["DLY1", "DLY0"])
-OUTPUT_PINS = ["Q%d" % bit for bit in range(15, -1, -1)]
-MODEL_VECTORS = ("v(clk)",) + tuple("v(q%d)" % bit for bit in range(16))
+              + ["D%d" % bit for bit in range(15, -1, -1)] + ["DLY1", "DLY0", "REB"]
+              + ["AB%d" % bit for bit in (3, 2, 1, 0)])
+OUTPUT_PINS = ["Q%d" % bit for bit in range(15, -1, -1)] + ["QB%d" % bit for bit in range(15, -1, -1)]
+MODEL_VECTORS = (("v(clk)",) + tuple("v(q%d)" % bit for bit in range(16))
+                 + tuple("v(qb%d)" % bit for bit in range(16)))
 
 
 def model_deck(vdd, vvp):
@@ -456,23 +472,42 @@ def parameters_from_blocks(decoder, column, logic_current, vdd):
     }
     for code in ("00", "01", "10", "11"):
         values["window_%s_ps" % code] = decoder["window_%s" % code] * 1e12
+    port_b = decoder["port_b"]
+    values.update({
+        "t_decoder_b_ps": port_b["t_decoder"] * 1e12,
+        "t_lbl_b_ps": column["port_b"]["t_lbl"] * 1e12,
+        "t_gbl_b_ps": column["port_b"]["t_gbl"] * 1e12,
+        "t_latch_b_ps": column["port_b"]["t_latch"] * 1e12,
+        "t_open_q_b_ps": column["port_b"]["t_open_q"] * 1e12,
+        "leak_bias_b_ua": decoder["bias_current_b"] * 1e6,
+    })
+    for code in ("00", "01", "10", "11"):
+        values["window_b_%s_ps" % code] = port_b["window_%s" % code] * 1e12
     return values
+
+
+# Stopped states, every read enable low: clock stopped low, stopped high after a read with the latched read
+# enables still high, and stopped high after a write that latched every enable high
+STOPPED_WINDOWS = (STOP_LOW_WINDOW, STOP_HIGH_WINDOW, WRITE_STOP_WINDOW)
+STOPPED_STATES = ("stopped_low", "high_after_read", "high_after_write")
 
 
 def decoder_results(folder, vdd):
     waves = read_wrdata(os.path.join(folder, "decoder.txt"))
     figures = model.decoder_figures(waves, vdd, DECODER_READS)
-    figures["periphery_current"] = model.supply_current(waves, "vperiphery", *STOP_LOW_WINDOW)
-    # The bias counts at its worst state with RE low: clock stopped low, stopped high after a read with the
-    # latched read enable still high, or stopped high after a write that latched both enables high.
-    figures["bias_current"] = max(model.supply_current(waves, "vbias", *window)
-                                  for window in (STOP_LOW_WINDOW, STOP_HIGH_WINDOW, WRITE_STOP_WINDOW))
+    figures["port_b"] = model.decoder_figures(waves, vdd, DECODER_READS_B, "b")
+    figures["supply_currents"] = {source: [model.supply_current(waves, source, *window) for window in STOPPED_WINDOWS]
+                                  for source in ("vperiphery", "vbias", "vbias_b")}
+    figures["periphery_current"] = max(figures["supply_currents"]["vperiphery"])
+    figures["bias_current"] = max(figures["supply_currents"]["vbias"])
+    figures["bias_current_b"] = max(figures["supply_currents"]["vbias_b"])
     return figures
 
 
 def column_results(folder, vdd):
     waves = read_wrdata(os.path.join(folder, "column.txt"))
     figures = model.column_figures(waves, vdd, COLUMN_READS)
+    figures["port_b"] = model.column_figures(waves, vdd, COLUMN_READS_B, "b")
     for name in ("column", "driver", "latch"):
         figures["%s_current" % name] = max(model.supply_current(waves, "v%s" % name, *window)
                                            for window in COLUMN_WINDOWS)
@@ -490,7 +525,8 @@ def main():
 
         decoder_run.wait()
         decoder = decoder_results(folder, vdd)
-        column_run = ngspice("column", folder, column_deck(paths, decoder["edges"]), running)
+        column_run = ngspice("column", folder, column_deck(paths, decoder["edges"], decoder["port_b"]["edges"]),
+                             running)
         logic_run.wait()
         logic_current = model.supply_current(read_wrdata(os.path.join(folder, "logic.txt")), "vlogic",
                                              *LOGIC_WINDOW)
@@ -511,7 +547,9 @@ def main():
             if name in printed and abs(printed[name] - values[name]) > 1e-3 * max(abs(values[name]), 1e-3):
                 raise BenchError("the model read %s = %g, the file gives %g" % (name, printed[name], values[name]))
         cycles = patterns.SEQUENCES["read_access"]()
-        result = model.model_figures(read_wrdata(os.path.join(folder, "model.txt")), cycles, vdd)
+        model_waves = read_wrdata(os.path.join(folder, "model.txt"))
+        result = model.model_figures(model_waves, cycles, vdd)
+        result_b = model.model_figures(model_waves, cycles, vdd, "b")
 
         if compared:
             transistors.wait()
@@ -521,30 +559,46 @@ def main():
             run.stop()
 
     needed = ("t_decoder_ps", "t_lbl_ps", "t_gbl_ps", "t_latch_ps", "t_open_q_ps", "window_01_ps",
-              "leak_array_ua", "leak_periphery_ua", "leak_bias_ua", "standby_leakage_ua")
+              "t_decoder_b_ps", "t_lbl_b_ps", "t_gbl_b_ps", "t_latch_b_ps", "t_open_q_b_ps", "window_b_01_ps",
+              "leak_array_ua", "leak_periphery_ua", "leak_bias_ua", "leak_bias_b_ua", "standby_leakage_ua")
     missing = [name for name in needed if name not in printed]
     if missing:
         raise BenchError("the model did not print %s" % ", ".join(missing))
-    model_access = result["access"] * 1e9
-    figures = [("model_access_ns", model_access)]
-    if compared:
-        transistor_access = reference["t_access_ns"]
-        figures += [("transistor_access_ns", transistor_access),
-                    ("access_error_pct", 100 * abs(model_access - transistor_access) / transistor_access)]
+
+    figures = []
+    for suffix, found, reference_name in (("", result, "t_access_ns"), ("_b", result_b, "t_access_ns_b")):
+        model_access = found["access"] * 1e9
+        figures.append(("model_access%s_ns" % suffix, model_access))
+        if compared:
+            transistor_access = reference[reference_name]
+            figures += [("transistor_access%s_ns" % suffix, transistor_access),
+                        ("access_error%s_pct" % suffix,
+                         100 * abs(model_access - transistor_access) / transistor_access)]
     figures += [
         ("model_read_errors", result["read_errors"]),
         ("model_bits_checked", result["bits_checked"]),
-        ("model_t_decoder_ns", printed["t_decoder_ps"] * 1e-3),
-        ("model_t_lbl_ns", printed["t_lbl_ps"] * 1e-3),
-        ("model_t_gbl_ns", printed["t_gbl_ps"] * 1e-3),
-        ("model_t_latch_ns", printed["t_latch_ps"] * 1e-3),
-        ("model_t_open_q_ns", printed["t_open_q_ps"] * 1e-3),
-        ("model_window_ns", printed["window_01_ps"] * 1e-3),
+        ("model_read_errors_b", result_b["read_errors"]),
+        ("model_bits_checked_b", result_b["bits_checked"]),
+    ]
+    for suffix in ("", "_b"):
+        figures += [
+            ("model_t_decoder%s_ns" % suffix, printed["t_decoder%s_ps" % suffix] * 1e-3),
+            ("model_t_lbl%s_ns" % suffix, printed["t_lbl%s_ps" % suffix] * 1e-3),
+            ("model_t_gbl%s_ns" % suffix, printed["t_gbl%s_ps" % suffix] * 1e-3),
+            ("model_t_latch%s_ns" % suffix, printed["t_latch%s_ps" % suffix] * 1e-3),
+            ("model_t_open_q%s_ns" % suffix, printed["t_open_q%s_ps" % suffix] * 1e-3),
+            ("model_window%s_ns" % suffix, printed["window%s_01_ps" % suffix] * 1e-3),
+        ]
+    figures += [
         ("model_leak_array_ua", printed["leak_array_ua"]),
         ("model_leak_periphery_ua", printed["leak_periphery_ua"]),
         ("model_leak_bias_ua", printed["leak_bias_ua"]),
+        ("model_leak_bias_b_ua", printed["leak_bias_b_ua"]),
         ("model_leak_ua", printed["standby_leakage_ua"]),
     ]
+    for source, part in (("vperiphery", "periphery"), ("vbias", "bias"), ("vbias_b", "bias_b")):
+        for state, current in zip(STOPPED_STATES, decoder["supply_currents"][source]):
+            figures.append(("block_%s_%s_ua" % (part, state), current * 1e6))
     for name, value in figures:
         print("%s = %.6g" % (name, value))
 

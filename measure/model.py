@@ -118,13 +118,34 @@ def supply_current(waves, source, start, stop):
 # Decoder deck: each read as (edge time, word, delay code)
 DECODER_NETS = ("rwl", "preb", "t", "tb", "latch_enable")
 
+# Nets of each read port in the block decks
+PORTS = ("a", "b")
+DECODER_PORT_NETS = {
+    "a": {"rwl": "rwl{word}", "rq": "rq", "preb": "preb", "t": "t", "tb": "tb", "latch_enable": "latch_enable"},
+    "b": {"rwl": "rwlb{word}", "rq": "rq_b", "preb": "preb_b", "t": "t_b", "tb": "tb_b",
+          "latch_enable": "latch_enable_b"},
+}
+COLUMN_PORT_NETS = {
+    "a": {"rwl": "rwl{word}", "lbl": "xcolumn.lbl{segment}", "gbl": "gbl", "q": "q"},
+    "b": {"rwl": "rwlb{word}", "lbl": "xcolumn.lbl_b{segment}", "gbl": "gbl_b", "q": "qb"},
+}
+OUTPUT_NAMES = {"a": "q%d", "b": "qb%d"}
 
-def decoder_figures(waves, vdd, reads):
+
+def _port(port, table):
+    if port not in PORTS:
+        raise ValueError("port must be a or b")
+    return table[port]
+
+
+def decoder_figures(waves, vdd, reads, port="a"):
     """Decoder, window and open-signal timing, and the edges that the column deck replays, from one read each.
 
     Returns the figures in seconds and, under "edges", for each word read at code 01 the rising and
-    falling edge of every net in DECODER_NETS as (delay, duration) from the clock edge before it.
+    falling edge of every net in DECODER_NETS as (delay, duration) from the clock edge before it. The
+    open signal is shared by both ports, so its figures are those of whichever reads ran.
     """
+    names = _port(port, DECODER_PORT_NETS)
     time = _time(waves)
     half = vdd / 2
     clock = _wave(waves, "clk")
@@ -137,8 +158,8 @@ def decoder_figures(waves, vdd, reads):
         rise = first_crossing(time, clock, half, "rise", at - 0.5e-9, at + 0.5e-9)
         fall = first_crossing(time, clock, half, "fall", rise, rise + stimulus.PERIOD)
         following = min(fall + stimulus.PERIOD / 2, time[-1])
-        replica = first_crossing(time, _wave(waves, "rq"), half, "rise", rise, fall)
-        enable = first_crossing(time, _wave(waves, "t"), half, "rise", replica, fall + 1e-9)
+        replica = first_crossing(time, _wave(waves, names["rq"]), half, "rise", rise, fall)
+        enable = first_crossing(time, _wave(waves, names["t"]), half, "rise", replica, fall + 1e-9)
         windows.setdefault(code, []).append(enable - replica)
         open_close.append(first_crossing(time, _wave(waves, "open_latches"), half, "fall", rise, fall) - rise)
         open_reopen.append(first_crossing(time, _wave(waves, "open_latches"), half, "rise", fall, following) - fall)
@@ -146,7 +167,7 @@ def decoder_figures(waves, vdd, reads):
             continue
         nets = {}
         for net in DECODER_NETS:
-            values = _wave(waves, "rwl%d" % word if net == "rwl" else net)
+            values = _wave(waves, names[net].format(word=word))
             falling = net == "tb"
             up, up_duration = edge(time, values, vdd, "fall" if falling else "rise", rise, fall + 1e-9)
             down, down_duration = edge(time, values, vdd, "rise" if falling else "fall", fall, following)
@@ -165,22 +186,23 @@ def decoder_figures(waves, vdd, reads):
     return figures
 
 
-def column_figures(waves, vdd, reads):
+def column_figures(waves, vdd, reads, port="a"):
     """Local bit line, global bit line and latch stages, and the opening of the latch, from reads of stored ones.
 
-    reads: (edge time, word) for each read, every word storing a 1; the first read must leave Q high, so the
-    second shows Q falling as the latch opens on the precharged global bit line.
+    reads: (edge time, word) for each read of the port, every word storing a 1; the first read must leave
+    the output high, so the second shows it falling as the latch opens on the precharged global bit line.
     """
+    names = _port(port, COLUMN_PORT_NETS)
     time = _time(waves)
     half = vdd / 2
-    output = _wave(waves, "q")
-    global_line = _wave(waves, "gbl")
+    output = _wave(waves, names["q"])
+    global_line = _wave(waves, names["gbl"])
     stages = {"t_lbl": [], "t_gbl": [], "t_latch": []}
     opening = []
     for number, (at, word) in enumerate(reads):
         fall = at + stimulus.PERIOD / 2
-        word_line = first_crossing(time, _wave(waves, "rwl%d" % word), half, "rise", at, fall)
-        local = _wave(waves, "xcolumn.lbl%d" % (0 if word < 8 else 1))
+        word_line = first_crossing(time, _wave(waves, names["rwl"].format(word=word)), half, "rise", at, fall)
+        local = _wave(waves, names["lbl"].format(segment=0 if word < 8 else 1))
         bit_line = first_crossing(time, local, half, "fall", word_line, fall)
         global_rise = first_crossing(time, global_line, half, "rise", bit_line, fall)
         settle = last_crossing(time, output, half, at, fall)
@@ -199,13 +221,14 @@ def column_figures(waves, vdd, reads):
 
 
 # Model run
-def model_figures(waves, cycles, vdd):
-    """Access time of the critical column and read errors over every bit, from the model's Q in d_cosim."""
+def model_figures(waves, cycles, vdd, port="a"):
+    """Access time of the critical column and read errors over every bit, from one port's outputs in d_cosim."""
+    name = _port(port, OUTPUT_NAMES)
     time = _time(waves)
     half = vdd / 2
     clock = _wave(waves, "clk")
-    outputs = [_wave(waves, "q%d" % bit) for bit in range(BITS)]
-    reads = patterns.expected_reads(cycles)
+    outputs = [_wave(waves, name % bit) for bit in range(BITS)]
+    reads = patterns.expected_reads(cycles, port)
     if not reads:
         raise MeasureError("the sequence has no read")
     access = []
@@ -219,6 +242,6 @@ def model_figures(waves, cycles, vdd):
             access.append(settle - rise)
         samples.append([value_at(time, output, stimulus.sample_time(index)) for output in outputs])
     if not access:
-        raise MeasureError("Q of the critical column never moved in a read")
+        raise MeasureError("%s of the critical column never moved in a read" % (name % CRITICAL_COLUMN))
     errors, checked = patterns.compare(samples, [word for _, _, word in reads], vdd)
     return {"access": max(access), "read_errors": errors, "bits_checked": checked}

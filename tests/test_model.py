@@ -74,6 +74,48 @@ def test_model_run_without_a_read_fails():
         model.model_figures(waves, [Cycle("write", 0, 1, we=1), Cycle("idle")], VDD)
 
 
+def both_ports(access_a, access_b):
+    """Port A's reads settling after access_a and port B's, of the same word, after access_b."""
+    waves, cycles = model_reads(access_a)
+    waves_b, _ = model_reads(access_b)
+    for bit in range(16):
+        waves["v(qb%d)" % bit] = waves_b["v(q%d)" % bit]
+    cycles = [Cycle(cycle.op, cycle.address, cycle.data, re=cycle.re, we=cycle.we, re_b=cycle.re) for cycle in cycles]
+    return waves, cycles
+
+
+@pytest.mark.parametrize("order", [(0.9e-9, 1.6e-9), (1.6e-9, 0.9e-9)])
+def test_port_b_access_comes_from_qb_alone(order):
+    waves, cycles = both_ports((0.8e-9, 0.8e-9), order)
+    figures = model.model_figures(waves, cycles, VDD, "b")
+    assert figures["access"] == pytest.approx(1.6e-9, abs=5e-12)
+    assert (figures["read_errors"], figures["bits_checked"]) == (0, 32)
+    assert model.model_figures(waves, cycles, VDD)["access"] == pytest.approx(0.8e-9, abs=5e-12)
+
+
+def test_port_b_counts_its_own_stuck_bit():
+    waves, cycles = both_ports((0.8e-9, 0.8e-9), (0.9e-9, 0.9e-9))
+    waves["v(qb5)"] = np.zeros_like(waves["time"])
+    assert model.model_figures(waves, cycles, VDD, "b")["read_errors"] == 2
+    assert model.model_figures(waves, cycles, VDD)["read_errors"] == 0
+
+
+def test_port_b_without_a_bit_or_a_read_fails():
+    waves, cycles = both_ports((0.8e-9, 0.8e-9), (0.9e-9, 0.9e-9))
+    del waves["v(qb11)"]
+    with pytest.raises(MeasureError):
+        model.model_figures(waves, cycles, VDD, "b")
+    waves, cycles = model_reads((0.9e-9, 0.9e-9))
+    with pytest.raises(MeasureError):
+        model.model_figures(waves, cycles, VDD, "b")
+
+
+def test_unknown_port_is_refused():
+    waves, cycles = model_reads((0.9e-9,))
+    with pytest.raises(ValueError):
+        model.model_figures(waves, cycles, VDD, "c")
+
+
 # Edges and supplies
 def test_edge_gives_half_supply_time_and_ten_to_ninety_duration():
     time = np.linspace(0, 4e-9, 4001)
@@ -148,6 +190,37 @@ def test_decoder_takes_the_slower_word_and_the_shorter_window(order):
     assert tb_rise == pytest.approx(0.6e-9, abs=2e-12)
 
 
+def port_b_waves(waves):
+    """The same decoder waves under port B's names, with port A's nets held low."""
+    renamed = {"time": waves["time"], "v(clk)": waves["v(clk)"], "v(open_latches)": waves["v(open_latches)"]}
+    for net, net_b in (("rq", "rq_b"), ("t", "t_b"), ("tb", "tb_b"), ("preb", "preb_b"),
+                       ("latch_enable", "latch_enable_b"), ("rwl0", "rwlb0"), ("rwl15", "rwlb15")):
+        renamed["v(%s)" % net_b] = waves["v(%s)" % net]
+        renamed["v(%s)" % net] = np.zeros_like(waves["time"])
+    return renamed
+
+
+def test_port_b_decoder_reads_port_b_nets():
+    delays = (0.39e-9, 0.44e-9, 0.4e-9, 0.4e-9, 0.4e-9)
+    windows = (0.6e-9, 0.5e-9, 0.7e-9, 0.45e-9, 0.4e-9)
+    waves = port_b_waves(decoder_waves(delays, windows))
+    figures = model.decoder_figures(waves, VDD, READS, "b")
+    assert figures["t_decoder"] == pytest.approx(0.44e-9, abs=2e-12)
+    assert figures["window_01"] == pytest.approx(0.5e-9, abs=2e-12)
+    assert figures["window_11"] == pytest.approx(0.4e-9, abs=2e-12)
+    (rise, _), _ = figures["edges"][0]["rwl"]
+    assert rise == pytest.approx(0.44e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        model.decoder_figures(waves, VDD, READS)
+
+
+def test_port_b_decoder_without_its_keeper_enable_fails():
+    waves = port_b_waves(decoder_waves((0.4e-9,) * 5, (0.5e-9,) * 5))
+    del waves["v(t_b)"]
+    with pytest.raises(MeasureError):
+        model.decoder_figures(waves, VDD, READS, "b")
+
+
 def test_decoder_without_every_code_fails():
     waves = decoder_waves((0.4e-9,) * 5, (0.5e-9,) * 5)
     with pytest.raises(MeasureError):
@@ -196,6 +269,33 @@ def test_column_takes_the_slower_line_in_either_order(order):
 def test_column_read_that_returns_zero_fails():
     with pytest.raises(MeasureError):
         model.column_figures(column_waves((0.1e-9, 0.1e-9), second_high=False), VDD, COLUMN_READS)
+
+
+def column_waves_b(discharges):
+    """Port B's lines carrying the given discharges, port A's the same lines 0.1 ns faster."""
+    waves = column_waves(discharges)
+    faster = column_waves(tuple(value - 0.1e-9 for value in discharges))
+    for net, net_b in (("rwl0", "rwlb0"), ("rwl15", "rwlb15"), ("gbl", "gbl_b"), ("q", "qb"),
+                       ("xcolumn.lbl0", "xcolumn.lbl_b0"), ("xcolumn.lbl1", "xcolumn.lbl_b1")):
+        waves["v(%s)" % net_b] = waves["v(%s)" % net]
+        waves["v(%s)" % net] = faster["v(%s)" % net]
+    return waves
+
+
+@pytest.mark.parametrize("order", [(0.25e-9, 0.3e-9), (0.3e-9, 0.25e-9)])
+def test_port_b_column_takes_its_own_lines(order):
+    waves = column_waves_b(order)
+    figures = model.column_figures(waves, VDD, COLUMN_READS, "b")
+    assert figures["t_lbl"] == pytest.approx(0.3e-9, abs=2e-12)
+    assert figures["t_open_q"] == pytest.approx(0.45e-9, abs=2e-12)
+    assert model.column_figures(waves, VDD, COLUMN_READS)["t_lbl"] == pytest.approx(0.2e-9, abs=2e-12)
+
+
+def test_port_b_column_without_its_local_line_fails():
+    waves = column_waves_b((0.25e-9, 0.3e-9))
+    del waves["v(xcolumn.lbl_b1)"]
+    with pytest.raises(MeasureError):
+        model.column_figures(waves, VDD, COLUMN_READS, "b")
 
 
 # Parameter file and the model's own report
@@ -359,12 +459,21 @@ def decks():
     bench = model_bench()
     paths = {"header": "header.spice", "netlist": "netlist.spice"}
     edge = {net: ((0.4e-9, 0.1e-9), (0.3e-9, 0.1e-9)) for net in model.DECODER_NETS}
-    return {"decoder": bench.decoder_deck(paths), "column": bench.column_deck(paths, {0: edge, 15: edge}),
+    return {"decoder": bench.decoder_deck(paths),
+            "column": bench.column_deck(paths, {0: edge, 15: edge}, {0: edge, 15: edge}),
             "logic": bench.logic_deck(paths)}
 
 
-def test_decoder_deck_holds_both_ports_with_port_b_idle():
-    found = {name: (block, ports) for name, block, ports in instances(decks()["decoder"])}
+def supply_of(deck, node):
+    """Name of the voltage source that drives node straight from ground."""
+    found = re.findall(r"^(v\S+) %s 0 \{vdd\}$" % re.escape(node), deck, re.MULTILINE)
+    assert len(found) == 1, node
+    return found[0]
+
+
+def test_decoder_deck_reads_both_ports_with_port_b_bias_on_its_own_supply():
+    deck = decks()["decoder"]
+    found = {name: (block, ports) for name, block, ports in instances(deck)}
     assert sorted(block for block, _ in found.values()) == sorted(
         ["curkey_precharge_gen", "curkey_decoder", "curkey_read_decoder", "curkey_delay_bias", "curkey_delay_bias",
          "curkey_delay_chain", "curkey_delay_chain"])
@@ -378,26 +487,39 @@ def test_decoder_deck_holds_both_ports_with_port_b_idle():
     assert (bias_b["VBN"], bias_b["VBP"], bias_b["T"]) == (chain_b["VBN"], chain_b["VBP"], chain_b["T"])
     assert bias_b["WEL"] == precharge["WEL"] == found["xbias"][1]["WEL"]
 
-    # Port B on port A's supplies, so its standby current is counted
-    for name in ("xdecoder", "xchain"):
-        assert found[name + "_b"][1]["VDD"] == found[name][1]["VDD"]
-    assert bias_b["VDD"] == found["xbias"][1]["VDD"]
+    # Decoders, chains and the precharge generator on the periphery's supply, each bias on its own
+    periphery = supply_of(deck, found["xprecharge"][1]["VDD"])
+    for name in ("xdecoder", "xchain", "xdecoder_b", "xchain_b"):
+        assert supply_of(deck, found[name][1]["VDD"]) == periphery
+    biases = {supply_of(deck, found[name][1]["VDD"]) for name in ("xbias", "xbias_b")}
+    assert len(biases) == 2 and periphery not in biases
 
-    # Port B's enables and address tied low
-    deck = decks()["decoder"]
+    # Port B's enables and address driven, not tied
     for node in [read_decoder["A%d" % bit] for bit in range(4)] + [bias_b["RE"], bias_b["REL"], precharge["RELB"]]:
-        assert re.search(r"^r\S+ %s 0 \S+$" % node, deck, re.MULTILINE), node
+        assert re.search(r"^v\S+ %s_source 0 pwl\($" % node, deck, re.MULTILINE), node
 
 
-def test_column_deck_keeps_port_b_idle():
+def test_decoder_reads_put_port_b_on_the_other_far_word():
+    bench = model_bench()
+    assert [word for _, word, _ in bench.DECODER_READS][:2] == [15, 0]
+    assert [(word, word_b) for (_, word, _), (_, word_b, _) in zip(bench.DECODER_READS, bench.DECODER_READS_B)] \
+        == [(15, 0), (0, 15), (15, 0), (15, 0), (15, 0)]
+    assert [code for _, _, code in bench.DECODER_READS_B] == [0b01, 0b01, 0b00, 0b10, 0b11]
+
+
+def test_column_deck_reads_port_b_on_the_other_far_word():
     deck = decks()["column"]
     (_, _, column), = [found for found in instances(deck) if found[1] == "curkey_column"]
     idle = column["RWL1"]
-    assert [column["RWLB%d" % n] for n in range(16)] == [idle] * 16
-    assert column["RWL0"] != idle and column["RWL15"] != idle
-    for port in ("PREB_B", "T_B"):
-        assert re.search(r"^r\S+ %s 0 \S+$" % column[port], deck, re.MULTILINE), port
-    assert re.search(r"^r\S+ (\S+) %s \S+$" % column["TB_B"], deck, re.MULTILINE)
+    assert [column["RWLB%d" % n] for n in range(1, 15)] == [idle] * 14
+    assert [column["RWL%d" % n] for n in range(1, 15)] == [idle] * 14
+    driven = [column[port] for port in ("RWL0", "RWL15", "RWLB0", "RWLB15", "PREB", "T", "TB",
+                                        "PREB_B", "T_B", "TB_B")]
+    assert len(set(driven)) == len(driven) and idle not in driven
+    for node in driven:
+        assert re.search(r"^v\S+ %s_source 0 pwl\($" % node, deck, re.MULTILINE), node
+    latches = [ports for _, block, ports in instances(deck) if block == "curkey_out_latch"]
+    assert sorted(latch["D"] for latch in latches) == sorted([column["GBL"], column["GBL_B"]])
 
 
 def test_logic_deck_ties_the_new_pins_low_and_leaves_the_outputs_open():
@@ -416,3 +538,30 @@ def test_generated_ctrl_netlist_has_the_fixed_port_order():
     with open(path) as handle:
         header = next(line for line in handle if line.lower().startswith(".subckt"))
     assert header.split()[2:] == INTERFACES["curkey_ctrl"]
+
+
+def module_ports(path="rtl/curkey_model.sv"):
+    """Input and output pins of curkey_model in declaration order, each vector from its highest bit."""
+    with open(path) as handle:
+        text = handle.read()
+    header = re.search(r"module curkey_model\s*#\(.*?\)\s*\((.*?)\);", text, re.DOTALL)
+    assert header, "no port list in %s" % path
+    pins = {"input": [], "output": []}
+    parts = re.split(r"\b(input|output)\b", header.group(1))
+    for direction, declaration in zip(parts[1::2], parts[2::2]):
+        found = re.fullmatch(r"\s*logic\s*(\[(\d+):0\])?\s*([\w\s,]+?)\s*,?\s*", declaration)
+        assert found, "unparsed port declaration: %s" % declaration
+        for name in (word.strip() for word in found.group(3).split(",")):
+            if found.group(2) is None:
+                pins[direction].append(name)
+            else:
+                pins[direction] += ["%s%d" % (name, bit) for bit in range(int(found.group(2)), -1, -1)]
+    return pins
+
+
+def test_cosim_vectors_follow_the_module_port_order():
+    bench = model_bench()
+    pins = module_ports()
+    assert list(bench.INPUT_PINS) == pins["input"]
+    assert list(bench.OUTPUT_PINS) == pins["output"]
+    assert "QB0" in pins["output"] and "AB3" in pins["input"]
