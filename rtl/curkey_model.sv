@@ -23,31 +23,32 @@ module curkey_model #(
     output logic [15:0] QB
 );
 
-    // Typical values, as the model bench wrote them at tt and 27 C from its block runs on the extracted column
-    real t_decoder_ps      = 390.2;
-    real t_lbl_ps          = 103.2;
-    real t_gbl_ps          = 182.4;
-    real t_latch_ps        = 181.9;
-    real t_open_q_ps       = 465.0;
-    real window_00_ps      = 570.0;
-    real window_01_ps      = 543.1;
-    real window_10_ps      = 522.6;
-    real window_11_ps      = 508.5;
-    real t_open_close_ps   = 41.9;
-    real t_open_reopen_ps  = 997.3;
-    real leak_array_ua     = 0.0242;
-    real leak_periphery_ua = 0.0571;
-    real leak_bias_ua      = 0.0164;
-    real t_decoder_b_ps    = 390.2;
-    real t_lbl_b_ps        = 103.2;
-    real t_gbl_b_ps        = 182.4;
-    real t_latch_b_ps      = 181.9;
-    real t_open_q_b_ps     = 465.0;
-    real window_b_00_ps    = 570.0;
-    real window_b_01_ps    = 543.1;
-    real window_b_10_ps    = 522.6;
-    real window_b_11_ps    = 508.5;
-    real leak_bias_b_ua    = 0.0164;
+    // Typical values, from the parameter file of the model bench at tt, 1.8 V and 27 C on the design of commit
+    // bdf23d8 (signoff sim signoff/curkey.toml model --corner tt), both ports read in its block decks
+    real t_decoder_ps      = 511.8;
+    real t_lbl_ps          = 122.9;
+    real t_gbl_ps          = 132.3;
+    real t_latch_ps        = 166.0;
+    real t_open_q_ps       = 439.0;
+    real window_00_ps      = 597.1;
+    real window_01_ps      = 569.2;
+    real window_10_ps      = 548.1;
+    real window_11_ps      = 533.5;
+    real t_open_close_ps   = 33.4;
+    real t_open_reopen_ps  = 1077.7;
+    real leak_array_ua     = 0.0803;
+    real leak_periphery_ua = 0.196;
+    real leak_bias_ua      = 0.0183;
+    real t_decoder_b_ps    = 506.9;
+    real t_lbl_b_ps        = 115.6;
+    real t_gbl_b_ps        = 118.8;
+    real t_latch_b_ps      = 162.3;
+    real t_open_q_b_ps     = 439.0;
+    real window_b_00_ps    = 596.3;
+    real window_b_01_ps    = 568.6;
+    real window_b_10_ps    = 547.5;
+    real window_b_11_ps    = 533.0;
+    real leak_bias_b_ua    = 0.0183;
 
     real t_access_ps;
     real t_access_b_ps;
