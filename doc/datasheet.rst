@@ -243,6 +243,46 @@ Every interface element has explicit values (d_cosim delay 1 ps, ADC threshold a
 delay, DAC high level at the supply with 10 ps edges), and a stub of known 500 ps delay must measure
 507 ps within 3 ps through the same interface.
 
+Port B has its own stage delays, windows and bias leakage. The model bench reads both ports in each of its
+block decks, port B on the other far word as in ``read_access``, and compares the model with the transistor
+read access of the same run. In a hand run at tt (``signoff sim signoff/curkey.toml model --corner tt``, the
+model against the extracted column) port B read in 0.911 ns against 0.917 ns (0.60 %, against the 5 % of row
+``model_agreement_b``), and port A in 0.941 ns against 0.953 ns (1.30 %). Every bit of both ports returned its
+data.
+
+The model's standby leakage is the sum of four parts, each taken from its block run at the worst of three
+stopped states: the clock stopped low with RE and REB low, stopped high after a read, and stopped high after
+a write with both read enables high. A hand run of the model bench at ff_hot gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Blocks
+     - Worst state
+     - ff_hot
+   * - array
+     - sixteen extracted columns
+     - after a write of zeros
+     - 0.904 uA
+   * - periphery
+     - decoders, precharge generator and chains (3.170 uA), input latches (0.215 uA), sixteen write drivers
+       and 32 output latches (0.126 uA)
+     - clock stopped low
+     - 3.512 uA
+   * - port A bias
+     - delay bias on its own supply
+     - clock stopped high after a read
+     - 0.034 uA
+   * - port B bias
+     - delay bias on its own supply
+     - clock stopped high after a read
+     - 0.034 uA
+   * - total
+     -
+     -
+     - 4.48 uA
+
 Access time against temperature
 -------------------------------
 

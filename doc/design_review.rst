@@ -75,9 +75,11 @@ was changed, and the test or run that now covers it. Rows marked "open" are list
      - minor
      - The bias is enabled by the RE pin, or by the latched read enable only while T is low (row 10).
      - ``make crossings`` stops the clock high after a read at ff, 1.98 V, 125 C: 2.03 uA, and the read
-       returns its data. In CI the model bench takes the bias at the worse of the clock stopped low and
-       stopped high after a read, and its row ``model_leakage`` at ff_hot catches the planted fault
-       ``bias_enable_latched``, whose bias follows the latched read enable.
+       returns its data. In CI the model bench takes each port's bias, on its own supply, at the worst of
+       the clock stopped low, stopped high after a read and stopped high after a write with RE and REB high,
+       and its row ``model_leakage`` at ff_hot catches the planted fault ``bias_enable_latched``, whose bias
+       follows the latched read enable (186.8 uA against 4.48 uA without it, in hand runs of the model bench
+       at ff_hot, schematic blocks and extracted column).
    * - 10
      - RE falls 0.3 ns after the edge of the last read of a burst. With the bias enabled by the pin alone, the
        chain becomes plain CMOS during that read, T rises early, and the keeper fights the selected stack.

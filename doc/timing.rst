@@ -419,7 +419,11 @@ are ngspice's own elapsed time of the run, set-up included.
 
 The model bench runs its block decks, the model in d_cosim and, at tt only, the transistor read access of the
 critical view (3,616 devices, 2,389 MB, 307 s); its command took 5.1 minutes at tt and 2.4 minutes at ff_hot
-in CI, and 249 s at tt alone. The flow took 72 s and the logic bench a few seconds. The column's own
+in CI, and 249 s at tt alone. Its block decks read both ports at once, port B on the other far word, so port B's figures
+cost no deck of their own. In hand runs of ``signoff sim signoff/curkey.toml model`` beside other work, the
+bench took 219 s at tt and 129 s at ff_hot on commit 180a712, where it read port A alone, and 236 s and 121 s
+once it read both ports. The tt run is set by its transistor read access (217 s and 234 s), and the block
+decks took 97 to 103 s at tt and 97 to 109 s at ff_hot either way. The flow took 72 s and the logic bench a few seconds. The column's own
 configuration ran its DRC, LVS, extraction and ten droop and coupling runs of the 196-device column in 216 s
 beside the macro's.
 
