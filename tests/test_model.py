@@ -533,8 +533,7 @@ def test_logic_deck_ties_the_new_pins_low_and_leaves_the_outputs_open():
 
 def test_generated_ctrl_netlist_has_the_fixed_port_order():
     path = "build/ctrl/curkey_ctrl.spice"
-    if not os.path.isfile(path):
-        pytest.skip("make ctrl has not been run")
+    assert os.path.isfile(path), "make ctrl has not been run"
     with open(path) as handle:
         header = next(line for line in handle if line.lower().startswith(".subckt"))
     assert header.split()[2:] == INTERFACES["curkey_ctrl"]
