@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""curkey_ctrl through the stock OpenROAD flow, then timed at its slow and fast Liberty corners."""
+"""curkey_ctrl or curkey_bist through the stock OpenROAD flow, then timed at its slow and fast Liberty corners."""
 
 import json
 import os
@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 from measure import timing_report  # noqa: E402
 from measure.wave import MeasureError  # noqa: E402
 
-CONFIG = ROOT / "flow" / "config.mk"
 CORNERS = ("slow", "fast")
 DELAY_CELL = "sky130_fd_sc_hd__dlymetal6s2s_1"
 GATE_INVERTER = ("open_invert", "sky130_fd_sc_hd__clkinv_4")
@@ -65,10 +64,19 @@ def route_violations(logs):
         raise FlowError("no routing figures in %s: %s" % (path, error))
 
 
-def corner_slack(work, results, corner, libraries, env):
+def standard_cells(logs):
+    path = logs / "6_report.json"
+    try:
+        metrics = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise FlowError("no cell figures in %s: %s" % (path, error))
+    return timing_report.logic_cells(metrics)
+
+
+def corner_slack(work, results, sdc, corner, libraries, env):
     report = work / ("timing_%s.rpt" % corner)
     env = dict(env, CURKEY_LIBERTY=" ".join(libraries), CURKEY_RESULTS=str(results),
-               CURKEY_SDC=str(ROOT / "flow" / "curkey_ctrl.sdc"), CURKEY_REPORT=str(report))
+               CURKEY_SDC=str(sdc), CURKEY_REPORT=str(report))
     run(["openroad", "-no_splash", "-threads", "1", "-exit", str(ROOT / "flow" / "timing.tcl")],
         work / ("timing_%s.log" % corner), work, env)
 
@@ -86,28 +94,8 @@ def corner_slack(work, results, corner, libraries, env):
     return timing_report.setup_slack(setup), timing_report.hold_slack(hold)
 
 
-def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        raise FlowError("SIGNOFF_DIR is not set")
-    for name in ("FLOW_HOME", "PDK_ROOT"):
-        if not os.environ.get(name):
-            raise FlowError("%s is not set" % name)
-    work = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    orfs = work / "orfs"
-    orfs.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, CURKEY_ROOT=str(ROOT))
-    make = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"), "DESIGN_CONFIG=%s" % CONFIG,
-            "WORK_HOME=%s" % orfs, "NUM_CORES=2"]
-
-    libraries = liberty_files(make, env, orfs)
-    run(make + ["finish"], work / "flow.log", orfs, env)
-    results = orfs / "results" / "sky130hd" / "curkey_ctrl" / "base"
-    for name in ("6_final.odb", "6_final.spef", "6_final.v"):
-        if not (results / name).is_file():
-            raise FlowError("the flow left no %s" % name)
-
-    # The hold delay cells and the latch gate inverter must be in the routed netlist, untouched
-    instances = timing_report.kit_instances((results / "6_final.v").read_text())
+def check_ctrl_cells(instances):
+    """The hold delay cells and the latch gate inverter must be in the routed netlist, untouched."""
     lost = [name for name in DELAY_INSTANCES if instances.get(name) != DELAY_CELL]
     if lost:
         raise FlowError("routed netlist lost or resized %d delay cells: %s" % (len(lost), ", ".join(lost)))
@@ -115,22 +103,70 @@ def main():
     if instances.get(name) != cell:
         raise FlowError("routed netlist lost or resized the latch gate inverter %s" % name)
     family = DELAY_CELL.rsplit("_", 1)[0] + "_"
-    delay_cells = sum(1 for cell in instances.values() if cell.startswith(family))
+    return {"delay_cells": sum(1 for cell in instances.values() if cell.startswith(family))}
 
-    figures = {"route_violations": route_violations(orfs / "logs" / "sky130hd" / "curkey_ctrl" / "base")}
+
+# Configuration, constraints and the checks and figures of each design
+DESIGNS = {
+    "curkey_ctrl": {"config": "config.mk", "sdc": "curkey_ctrl.sdc", "check": check_ctrl_cells,
+                    "cells": None, "constraints": {}},
+    "curkey_bist": {"config": "curkey_bist.mk", "sdc": "curkey_bist.sdc", "check": None,
+                    "cells": "bist", "constraints": {"system_settle": "system_settle_ns",
+                                                      "reset_hold": "reset_hold_ns"}},
+}
+
+
+def main(design):
+    if "SIGNOFF_DIR" not in os.environ:
+        raise FlowError("SIGNOFF_DIR is not set")
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise FlowError("%s is not set" % name)
+    setting = DESIGNS[design]
+    config = ROOT / "flow" / setting["config"]
+    sdc = ROOT / "flow" / setting["sdc"]
+    work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    orfs = work / "orfs"
+    orfs.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, CURKEY_ROOT=str(ROOT))
+    make = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"), "DESIGN_CONFIG=%s" % config,
+            "WORK_HOME=%s" % orfs, "NUM_CORES=2"]
+
+    libraries = liberty_files(make, env, orfs)
+    run(make + ["finish"], work / "flow.log", orfs, env)
+    results = orfs / "results" / "sky130hd" / design / "base"
+    logs = orfs / "logs" / "sky130hd" / design / "base"
+    for name in ("6_final.odb", "6_final.spef", "6_final.v"):
+        if not (results / name).is_file():
+            raise FlowError("the flow left no %s" % name)
+    instances = timing_report.kit_instances((results / "6_final.v").read_text())
+    design_figures = setting["check"](instances) if setting["check"] else {}
+
+    figures = {"route_violations": route_violations(logs)}
     for corner in CORNERS:
-        setup, hold = corner_slack(work, results, corner, libraries[corner], env)
+        setup, hold = corner_slack(work, results, sdc, corner, libraries[corner], env)
         figures["setup_slack_%s_ns" % corner] = setup
         figures["hold_slack_%s_ns" % corner] = hold
-    figures["delay_cells"] = delay_cells
+    figures.update(design_figures)
+    if setting["cells"]:
+        cells, area = standard_cells(logs)
+        figures["%s_cells" % setting["cells"]] = cells
+        figures["%s_area_um2" % setting["cells"]] = area
+
+    # Constraints that the datasheet states, as the SDC sets them
+    for name, figure in setting["constraints"].items():
+        figures[figure] = timing_report.sdc_value(sdc.read_text(), name)
 
     for name, value in figures.items():
         print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in DESIGNS:
+        print("usage: flow.py {%s}" % ",".join(DESIGNS), file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
+        main(sys.argv[1])
     except (FlowError, MeasureError, OSError) as error:
         print("flow: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -98,3 +98,42 @@ def kit_instances(verilog):
     if not instances:
         raise MeasureError("netlist holds no kit cell")
     return instances
+
+
+def logic_cells(metrics, stage="finish"):
+    """(count, area in um2) of the standard cells other than tap and fill cells, from the flow's metrics.
+
+    The flow counts tap cells among its standard cells and fill cells apart from them, so the classes
+    without fill cells must add up to its total, which catches a class that this reading does not know.
+    """
+    prefix = "%s__design__instance__" % stage
+    classes = {}
+    for key, value in metrics.items():
+        for kind in ("count", "area"):
+            head = "%s%s__class:" % (prefix, kind)
+            if key.startswith(head):
+                classes.setdefault(key[len(head):], {})[kind] = float(value)
+    if not classes:
+        raise MeasureError("no cell classes in the %s metrics" % stage)
+    for name, figures in classes.items():
+        if set(figures) != {"count", "area"}:
+            raise MeasureError("cell class %s has no count or no area" % name)
+    try:
+        total_count = float(metrics[prefix + "count__stdcell"])
+        total_area = float(metrics[prefix + "area__stdcell"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError("no standard cell totals in the %s metrics: %s" % (stage, error))
+    placed = [figures for name, figures in classes.items() if name != "fill_cell"]
+    if sum(figures["count"] for figures in placed) != total_count or \
+            abs(sum(figures["area"] for figures in placed) - total_area) > 0.01:
+        raise MeasureError("cell classes do not add up to the %s totals" % stage)
+    logic = [figures for name, figures in classes.items() if name not in ("fill_cell", "tap_cell")]
+    return int(sum(figures["count"] for figures in logic)), sum(figures["area"] for figures in logic)
+
+
+def sdc_value(text, name):
+    """The value of a 'set NAME VALUE' line, which must appear exactly once."""
+    values = re.findall(r"^set %s (-?\d+(?:\.\d+)?)\s*$" % re.escape(name), text, flags=re.MULTILINE)
+    if len(values) != 1:
+        raise MeasureError("%d lines set %s" % (len(values), name))
+    return float(values[0])

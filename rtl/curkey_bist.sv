@@ -42,6 +42,7 @@ module curkey_bist (
     logic        check;         // the rising edge just past read a word
     logic        start_before;  // BIST_START at the falling edge before
     logic [15:0] expected;
+    logic [15:0] mismatch;      // bits that either port has read wrong since the start
 
     logic [3:0]  test_address;
     logic [15:0] test_data;
@@ -93,11 +94,15 @@ module curkey_bist (
             test_data <= 16'h0000;
             test_write <= 1'b0;
             BIST_DONE <= 1'b0;
-            BIST_FAIL <= 1'b0;
+            mismatch <= 16'h0000;
         end else begin
-            // the read at the rising edge just past, through both ports
-            if (check && (Q !== expected || QB !== expected))
-                BIST_FAIL <= 1'b1;
+            // The read at the rising edge just past, through both ports. Each bit is
+            // compared into its own sticky flag and the flags are ORed after the flops,
+            // because a full compare into one flop misses setup in the slow Liberty
+            // view when Q and QB come at the 3.5 ns access time.
+            for (int bit_index = 0; bit_index < 16; bit_index++)
+                if (check && (Q[bit_index] !== expected[bit_index] || QB[bit_index] !== expected[bit_index]))
+                    mismatch[bit_index] <= 1'b1;
             check <= 1'b0;
             start_before <= BIST_START;
             case (state)
@@ -113,7 +118,7 @@ module curkey_bist (
                         test_data <= 16'h0000;
                         test_write <= 1'b0;
                         BIST_DONE <= 1'b0;
-                        BIST_FAIL <= 1'b0;
+                        mismatch <= 16'h0000;
                     end
                 end
                 WAKE, MARCH: begin
@@ -151,6 +156,8 @@ module curkey_bist (
             endcase
         end
     end
+
+    assign BIST_FAIL = |mismatch;
 
     // The collar drives the pins from the start until the last read is checked, the system otherwise
     logic active;

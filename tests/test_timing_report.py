@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from measure import timing_report
@@ -74,3 +76,42 @@ def test_kit_instances_of_a_routed_netlist():
                          "AL[0]$_DLATCH_P_": "sky130_fd_sc_hd__dlxtp_1"}
     with pytest.raises(MeasureError):
         timing_report.kit_instances("module empty ();\nendmodule\n")
+
+
+# Cell figures, from a trimmed copy of a flow's final metrics
+def metrics(name):
+    with open(CASES + name) as handle:
+        return json.load(handle)
+
+
+def test_logic_cells_leave_out_tap_and_fill_cells():
+    count, area = timing_report.logic_cells(metrics("flow_cells.json"))
+    assert count == 281
+    assert area == pytest.approx(2572.47 - 123.869, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["flow_cells_no_area.json", "flow_cells_short.json"])
+def test_incomplete_cell_classes_fail(name):
+    with pytest.raises(MeasureError):
+        timing_report.logic_cells(metrics(name))
+
+
+def test_metrics_of_another_stage_fail():
+    with pytest.raises(MeasureError):
+        timing_report.logic_cells(metrics("flow_cells.json"), stage="cts")
+
+
+def test_sdc_value():
+    with open(CASES + "flow_constraints.sdc") as handle:
+        text = handle.read()
+    assert timing_report.sdc_value(text, "system_settle") == pytest.approx(2.5)
+    assert timing_report.sdc_value(text, "reset_hold") == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("name, variable", [("flow_constraints_twice.sdc", "system_settle"),
+                                            ("flow_constraints.sdc", "system_hold")])
+def test_sdc_value_set_twice_or_never_fails(name, variable):
+    with open(CASES + name) as handle:
+        text = handle.read()
+    with pytest.raises(MeasureError):
+        timing_report.sdc_value(text, variable)
