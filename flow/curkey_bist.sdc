@@ -47,7 +47,7 @@ set_input_delay -clock CLK -min $system_hold $system
 # the system must keep them away from the falling edge. Both settle 2.5 ns before
 # it, as the other pins do before the rising edge. BIST_START holds 0.3 ns after it, as the other pins do after the rising
 # edge. RST_N holds 2.0 ns, because the removal time of dfrtn_1 in the slow view
-# is 1.25 ns and the clock tree adds about 0.6 ns. Asserting RST_N is not timed.
+# is about 1.3 ns and the clock tree adds about 0.6 ns. Asserting RST_N is not timed.
 set controls [get_ports {BIST_START RST_N}]
 set_input_delay -clock CLK -clock_fall -max [expr {$period - $system_settle}] $controls
 set_input_delay -clock CLK -clock_fall -min $system_hold [get_ports BIST_START]
