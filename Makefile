@@ -93,11 +93,24 @@ REFERENCE_NETLISTS := $(addprefix build/reference/,curkey_column_reference.spice
 
 .PHONY: reference read-mismatch
 
-# Forced-off window at the four delay codes on the extracted column: tt and ss_cold at -40 C, fs_cold taken to 125 C
+# Forced-off window of both ports at the four delay codes on the extracted column: tt and ss_cold at -40 C,
+# fs_cold taken to 125 C. The three corners run side by side, one simulation each, so that no more than
+# three read_access runs of 2.3 GB are ever up at once.
+DELAY_SWEEPS := tt:tt:temp=-40 ss_cold:ss_cold:temp=-40 fs_hot:fs_cold:temp=125
+
 delay-sweep: all
-	signoff sim $(CONFIG) read_access --corner tt --at temp=-40 --at delay_code=0,1,2,3 -j 3 --out build/sweep/tt
-	signoff sim $(CONFIG) read_access --corner ss_cold --at temp=-40 --at delay_code=0,1,2,3 -j 3 --out build/sweep/ss_cold
-	signoff sim $(CONFIG) read_access --corner fs_cold --at temp=125 --at delay_code=0,1,2,3 -j 3 --out build/sweep/fs_hot
+	@mkdir -p build/sweep
+	status=0; pids=""; \
+	for sweep in $(DELAY_SWEEPS); do \
+		IFS=: read name corner at <<<"$$sweep"; \
+		signoff sim $(CONFIG) read_access --corner $$corner --at $$at --at delay_code=0,1,2,3 -j 1 \
+			--out build/sweep/$$name >build/sweep/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(foreach sweep,$(DELAY_SWEEPS),build/sweep/$(firstword $(subst :, ,$(sweep))).log); exit $$status
+	@# signoff sim exits 0 when a run gave no figure, so that is read from the logs
+	grep -H -E '^row .*, not measured' $(foreach sweep,$(DELAY_SWEEPS),build/sweep/$(firstword $(subst :, ,$(sweep))).log); \
+		test $$? = 1
 
 # Read waveform of the datasheet, from the extracted column in a signoff run at tt
 READ_WAVES ?= build/signoff/curkey/spec/read_access/tt_temp_-40/read_access.txt
@@ -321,13 +334,16 @@ leakage-plot:
 	python3 scripts/datasheet.py leakage --config $(CONFIG) doc/leakage.png $(LEAKAGE_VALUES)
 
 # Leakage of the macro at ff_hot (1.98 V) across the temperature range, and at tt at both of its
-# temperatures, with the clock stopped low and RE low as in the leakage row
+# temperatures, with the clock stopped low and RE and REB low as in the leakage row. A whole-macro run
+# holds about 4 GB, so LEAKAGE_JOBS keeps the sweep to two at a time.
+LEAKAGE_JOBS ?= 2
+
 leakage-sweep: all
 	@mkdir -p build/leakage_sweep
 	set -o pipefail; \
-	signoff sim $(CONFIG) leakage --corner ff_hot --at temp=-40,27,85,125 -j 3 --out build/leakage_sweep/ff_hot \
+	signoff sim $(CONFIG) leakage --corner ff_hot --at temp=-40,27,85,125 -j $(LEAKAGE_JOBS) --out build/leakage_sweep/ff_hot \
 		| tee build/leakage_sweep/ff_hot.log && \
-	signoff sim $(CONFIG) leakage --corner tt --at temp=27,125 -j 3 --out build/leakage_sweep/tt \
+	signoff sim $(CONFIG) leakage --corner tt --at temp=27,125 -j $(LEAKAGE_JOBS) --out build/leakage_sweep/tt \
 		| tee build/leakage_sweep/tt.log
 	@# signoff sim exits 0 when a run gave no figure, so that is read from the logs
 	grep -H -E '^row .*, not measured' build/leakage_sweep/ff_hot.log build/leakage_sweep/tt.log; test $$? = 1
