@@ -11,6 +11,7 @@ import tomllib
 import matplotlib
 
 matplotlib.use("Agg")
+import matplotlib.lines  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -215,36 +216,61 @@ def plot_access(path, out):
 CODES = (0, 1, 2, 3)
 
 
+# Row of each port's forced-off window, and its line style in the plot
+WINDOW_ROWS = (("A", "keeper_window", "-", "o"), ("B", "keeper_window_b", "--", "s"))
+
+
 def window_points(paths):
-    points = {}
+    """Window of each port at the four codes, as {port: {corner label: [(code, value), ...]}}."""
+    points = {port: {} for port, _, _, _ in WINDOW_ROWS}
     for path in paths:
-        for (corner, others), line in series(read_values(path), "keeper_window", "delay_code", path).items():
-            settings = dict(others)
-            if set(settings) != {"temp"}:
-                raise DatasheetError("%s: keeper_window at %s is not at one temperature" % (path, corner))
-            if tuple(code for code, _ in line) != CODES:
-                raise DatasheetError("%s: keeper_window at %s lacks a delay code" % (path, corner))
-            label = "%s, %g °C" % (corner, settings["temp"])
-            if label in points:
-                raise DatasheetError("%s: %s appears twice" % (path, label))
-            points[label] = line
+        values = read_values(path)
+        for port, row, _, _ in WINDOW_ROWS:
+            for (corner, others), line in series(values, row, "delay_code", path).items():
+                settings = dict(others)
+                if set(settings) != {"temp"}:
+                    raise DatasheetError("%s: %s at %s is not at one temperature" % (path, row, corner))
+                if tuple(code for code, _ in line) != CODES:
+                    raise DatasheetError("%s: %s at %s lacks a delay code" % (path, row, corner))
+                label = "%s, %g °C" % (corner, settings["temp"])
+                if label in points[port]:
+                    raise DatasheetError("%s: %s at %s appears twice" % (path, row, label))
+                points[port][label] = line
+    if points["A"].keys() != points["B"].keys():
+        raise DatasheetError("ports A and B were not run at the same places: %s against %s"
+                             % (sorted(points["A"]), sorted(points["B"])))
     return points
 
 
 def plot_window(config, paths, out):
     points = window_points(paths)
     least, _ = row_limits(load_config(config), "keeper_window")
+    least_b, _ = row_limits(load_config(config), "keeper_window_b")
+    if least != least_b:
+        raise DatasheetError("%s: ports A and B have different least windows, %s and %s" % (config, least, least_b))
     figure, axis = _figure()
-    for label, line in points.items():
-        axis.plot([code for code, _ in line], [value for _, value in line], marker="o", label=label)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    handles = []
+    for index, label in enumerate(points["A"]):
+        colour = colours[index % len(colours)]
+        for port, _, style, marker in WINDOW_ROWS:
+            line = points[port][label]
+            drawn, = axis.plot([code for code, _ in line], [value for _, value in line], color=colour,
+                               linestyle=style, marker=marker, markersize=4)
+            if port == "A":
+                drawn.set_label(label)
+                handles.append(drawn)
+    for port, _, style, marker in WINDOW_ROWS:
+        handles.append(matplotlib.lines.Line2D([], [], color="grey", linestyle=style, marker=marker, markersize=4,
+                                               label="port %s" % port))
     if least is not None:
-        axis.axhline(least, color="black", linestyle="--", linewidth=1, label="least allowed")
+        handles.append(axis.axhline(least, color="black", linestyle=":", linewidth=1, label="least allowed"))
     axis.set_xticks(CODES, ["%d%d" % (code >> 1, code & 1) for code in CODES])
     axis.set_xlabel("delay code DLY[1:0]")
     axis.set_ylabel("window over local bit line stage")
     axis.set_ylim(bottom=0)
     axis.set_title("Forced-off window, extracted column", fontsize=10)
-    axis.legend(fontsize=8)
+    axis.legend(handles=handles, fontsize=7, ncol=2)
     _save(figure, out)
     return points
 

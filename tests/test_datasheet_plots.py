@@ -6,6 +6,7 @@ from scripts import datasheet
 
 CASES = "tests/cases/"
 CONFIG = CASES + "datasheet_config.toml"
+WINDOW_CONFIG = CASES + "datasheet_window_config.toml"
 
 
 def test_access_points_sorted_by_temperature(tmp_path):
@@ -17,14 +18,42 @@ def test_access_points_sorted_by_temperature(tmp_path):
 
 def test_window_points_in_code_order(tmp_path):
     out = tmp_path / "window.png"
-    points = datasheet.plot_window(CONFIG, [CASES + "datasheet_window.csv"], str(out))
-    assert points == {"fs_cold, 125 °C": [(0.0, 5.1), (1.0, 4.7), (2.0, 4.5), (3.0, 4.4)]}
+    points = datasheet.plot_window(WINDOW_CONFIG, [CASES + "datasheet_window.csv"], str(out))
+    assert points["A"] == {"fs_cold, 125 °C": [(0.0, 5.1), (1.0, 4.7), (2.0, 4.5), (3.0, 4.4)]}
     assert 0 < os.path.getsize(out) < 60000
 
 
+def test_window_port_b_points(tmp_path):
+    points = datasheet.plot_window(WINDOW_CONFIG, [CASES + "datasheet_window.csv"], str(tmp_path / "window.png"))
+    assert points["B"] == {"fs_cold, 125 °C": [(0.0, 2.55), (1.0, 2.35), (2.0, 2.25), (3.0, 2.2)]}
+
+
 def test_window_lacking_a_code_fails(tmp_path):
-    with pytest.raises(datasheet.DatasheetError, match="delay code"):
-        datasheet.plot_window(CONFIG, [CASES + "datasheet_window_short.csv"], str(tmp_path / "window.png"))
+    with pytest.raises(datasheet.DatasheetError, match="keeper_window at tt lacks a delay code"):
+        datasheet.plot_window(WINDOW_CONFIG, [CASES + "datasheet_window_short.csv"], str(tmp_path / "window.png"))
+
+
+def test_window_port_b_lacking_a_code_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="keeper_window_b at tt lacks a delay code"):
+        datasheet.plot_window(WINDOW_CONFIG, [CASES + "datasheet_window_b_short.csv"], str(tmp_path / "window.png"))
+
+
+def test_window_without_port_b_fails(tmp_path):
+    out = tmp_path / "window.png"
+    status = datasheet.main(["datasheet", "window", "--config", WINDOW_CONFIG, str(out),
+                             CASES + "datasheet_window_no_b.csv"])
+    assert status == 1
+    assert not out.exists()
+
+
+def test_window_ports_at_other_places_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not run at the same places"):
+        datasheet.plot_window(WINDOW_CONFIG, [CASES + "datasheet_window_b_elsewhere.csv"], str(tmp_path / "window.png"))
+
+
+def test_window_needs_port_b_limit(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no row keeper_window_b"):
+        datasheet.plot_window(CONFIG, [CASES + "datasheet_window.csv"], str(tmp_path / "window.png"))
 
 
 def test_leakage_points(tmp_path):
