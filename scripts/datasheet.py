@@ -268,9 +268,10 @@ def plot_window(config, paths, out):
     axis.set_xticks(CODES, ["%d%d" % (code >> 1, code & 1) for code in CODES])
     axis.set_xlabel("delay code DLY[1:0]")
     axis.set_ylabel("window over local bit line stage")
-    axis.set_ylim(bottom=0)
+    highest = max(value for lines in points.values() for line in lines.values() for _, value in line)
+    axis.set_ylim(0, highest * 1.4)
     axis.set_title("Forced-off window, extracted column", fontsize=10)
-    axis.legend(handles=handles, fontsize=7, ncol=2)
+    axis.legend(handles=handles, fontsize=7, ncol=2, loc="upper right")
     _save(figure, out)
     return points
 
