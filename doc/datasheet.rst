@@ -50,7 +50,8 @@ Pins
      - port B's word address
    * - DLY[1:0]
      - in
-     - static forced-off window setting for both ports, 2'b01 by default. Every figure below is at 2'b01.
+     - static forced-off window setting for both ports, 2'b01 by default. Every figure below is at 2'b01,
+       except in the sweep of the forced-off window against the code.
    * - Q[15:0]
      - out
      - port A's read data, characterised into 20 fF each
@@ -256,13 +257,64 @@ Forced-off window against the delay code
 
 .. image:: delay_window.png
 
-``make delay-sweep`` runs ``read_access`` on the extracted column at the four codes at tt and ss_cold, both
-at -40 C, and at fs_cold taken to 125 C, and ``make window-plot`` draws the window over the local bit line
-stage from those runs. Every code keeps the window more than 4.3 times the stage, against the 1.3 that a
-read needs, so every code is usable. The window shortens by 15 to 24 % from code 00 to code 11, and the
-access time does not move with the code. These runs were made on the single-port column, before the input
-latches and the replica rows were changed (see the failure notes), and have not been repeated on the
-two-port design.
+``make delay-sweep`` on commit aa8408b ran ``read_access`` at the four codes at tt and ss_cold, both at
+-40 C, and at fs_cold taken to 125 C, on the extracted column with every other block on its schematic.
+``make window-plot`` draws each port's window over its own local bit line stage, port A solid and port B
+dashed. The least window is 3.80, port A's at fs_cold, 125 C and code 11, against the 1.3 that a read
+needs, so every code is usable on both ports.
+
+.. list-table:: Forced-off window over the local bit line stage, make delay-sweep on commit aa8408b
+   :header-rows: 1
+
+   * - Corner
+     - Port
+     - 00
+     - 01
+     - 10
+     - 11
+   * - tt, 1.8 V, -40 C
+     - A
+     - 5.31
+     - 5.03
+     - 4.76
+     - 4.64
+   * - tt, 1.8 V, -40 C
+     - B
+     - 5.71
+     - 5.38
+     - 5.11
+     - 4.97
+   * - ss, 1.62 V, -40 C
+     - A
+     - 8.04
+     - 7.30
+     - 6.64
+     - 6.35
+   * - ss, 1.62 V, -40 C
+     - B
+     - 8.69
+     - 7.89
+     - 7.17
+     - 6.87
+   * - fs, 1.62 V, 125 C
+     - A
+     - 4.44
+     - 4.11
+     - 3.96
+     - 3.80
+   * - fs, 1.62 V, 125 C
+     - B
+     - 4.79
+     - 4.42
+     - 4.27
+     - 4.09
+
+From code 00 to code 11 the window shortens by 13 % at tt, 21 % at ss and 14 % at fs, on both ports.
+Both chains give the same window (0.744 ns for port A and 0.742 ns for port B at fs, 125 C and code 11),
+and port B's ratio is 7 to 8 % higher because its local bit line stage is shorter (0.181 against
+0.196 ns there). The access time does not move with the code: at every code it is 0.928 ns on Q and
+0.890 ns on QB at tt, 1.474 and 1.413 ns at ss, and 1.221 and 1.178 ns at fs, 125 C. The twelve runs
+took 18 minutes of wall time, three at a time.
 
 Leakage against temperature
 ---------------------------
@@ -296,6 +348,95 @@ both ports placed from the PDK's own device generators. :doc:`curkey_column` des
 cell and its drawing record. ``make layout-png`` draws the picture with KLayout.
 
 .. include:: keeper_comparison.rst
+
+March self-test
+---------------
+
+The macro can be tested at start-up by curkey_bist, a test collar that sits between the system and the
+macro's pins. In normal operation it passes the system's address, data and enables straight through. A
+rising BIST_START makes it drive the macro's pins itself for one March C- run over the sixteen words,
+first with the solid background (0000 and FFFF) and then with the checkerboard (5555 and AAAA). Every read
+reads one word through both ports, and the collar compares Q and QB with the expected word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK, RST_N
+     - in
+     - the macro's clock and reset. RST_N low returns the collar to pass-through.
+   * - BIST_START
+     - in
+     - a rise, seen at a falling edge of CLK, starts the march
+   * - BIST_DONE
+     - out
+     - high from the falling edge after the last read until the next start
+   * - BIST_FAIL
+     - out
+     - high from the first wrong word on either port until the next start
+   * - A, D, WE, RE, AB, REB
+     - in
+     - the system's pins of the macro, passed through outside the march
+   * - MACRO_A, MACRO_D, MACRO_WE, MACRO_RE, MACRO_AB, MACRO_REB
+     - out
+     - to the macro's pins of the same names without the prefix
+   * - Q, QB
+     - in
+     - the macro's read data of port A and port B
+
+The collar works on the falling edge of CLK. At each falling edge it sets the next cycle's address, data
+and enables, half a period ahead of the rising edge that latches them, and compares the word of the read
+in progress, which has been valid for at least 1.5 ns by then. It raises RE and REB at the falling edge
+where it sees BIST_START and holds both high until after the last read, so the first cycle wakes both
+delay-chain biases and WE's priority makes each write cycle a write. A march is that wake cycle and 320
+operations (160 writes and 160 reads), so BIST_DONE rises 321 cycles after the start edge, 3.21 us at
+100 MHz, of which the operations take 3.2 us.
+
+The logic bench runs the collar around the real-number model in Icarus and injects faults between the
+model's outputs and the collar, once through each port. :doc:`self_test` describes the march, the fault
+models and the chosen faults. The coverage below is from ``signoff sim signoff/curkey.toml logic_bench
+--corner tt`` on commit 98289b4 (RTL and model, no transistors). The same run gave no failure of the
+march's own checks (its length, its enables and the fault-free result) and a march of 321 cycles. ``make march`` runs the collar in d_cosim around the whole macro on its
+transistors at tt, and this datasheet gives no figure from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault class
+     - Injected
+     - Detected
+   * - stuck-at 0
+     - 512
+     - 512
+   * - stuck-at 1
+     - 512
+     - 512
+   * - rising transition
+     - 512
+     - 512
+   * - falling transition
+     - 512
+     - 512
+   * - address
+     - 96
+     - 96
+   * - inversion coupling between words
+     - 192
+     - 192
+   * - idempotent coupling between words
+     - 384
+     - 384
+   * - inversion coupling between bits of a word
+     - 240
+     - 240
+   * - idempotent coupling between bits of a word
+     - 480
+     - 480
+
+Each class must have at least 90 % of its faults detected, and every class was detected in full.
 
 Rows of the specification
 -------------------------

@@ -9,10 +9,11 @@ width (0.42 um, L 0.15 um, high-threshold PMOS) and at two and four times that w
 
 ``make keeper-compare`` runs the keeper bench (benches/keeper.sp) once at tt (1.8 V, 27 C) and once at
 ss_cold (1.62 V, -40 C). The deck holds the six lines side by side. Each is the line of the lbl bench
-(eight 8T stacks, the 4 fF wire estimate, the NAND2 with 8 fF on GBL) with its own drive and its own
-supply for curkey_lbl. The wider keepers are copies of the built curkey_lbl netlist that make writes with
-only the keeper's size changed. The forced line at the built width reproduces the lbl bench: 0.0643 ns and
-32.1 mV at tt, 0.0794 ns and 29.4 mV at ss_cold, equal to the lbl bench's own figures to the third digit.
+(eight 10T cells with port B's stacks off and its line held high, the 4 fF wire estimate, the NAND2 with
+8 fF on GBL) with its own drive and its own supply for curkey_lbl. The wider keepers are copies of the
+built curkey_lbl netlist that make writes with only the keeper's size changed. The forced line at the built
+width reproduces the lbl bench: 0.0663 ns and 30.7 mV at tt, 0.0816 ns and 28.1 mV at ss_cold, equal to
+the lbl bench's own figures on the same commit to the third digit.
 
 .. list-table::
    :header-rows: 1
@@ -42,10 +43,10 @@ one stack. The figures come from the schematic line with its estimated load (the
 comparison between the cases carries over.
 
 With the forced keeper the width costs the read almost nothing. From the built width to four times it the
-local bit line stage grows by 3 % and the read energy by 9 % at tt, while a conventional keeper four times
-as wide is 1.7 times slower than the forced one of that width and takes 2.1 times its energy. Even at the
-built width the conventional keeper costs 8 % in delay and 9 % in energy. A wider forced keeper does not
+local bit line stage grows by 3 % and the read energy by 7 % at tt, while a conventional keeper four times
+as wide is 1.74 times slower than the forced one of that width and takes 2.15 times its energy. Even at the
+built width the conventional keeper costs 8 % in delay and 10 % in energy. A wider forced keeper does not
 hold a line better, though. Its gate falls from VDD when T rises and couples a step down onto the line
-(the failure note "Keeper turn-on pulled down a line that must stay high"), so the dip grows from 32 to
-57 mV at tt, while a conventional keeper's dip shrinks from 31 to 22 mV. The built width gives the smallest
+(the failure note "Keeper turn-on pulled down a line that must stay high"), so the dip grows from 31 to
+55 mV at tt, while a conventional keeper's dip shrinks from 29 to 21 mV. The built width gives the smallest
 dip of the three, so we keep it.
