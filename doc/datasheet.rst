@@ -321,12 +321,32 @@ Leakage against temperature
 
 .. image:: leakage.png
 
-``make leakage-sweep`` runs the leakage bench on the whole macro with 16 extracted columns, clock stopped low
-and RE low, at ff (1.98 V) at -40, 27, 85 and 125 C and at tt (1.8 V) at 27 and 125 C. ``make leakage-plot``
-draws it. The leakage is 0.048, 0.084, 0.779 and 2.50 uA at ff from -40 to 125 C, and 0.064 and 0.379 uA at
-tt, so the macro stays under the 5 uA stretch goal across the range. These runs were made on the
-single-port design, before the input latches and the replica rows were changed, and have not been repeated
-on the two-port design, whose signoff run gave 3.68 uA at ff_hot and 125 C.
+``make leakage-sweep`` on commit 5b8a55e ran the leakage bench on the whole macro with 16 extracted
+columns and every other block on its schematic, clock stopped low and RE and REB low, at ff (1.98 V) at
+-40, 27, 85 and 125 C and at tt (1.8 V) at 27 and 125 C. ``make leakage-plot`` draws it. Each figure is
+the worse of the array holding all zeros and all ones.
+
+.. list-table:: Macro leakage, make leakage-sweep on commit 5b8a55e
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 85 C
+     - 125 C
+   * - ff, 1.98 V
+     - 0.030 uA
+     - 0.217 uA
+     - 0.944 uA
+     - 3.67 uA
+   * - tt, 1.8 V
+     -
+     - 0.057 uA
+     -
+     - 0.735 uA
+
+The macro stays under the 5 uA stretch goal across the range. At ff and 125 C it agrees with the 3.68 uA
+of the signoff run named in the table of rows. The six runs took 32 minutes of wall time, two at a time.
 
 Read waveform
 -------------

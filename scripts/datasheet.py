@@ -305,7 +305,7 @@ def plot_leakage(config, paths, out):
     axis.set_xticks(TEMPERATURE_TICKS)
     axis.set_xlabel("temperature (°C)")
     axis.set_ylabel("macro leakage (µA)")
-    axis.set_title("Macro leakage, clock stopped low, RE low", fontsize=10)
+    axis.set_title("Macro leakage, clock stopped low, RE and REB low", fontsize=10)
     axis.legend(fontsize=8)
     _save(figure, out)
     return points
