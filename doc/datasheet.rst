@@ -503,8 +503,10 @@ Rows of the specification
 
 Every row of signoff/curkey.toml and signoff/column.toml at every corner and condition at which it runs,
 with the source of each figure. "Extracted column" means the bench simulates the Magic extraction of
-curkey_column with every other block on its schematic. "Model" means the real-number model in d_cosim,
-"RTL" the logic in Icarus, and "routed layout" the Liberty timing of curkey_ctrl after the stock flow.
+curkey_column with every other block on its schematic. "Model" means the real-number model in d_cosim
+against the transistors, "RTL and model in Icarus" the logic bench (the input latches, and the self-test
+collar around the model), and "routed layout" the Liberty timing of curkey_ctrl or curkey_bist after the
+stock flow.
 ``make datasheet-rows`` writes the tables from the values of a signoff run, and each table names its run.
 
 .. include:: datasheet_rows.rst

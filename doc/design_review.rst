@@ -186,8 +186,11 @@ reading only, for faults in the drawn column, the model and the logic flow.
      - major
      - The self-test raises RE and REB at BIST_START, a full cycle before its first operation, and holds both
        until after its last read. WE's priority makes its write cycles writes.
-     - Covered in the march self-test work that follows, whose logic bench fails if RE or REB falls between
-       the first and the last read. The self-test is not built yet, so nothing in this design covers it now.
+     - ``logic_bench``: curkey_bist raises RE and REB at the falling edge where it sees BIST_START and holds
+       both until after its last read. The bench counts a fall of either enable between the first and the
+       last read of any march, with or without a fault, in bist_failures, which row bist_fault_free holds at
+       0. The march on the transistors at tt (``make march``, "March self-test") passed with the collar
+       driving the enables. The wake-up of the biases at the slow corners is judged by ``bias_wake``.
    * - 21
      - Port B reading 15 minus port A's address always reads the other segment, so a line that must stay
        high beside the other port's falling line in the same segment never occurs in ``critical``, ``macro``

@@ -84,8 +84,8 @@ inversion_bits     a write that makes the aggressor bit rise (or fall) inverts i
 idempotent_bits    a write that makes the aggressor bit rise (or fall) forces its neighbour to 0 (or 1)
 ================== ===============================================================================
 
-For a coupling inside one word, the aggressor and the victim are written by the same write. We take the value
-that this write gives the victim and then apply the fault to it, so the victim ends up inverted from the
+For a coupling inside one word, the aggressor and the victim are written by the same write. The bench takes
+the value that this write gives the victim and then applies the fault to it, so the victim ends up inverted from the
 written value, or at the forced value.
 
 The faults of each class are a fixed set, run through both ports:
@@ -175,7 +175,7 @@ RST_N, release                      falling       settle 2.5 ns before it, hold 
 =================================== ============= ======================================================
 
 In normal operation the system's pins reach the macro through the collar's multiplexer, which is
-combinational. The system must therefore settle earlier than the macro's own 1.5 ns of setup, and we ask for
+combinational. The system must therefore settle earlier than the macro's own 1.5 ns of setup, and the collar needs
 2.5 ns, which leaves the multiplexer 1.0 ns. Its slowest arc (WE through a mux2_2) took 0.716 ns in the slow
 view in the run below, and 0.15 ns in the fast view. The system holds for the pins' own 0.3 ns, so the
 multiplexer's least delay is all of the hold margin. BIST_START and the release of RST_N go straight to

@@ -36,8 +36,9 @@ SOURCES = {
     "ctrl_hold": "schematic",
     "bias_wake": "schematic",
     "model": "model",
-    "logic_bench": "RTL in Icarus",
+    "logic_bench": "RTL and model in Icarus",
     "flow": "routed layout of curkey_ctrl",
+    "flow_bist": "routed layout of curkey_bist",
 }
 
 Value = collections.namedtuple("Value", "row where corner settings sample value unit netlist line")

@@ -8,10 +8,16 @@ line for each port, each with a forced keeper. The two local bit lines of a port
 drives that port's global bit line into an output latch. The forced keeper is held off by a PMOS and cut from
 its feedback inverter by a transmission gate while T is low, so a selected stack discharges its line with no
 contention. T and TB are copies of the decoder's replica word line, delayed by a current-starved chain; each
-port has its own decoder, replica row, chain and bias.
+port has its own decoder, replica row, chain and bias. A test collar, curkey_bist, sits between the system and
+the macro's pins and runs a March C- self-test of every cell through both read ports at start-up.
 
 ```
-      A[3:0] D[15:0] WE RE AB[3:0] REB RST_N                         DLY[1:0]
+      system A D WE RE AB REB, BIST_START        BIST_DONE BIST_FAIL
+                    |                                  ^
+          +---------v----------------------------------+------+
+          | curkey_bist: pass-through, or March C- on both ports |<-- Q, QB
+          +---------+--------------------------------------------+
+                    | A[3:0] D[15:0] WE RE AB[3:0] REB         RST_N  DLY[1:0]
                     |                                                    |
           +---------v-------+   OPEN   +-----------------+     +--------v--------+
  CLK ---->| curkey_ctrl     |<---------| precharge_gen   |     | delay_bias x2   |<-- RE, REB
@@ -44,7 +50,10 @@ port has its own decoder, replica row, chain and bias.
 | QB[15:0] | out | port B's read data, held until port B's next read |
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 125 C |
 
-Inputs set up 1.5 ns before the rising edge of CLK and hold 0.3 ns after it.
+Inputs set up 1.5 ns before the rising edge of CLK and hold 0.3 ns after it. Through the self-test collar,
+the system's pins settle 2.5 ns before it, and the collar adds BIST_START (a rise seen at a falling edge of
+CLK starts the march), BIST_DONE and BIST_FAIL (sticky until the next start). The march is 321 cycles, 3.21 us
+at 100 MHz.
 
 ## Results
 
@@ -124,11 +133,11 @@ tests and then `signoff run` on every configuration in `signoff/`.
 | xschem/ | leaf cells as xschem schematics |
 | spice/ | the levels above them: column, array (and its critical view) and macro, and the column's wire estimates for the schematic reference |
 | layout/ | the Magic script that draws the bit column (`make layout` writes build/layout/curkey_column.gds) |
-| rtl/ | the input latches and reset in SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells, and the real-number model of the macro |
-| benches/ | ngspice decks for the benches of `signoff/curkey.toml`, the command benches of the model, the logic and the flow with the logic testbenches, and the configurations of the hand runs (reference, read mismatch, keeper comparison, leakage after a write) |
+| rtl/ | the input latches and reset in SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells, the real-number model of the macro with both read ports, and the March C- self-test collar |
+| benches/ | ngspice decks for the benches of `signoff/curkey.toml`, the command benches of the model, the logic and the flow with the logic testbenches (the self-test's with its fault injection), and the configurations of the hand runs (reference, read mismatch, keeper comparison, leakage after a write, the march on the transistors) |
 | measure/ | measurement code: waveforms, crossings, patterns, pin drive, mismatch spread, the model's interface and block figures, the keeper comparison, logic and timing reports, and the cost of each bench's runs |
 | scripts/ | the netlist writer for the synthesised logic, the plot scripts and the datasheet's plots, its table of rows and the before-and-after table of rows (`make datasheet-plots`, `make datasheet-rows`, `make datasheet-compare`) |
-| flow/ | the stock OpenROAD flow's configuration, constraints and hooks for curkey_ctrl |
+| flow/ | the stock OpenROAD flow's configurations, constraints and hooks for curkey_ctrl and curkey_bist |
 | tests/ | tests of the measurement and netlist code, their inputs, and the planted faults |
-| doc/ | datasheet, drawn column, design review, timing, crossings, design notes |
+| doc/ | datasheet, drawn column, design review, timing, crossings, self-test, design notes |
 | signoff/ | the configurations of the macro and of the drawn column, the locked limits and the open items |
