@@ -78,7 +78,8 @@ idle cycles, and through cycles in which only the other port reads, until its ow
         CLK       __________________|                    |________
                                     |-tQH-|
                                     |-----tACC-----|
-        Q, QB     ==== last word read ====XXXXXXXXXX= word read ==
+        Q         ==== last read of A ====XXXXXXXXXX= word at A ==
+        QB        ==== last read of AB ===XXXXXXXXXX= word at AB =
 
 Q and QB are transparent latches on global bit lines that return to 0 in precharge. When the value that
 discharges the local bit line is read twice in a row on a port, its output dips at the start of the second
@@ -236,6 +237,31 @@ named in the table of rows below, on the extracted column unless the source says
      - 0.81 %
      - tt
      - model and extracted column
+   * - model access time against the transistors, port B
+     - within 5 %
+     - 0.60 %
+     - tt
+     - model and extracted column
+   * - model standby leakage, worst of three stopped states
+     - at most 20 uA
+     - 4.48 uA
+     - ff_hot
+     - model
+   * - self-test, fault-free march with the model
+     - 0 failures
+     - 0 failures, 321 cycles
+     - tt
+     - RTL and model in Icarus
+   * - self-test coverage, each of nine fault classes through each port
+     - at least 90 %
+     - 100 % (3,440 of 3,440)
+     - tt
+     - RTL and model in Icarus
+   * - self-test collar, route violations and slack with 5 % derate
+     - 0 violations, slack at least 0 ns
+     - 0, setup 0.058 ns, hold 0.079 ns
+     - slow (setup), fast (hold) Liberty
+     - routed layout of curkey_bist
 
 The model (rtl/curkey_model.sv) is a real-number SystemVerilog model of the macro for system simulation. It
 takes its stage delays, forced-off windows and leakages from block runs at one corner, which the model bench
@@ -454,6 +480,30 @@ where it sees BIST_START and holds both high until after the last read, so the f
 delay-chain biases and WE's priority makes each write cycle a write. A march is that wake cycle and 320
 operations (160 writes and 160 reads), so BIST_DONE rises 321 cycles after the start edge, 3.21 us at
 100 MHz, of which the operations take 3.2 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Collar pins
+     - Edge of CLK
+     - Timing
+   * - A, D, WE, RE, AB, REB
+     - rising
+     - settle at least 2.5 ns before it (the collar's multiplexer takes up to 0.72 ns of the macro's 1.5 ns
+       setup in the slow Liberty view), hold at least 0.3 ns after it
+   * - BIST_START
+     - falling
+     - settle at least 2.5 ns before it, hold at least 0.3 ns after it
+   * - RST_N, release
+     - falling
+     - settle at least 2.5 ns before it, hold at least 2.0 ns after it; asserting it is not timed
+   * - BIST_DONE, BIST_FAIL
+     - falling
+     - change after it, and are settled 1.5 ns before the next rising edge
+
+The collar's CLK pin must switch with the macro's CLK, since its compare of Q and QB uses the delay of its
+own clock tree. The routed collar is 281 sky130_fd_sc_hd cells, 39 of them flops, in 2,448.6 um2 without tap
+and fill cells (``flow_bist`` on commit 249153f, described in :doc:`self_test`).
 
 The logic bench runs the collar around the real-number model in Icarus and injects faults between the
 model's outputs and the collar, once through each port. :doc:`self_test` describes the march, the fault
