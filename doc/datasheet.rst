@@ -234,7 +234,7 @@ named in the table of rows below, on the extracted column unless the source says
      - schematic
    * - model access time against the transistors, port A
      - within 15 %
-     - 0.81 %
+     - 1.30 %
      - tt
      - model and extracted column
    * - model access time against the transistors, port B
@@ -272,14 +272,14 @@ delay, DAC high level at the supply with 10 ps edges), and a stub of known 500 p
 
 Port B has its own stage delays, windows and bias leakage. The model bench reads both ports in each of its
 block decks, port B on the other far word as in ``read_access``, and compares the model with the transistor
-read access of the same run. In a hand run at tt (``signoff sim signoff/curkey.toml model --corner tt``, the
-model against the extracted column) port B read in 0.911 ns against 0.917 ns (0.60 %, against the 5 % of row
+read access of the same run. In the model bench at tt of the signoff run named in the table of rows (the
+model against the extracted column), port B read in 0.911 ns against 0.917 ns (0.60 %, against the 5 % of row
 ``model_agreement_b``), and port A in 0.941 ns against 0.953 ns (1.30 %). Every bit of both ports returned its
 data.
 
 The model's standby leakage is the sum of four parts, each taken from its block run at the worst of three
 stopped states: the clock stopped low with RE and REB low, stopped high after a read, and stopped high after
-a write with both read enables high. A hand run of the model bench at ff_hot gave:
+a write with both read enables high. The model bench at ff_hot of the same signoff run gave:
 
 .. list-table::
    :header-rows: 1
@@ -509,8 +509,13 @@ The logic bench runs the collar around the real-number model in Icarus and injec
 model's outputs and the collar, once through each port. :doc:`self_test` describes the march, the fault
 models and the chosen faults. The coverage below is from ``signoff sim signoff/curkey.toml logic_bench
 --corner tt`` on commit 98289b4 (RTL and model, no transistors). The same run gave no failure of the
-march's own checks (its length, its enables and the fault-free result) and a march of 321 cycles. ``make march`` runs the collar in d_cosim around the whole macro on its
-transistors at tt, and this datasheet gives no figure from that run.
+march's own checks (its length, its enables and the fault-free result) and a march of 321 cycles.
+
+On the transistors, ``make march`` runs the collar in d_cosim around the whole macro at tt, the sixteen
+columns on their extraction and every other block on its schematic. In a hand run on commit bccc46f the
+fault-free march ended with BIST_DONE high from 3.2251 us (321.01 cycles after the start edge) and BIST_FAIL
+low, in 9,968 s of one ngspice thread. ``make march-broken``, the same run with word 5's port A read device
+of column 7 open, raised BIST_FAIL at 615.1 ns, at cycle 60, the first read of a 1 in that word, in 1,971 s.
 
 .. list-table::
    :header-rows: 1

@@ -145,6 +145,40 @@ In a copy of commit 98289b4 with the patch applied, the same command gave bist_i
 aggressor below, in equal numbers on both ports. Every other class stayed at 100 %, and the fault's entry in
 signoff/curkey.toml names bist_idempotent_words.
 
+On the transistors
+------------------
+
+``make march`` runs the collar in d_cosim (Icarus) around the whole two-port macro on its transistors at tt
+(benches/march.sp, the sixteen columns on their Magic extraction and every other block on its schematic).
+The interface has the values of the model bench: ADC bridges at half the supply with 1 ps delay, DAC bridges
+from 0 to the supply with 100 ps edges, and d_cosim's own delay of 1 ps. The collar drives every macro pin
+through 1 kohm, like every bench's pin drive. CLK runs at 100 MHz, RST_N pulses low at 1 ns and BIST_START
+rises at 8 ns. The bench measures when BIST_DONE rises, BIST_DONE and BIST_FAIL at the end of the run, and
+the march's length in cycles from the falling edge that sees BIST_START.
+
+``make march-broken`` runs the same bench on a copy of the array whose column 7 is a copy of the extracted
+column with the drain of word 5's port A read device moved off the local bit line, so that read stack is
+open. The copy is made by make from the extraction, and its first lines say that it is a deliberate test
+bug. The run stops once BIST_FAIL rises.
+
+Both runs are too long for CI and are hand runs of benches/march_runs.toml, with one ngspice thread each.
+They ran side by side in a clean worktree of commit bccc46f, whose collar, macro and benches are those of
+the commit that the README names:
+
+============== ========================= =================================== ========== ==============
+Run            BIST_DONE                 BIST_FAIL                           Cycles     Wall time
+============== ========================= =================================== ========== ==============
+march          rose at 3.2251 us, high   low to the end                      321.01     9,968 s
+march_broken   not reached               rose at 615.1 ns, in cycle 60.01    stopped    1,971 s
+============== ========================= =================================== ========== ==============
+
+The fault-free march met its rows march_done, march_pass and march_cycles. Cycle 60 is M2's read of word 5,
+the first read of a 1 in that word: M1's read of 0 there passed, so the open stack reads as a 0 through
+port A, as expected, and march_broken_caught was met. The largest ngspice process was 3,988 MB, the size of
+the macro bench's. An earlier pair on commit 7c50c80, whose collar set BIST_FAIL from one compare flop
+rather than the per-bit flags described under "Stock flow", gave the same four figures in 8,771 s and
+1,650 s.
+
 Stock flow
 ----------
 

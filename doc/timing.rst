@@ -419,13 +419,14 @@ are ngspice's own elapsed time of the run, set-up included.
 
 The model bench runs its block decks, the model in d_cosim and, at tt only, the transistor read access of the
 critical view (3,616 devices, 2,389 MB, 307 s); its command took 5.1 minutes at tt and 2.4 minutes at ff_hot
-in CI, and 249 s at tt alone. Its block decks read both ports at once, port B on the other far word, so port B's figures
-cost no deck of their own. In hand runs of ``signoff sim signoff/curkey.toml model`` beside other work, the
-bench took 219 s at tt and 129 s at ff_hot on commit 180a712, where it read port A alone, and 236 s and 121 s
-once it read both ports. The tt run is set by its transistor read access (217 s and 234 s), and the block
-decks took 97 to 103 s at tt and 97 to 109 s at ff_hot either way. The flow took 72 s and the logic bench a few seconds. The column's own
-configuration ran its DRC, LVS, extraction and ten droop and coupling runs of the 196-device column in 216 s
-beside the macro's.
+in CI, and 249 s at tt alone. Its block decks read both ports at once, port B on the other far word, so port
+B's figures cost no deck of their own. In hand runs of ``signoff sim signoff/curkey.toml model`` beside other
+work, the bench took 219 s at tt and 129 s at ff_hot on commit 180a712, where it read port A alone, and 236 s
+and 121 s once it read both ports. The tt run is set by its transistor read access (217 s and 234 s), and the
+block decks took 97 to 103 s at tt and 97 to 109 s at ff_hot either way. In the CI run the flow took 72 s and
+the logic bench a few seconds; the self-test's additions are under "CI time". The column's own configuration
+ran its DRC, LVS, extraction and ten droop and coupling runs of the 196-device column in 216 s beside the
+macro's.
 
 Where the time points come from:
 
@@ -456,6 +457,50 @@ run that fits in memory adds its share.
 
 CI time
 -------
+
+The whole run of ``.ci/run`` in a clean clone with an empty HOME, on commit df70ef1, took 48 minutes
+(2861 s), within the 50 minutes aimed at: 13 s for the build and the tests, 204 s for ``signoff run`` on
+signoff/column.toml beside signoff/curkey.toml, and 2842 s for ``signoff run`` on signoff/curkey.toml, of
+which 2671 s went to the rows and 170 s to the four planted faults. Both configurations ended SIGNOFF PASS,
+with 79 of 79 rows, 2 of 2 goals and 4 of 4 faults in signoff/curkey.toml. Every row of the run on commit
+180a712 below is still met, and its worst figure as printed is the same, but for model_agreement (0.8073 to
+1.297 %) and model_leakage (4.316 to 4.483 uA). The model's port A access went from 0.945 to 0.941 ns
+against the same 0.953 ns of the transistors once its stage delays came from block decks that read both
+ports at once; which stage moved was not traced. The leakage gained port B's bias and the stopped state
+after a write.
+
+The march self-test and the model's port B added work to three commands and a planted fault, timed in hand
+runs before they were added (the fault excepted) and again in this run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Hand run
+     - In this CI run
+   * - logic_bench, now with the self-test's 3,441 marches
+     - 46.7 s
+     - 81 s
+   * - flow_bist, curkey_bist through the stock flow
+     - 105 s
+     - 97 s
+   * - model at tt, both ports read in its block decks
+     - 236 s (219 s with port A alone)
+     - 268 s
+   * - planted fault bist_descending_up
+     - not timed alone
+     - 75 s, beside bias_enable_latched (169 s), which sets the faults' time
+
+The runs added up to 336 minutes of simulation (critical 191, read_access 48, macro 31, cell_mismatch 14,
+leakage 10, model 9, read_power 9, bias_wake 9, periphery 7, ctrl_hold 6, the rest 1). The logic bench, both
+flows and the model bench start after 36 minutes in the locked order of the rows and ran beside read_power
+and leakage, which ended at 43.5 and 44.4 minutes, so the rows ended at 44.5 minutes against 43.6 before.
+The least memory available during the run, sampled every 10 s, was 2.38 GB, and at most ten ngspice
+processes ran at once. The march on the transistors (``make march``, 9,968 s of one ngspice thread and
+3,988 MB) stays out of CI.
+
+Second attempt
+~~~~~~~~~~~~~~
 
 The whole run of ``.ci/run`` in a clean clone with an empty HOME, on commit 180a712, took 46 minutes
 (2756 s), within the 50 minutes aimed at: 14 s for the build and the tests, 173 s for ``signoff run`` on

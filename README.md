@@ -59,11 +59,11 @@ at 100 MHz.
 
 The bit column (sixteen 10T cells, both ports' local bit lines with their forced keepers and both NAND2s) is
 drawn in Magic, 9.10 by 71.16 um with a 10T cell of 23.5 um2, and passes DRC in the kit's KLayout deck and in
-Magic's full rules, and LVS against its schematic. Every bench that reaches the column simulates its
-extracted netlist, and the other blocks are simulated on their schematics with wire loads taken from the
-drawn column. Every figure below is from one whole run of `.ci/run` in a clean clone with an empty HOME on
-commit 180a712 (`signoff run` on `signoff/column.toml` and `signoff/curkey.toml`, both SIGNOFF PASS). The
-worst value is over the corners that the row names.
+Magic's full rules, and LVS against its schematic. Every bench that reaches the column simulates its extracted
+netlist, and the other blocks are simulated on their schematics with wire loads taken from the drawn column.
+Every figure below is from one whole run of `.ci/run` in a clean clone with an empty HOME on commit df70ef1
+(`signoff run` on `signoff/column.toml` and `signoff/curkey.toml`, both SIGNOFF PASS), but the march on the
+transistors, whose row names its own run. The worst value is over the corners that the row names.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -84,26 +84,33 @@ worst value is over the corners that the row names.
 | Delay-bias wake-up, worse of both biases | at most 5 ns | 2.82 ns | fs_cold | schematic | met |
 | Delay bias after a write with the clock stopped high | at most 0.1 uA | 0.0017 uA | ff_hot | schematic | met |
 | Column DRC and LVS | clean, match | clean, match |  | drawn column | met |
-| Model access time against the extracted column (port A) | within 15 % | 0.81 % (0.945 against 0.953 ns) | tt | model, extracted column | met |
-| Model reads in d_cosim | 0 errors | 0 errors | tt | model | met |
-| Model standby leakage, worst stopped state | at most 20 uA | 4.32 uA | ff_hot | model | met |
+| Model access time against the extracted column (port A) | within 15 % | 1.30 % (0.941 against 0.953 ns) | tt | model, extracted column | met |
+| Model access time against the extracted column (port B) | within 5 % | 0.60 % (0.911 against 0.917 ns) | tt | model, extracted column | met |
+| Model reads in d_cosim, port A / port B | 0 errors | 0 / 0 errors | tt | model | met |
+| Model standby leakage, worst of three stopped states of both ports | at most 20 uA | 4.48 uA | ff_hot | model | met |
 | Logic bench, three patterns, and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL | RTL in Icarus | met |
 | Stock flow on curkey_ctrl, routed, 27 delay cells kept | 0 violations | 0 |  | routed layout | met |
 | Flow setup and hold slack, 5 % derate | at least 0 ns | setup 0.019, hold 0.153 ns | slow (setup), fast (hold) Liberty | routed layout | met |
+| Self-test, fault-free march around the model: length, enables, BIST_DONE and BIST_FAIL | 0 failures | 0 (321 cycles) | RTL | RTL and model in Icarus | met |
+| Self-test coverage, each of nine fault classes through each port | at least 90 % | 100 % in every class (3,440 of 3,440) | RTL | RTL and model in Icarus | met |
+| Stock flow on curkey_bist, routed | 0 violations | 0 |  | routed layout | met |
+| Self-test flow setup and hold slack, 5 % derate | at least 0 ns | setup 0.058, hold 0.079 ns | slow (setup), fast (hold) Liberty | routed layout | met |
+| March on the transistors, hand run on commit bccc46f, not in CI: fault-free / one read device open | BIST_DONE high, BIST_FAIL low / BIST_FAIL high | BIST_DONE at 321.01 cycles, BIST_FAIL low / BIST_FAIL at cycle 60 | tt | 16 extracted columns, collar in d_cosim | met |
 
-The read path against the plan's budget, worst corner, extracted column, port A (port B): decoder 0.78
-(0.77) ns of 1.20, local bit line 0.21 (0.19) of 0.65, global bit line 0.23 (0.21) of 0.35, latch 0.27 (0.26)
-of 0.60. The decoder carries two inverters ahead of its clock-qualified read enable, so that the precharge
-turns off at least 0.1 ns before any read word line rises, and the NAND2's pull-ups are 2 um, so that the
-global bit line stage keeps a fifth of its budget for the wiring of the drawn output latches. The
-forced-off window is at least 3.55 times the local bit line stage. The leakage with the clock stopped high
-after a read, a hand run, is 3.11 uA at ff_hot, and 3.58 uA after a write with RE and REB high. The whole of `.ci/run` took 46 minutes on this 8-core
-machine, within the 50 minutes aimed at; "Timing and run time" says where the time goes. In doc/, "Timing
-and run time" has the stages, the wire loads, the read waveform, the read mismatch and the run times, "The
-drawn bit column" the cell and its drawing record, "Crossings of the corners" the hand runs where a process
-meets the other end of a range, "Design review" the faults found in the plan and what covers each,
-"Datasheet" the pins, timing, operating range, plots, the keeper comparison and every row at every corner,
-and failures/ a short note on each design failure met so far.
+The read path against the plan's budget, worst corner, extracted column, port A (port B): decoder 0.78 (0.77)
+ns of 1.20, local bit line 0.21 (0.19) of 0.65, global bit line 0.23 (0.21) of 0.35, latch 0.27 (0.26) of
+0.60. The decoder carries two inverters ahead of its clock-qualified read enable, so that the precharge turns
+off at least 0.1 ns before any read word line rises, and the NAND2's pull-ups are 2 um, so that the global bit
+line stage keeps a fifth of its budget for the wiring of the drawn output latches. The forced-off window is at
+least 3.55 times the local bit line stage. The leakage with the clock stopped high after a read, a hand run,
+is 3.11 uA at ff_hot, and 3.58 uA after a write with RE and REB high. The whole of `.ci/run` took 48 minutes
+on this 8-core machine, within the 50 minutes aimed at; "Timing and run time" says where the time goes. In
+doc/, "Timing and run time" has the stages, the wire loads, the read waveform, the read mismatch and the run
+times, "The drawn bit column" the cell and its drawing record, "Crossings of the corners" the hand runs where
+a process meets the other end of a range, "Design review" the faults found in the plan and what covers each,
+"March self-test" the collar, its fault models, coverage, flow and march on the transistors, "Datasheet" the
+pins, timing, operating range, plots, the keeper comparison and every row at every corner, and failures/ a
+short note on each design failure met so far.
 
 ![The drawn column, bottom to the left, drawn by make layout-png](doc/curkey_column.png)
 
