@@ -85,8 +85,8 @@ idempotent_bits    a write that makes the aggressor bit rise (or fall) forces it
 ================== ===============================================================================
 
 For a coupling inside one word, the aggressor and the victim are written by the same write. The bench takes
-the value that this write gives the victim and then applies the fault to it, so the victim ends up inverted from the
-written value, or at the forced value.
+the value that this write gives the victim and then applies the fault to it, so the victim ends up inverted
+from the written value, or at the forced value.
 
 The faults of each class are a fixed set, run through both ports:
 
@@ -149,12 +149,12 @@ On the transistors
 ------------------
 
 ``make march`` runs the collar in d_cosim (Icarus) around the whole two-port macro on its transistors at tt
-(benches/march.sp, the sixteen columns on their Magic extraction and every other block on its schematic).
-The interface has the values of the model bench: ADC bridges at half the supply with 1 ps delay, DAC bridges
-from 0 to the supply with 100 ps edges, and d_cosim's own delay of 1 ps. The collar drives every macro pin
-through 1 kohm, like every bench's pin drive. CLK runs at 100 MHz, RST_N pulses low at 1 ns and BIST_START
-rises at 8 ns. The bench measures when BIST_DONE rises, BIST_DONE and BIST_FAIL at the end of the run, and
-the march's length in cycles from the falling edge that sees BIST_START.
+(benches/march.sp, the sixteen columns on their Magic extraction and every other block on its schematic). The
+ADC bridges (half the supply, 1 ps delay) and d_cosim's own delay (1 ps) have the model bench's values. The
+DAC bridges swing from 0 to the supply with 100 ps edges, where the model bench's have 10 ps. The collar
+drives every macro pin through 1 kohm, like every bench's pin drive. CLK runs at 100 MHz, RST_N pulses low at
+1 ns and BIST_START rises at 8 ns. The bench measures when BIST_DONE rises, BIST_DONE and BIST_FAIL at the end
+of the run, and the march's length in cycles from the falling edge that sees BIST_START.
 
 ``make march-broken`` runs the same bench on a copy of the array whose column 7 is a copy of the extracted
 column with the drain of word 5's port A read device moved off the local bit line, so that read stack is
@@ -173,11 +173,10 @@ march_broken   not reached               rose at 615.1 ns, in cycle 60.01    sto
 ============== ========================= =================================== ========== ==============
 
 The fault-free march met its rows march_done, march_pass and march_cycles. Cycle 60 is M2's read of word 5,
-the first read of a 1 in that word: M1's read of 0 there passed, so the open stack reads as a 0 through
-port A, as expected, and march_broken_caught was met. The largest ngspice process was 3,988 MB, the size of
-the macro bench's. An earlier pair on commit 7c50c80, whose collar set BIST_FAIL from one compare flop
-rather than the per-bit flags described under "Stock flow", gave the same four figures in 8,771 s and
-1,650 s.
+the first read of a 1 in that word: M1's read of 0 there passed, so the open stack reads as a 0 through port
+A, as expected, and march_broken_caught was met. The largest ngspice process was 3,988 MB, against the macro
+bench's 3,906 MB. An earlier pair on commit 7c50c80, whose collar set BIST_FAIL from one compare flop rather
+than the per-bit flags described under "Stock flow", gave the same four figures in 8,771 s and 1,650 s.
 
 Stock flow
 ----------
@@ -209,9 +208,9 @@ RST_N, release                      falling       settle 2.5 ns before it, hold 
 =================================== ============= ======================================================
 
 In normal operation the system's pins reach the macro through the collar's multiplexer, which is
-combinational. The system must therefore settle earlier than the macro's own 1.5 ns of setup, and the collar needs
-2.5 ns, which leaves the multiplexer 1.0 ns. Its slowest arc (WE through a mux2_2) took 0.716 ns in the slow
-view in the run below, and 0.15 ns in the fast view. The system holds for the pins' own 0.3 ns, so the
+combinational. The system must therefore settle earlier than the macro's own 1.5 ns of setup, and the collar
+needs 2.5 ns, which leaves the multiplexer 1.0 ns. Its slowest arc (WE through a mux2_2) took 0.716 ns in the
+slow view in the run below, and 0.15 ns in the fast view. The system holds for the pins' own 0.3 ns, so the
 multiplexer's least delay is all of the hold margin. BIST_START and the release of RST_N go straight to
 falling-edge flops. The removal time of dfrtn_1 in the slow view is about 1.3 ns and the clock tree adds about
 0.6 ns, so RST_N must be held 2.0 ns past the falling edge. Asserting RST_N is not timed.

@@ -423,10 +423,10 @@ in CI, and 249 s at tt alone. Its block decks read both ports at once, port B on
 B's figures cost no deck of their own. In hand runs of ``signoff sim signoff/curkey.toml model`` beside other
 work, the bench took 219 s at tt and 129 s at ff_hot on commit 180a712, where it read port A alone, and 236 s
 and 121 s once it read both ports. The tt run is set by its transistor read access (217 s and 234 s), and the
-block decks took 97 to 103 s at tt and 97 to 109 s at ff_hot either way. In the CI run the flow took 72 s and
-the logic bench a few seconds; the self-test's additions are under "CI time". The column's own configuration
-ran its DRC, LVS, extraction and ten droop and coupling runs of the 196-device column in 216 s beside the
-macro's.
+block decks took 97 to 103 s at tt and 97 to 109 s at ff_hot either way. In the CI run on commit d8e57ca the
+flow took 72 s and the logic bench a few seconds; the self-test's additions are under "CI time". The column's
+own configuration ran its DRC, LVS, extraction and ten droop and coupling runs of the 196-device column in
+216 s beside the macro's.
 
 Where the time points come from:
 
@@ -465,9 +465,9 @@ which 2671 s went to the rows and 170 s to the four planted faults. Both configu
 with 79 of 79 rows, 2 of 2 goals and 4 of 4 faults in signoff/curkey.toml. Every row of the run on commit
 180a712 below is still met, and its worst figure as printed is the same, but for model_agreement (0.8073 to
 1.297 %) and model_leakage (4.316 to 4.483 uA). The model's port A access went from 0.945 to 0.941 ns
-against the same 0.953 ns of the transistors once its stage delays came from block decks that read both
-ports at once; which stage moved was not traced. The leakage gained port B's bias and the stopped state
-after a write.
+against the same 0.953 ns of the transistors. The model bench's block decks now read both ports at once, and
+which stage delay moved was not traced. The leakage gained port B's bias and the stopped state after a
+write.
 
 The march self-test and the model's port B added work to three commands and a planted fault, timed in hand
 runs before they were added (the fault excepted) and again in this run:

@@ -88,7 +88,7 @@ transistors, whose row names its own run. The worst value is over the corners th
 | Model access time against the extracted column (port B) | within 5 % | 0.60 % (0.911 against 0.917 ns) | tt | model, extracted column | met |
 | Model reads in d_cosim, port A / port B | 0 errors | 0 / 0 errors | tt | model | met |
 | Model standby leakage, worst of three stopped states of both ports | at most 20 uA | 4.48 uA | ff_hot | model | met |
-| Logic bench, three patterns, and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL | RTL in Icarus | met |
+| Logic bench, three patterns, and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL | RTL and model in Icarus | met |
 | Stock flow on curkey_ctrl, routed, 27 delay cells kept | 0 violations | 0 |  | routed layout | met |
 | Flow setup and hold slack, 5 % derate | at least 0 ns | setup 0.019, hold 0.153 ns | slow (setup), fast (hold) Liberty | routed layout | met |
 | Self-test, fault-free march around the model: length, enables, BIST_DONE and BIST_FAIL | 0 failures | 0 (321 cycles) | RTL | RTL and model in Icarus | met |
