@@ -499,6 +499,104 @@ The least memory available during the run, sampled every 10 s, was 2.38 GB, and 
 processes ran at once. The march on the transistors (``make march``, 9,968 s of one ngspice thread and
 3,988 MB) stays out of CI.
 
+Order of the runs on few cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff starts the runs of the rows in the order of the rows, the locked rows first. A run stands where the
+first row that needs it stands, and a row's runs go through its corners in order, then each point of its
+``at``, then its samples. Neither the order of the ``[[bench]]`` entries nor their ``minutes``, which is a
+time-out, moves a run. With ``-j N`` signoff keeps N runs going, and a command bench counts as one run
+whatever it starts itself. The planted faults start only once every run of the rows has ended. They start in
+the order of their entries, one slot each, and each fault runs its row's runs one after another. signoff's
+help does not say this, so we watched it in a scratch configuration of command benches that only sleep and
+print a figure, at ``-j 1`` and ``-j 2``, with the rows, benches, minutes and faults in differing orders. The
+first two entries of a list sometimes started the other way round.
+
+Only the project's own rows in signoff/curkey.toml can move, and they come after every locked row. The runs
+that only they need (the model bench at ff_hot, flow_bist, ctrl_hold, periphery, lbl and out_latch) therefore
+stand first among them, longest first, and the faults are listed longest first. The locked order already
+starts the macro first. It starts read_power and leakage after the forty cell_mismatch runs, which on two
+cores is still about 20 minutes of runs before the end.
+
+``python3 -m measure.schedule --config signoff/curkey.toml --minutes doc/ci_minutes.csv --slots N`` lists the
+runs in that order and gives each the slot that is free first, the faults after the rows. The minutes of one
+run of each bench come from the tables and text of this section and of "Run time": the midpoint of a range,
+the critical view's cold corners at 1,425 to 1,446 s and its warm corners at the rest of its 194.9 minutes, and
+the model bench, logic bench, flow_bist and two faults as timed in the CI run on commit df70ef1. ``.ci/run``
+prints the prediction for its own count before signoff starts. Every run is taken at its time in an eight-core
+CI run, where runs barely slowed each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Simulations at a time
+     - Rows (min)
+     - Faults (min)
+     - Whole signoff/curkey.toml (min)
+     - Measured (min)
+   * - 8
+     - 45.9
+     - 2.8
+     - 48.7
+     - 47.4 on commit df70ef1 (rows 44.5, faults 2.8)
+   * - 2, rows and faults in the order before
+     - 176.8
+     - 3.0
+     - 179.8
+     - not run
+   * - 2
+     - 176.4
+     - 2.8
+     - 179.3
+     - not run
+
+On two cores the rows end at their packing bound (352.9 run-minutes over two slots), with the macro from 0 to
+29.6 minutes and read_power and leakage from 145.6 and 145.9 to 155.4 and 156.7 minutes. Only less work can
+bring two cores within 110 minutes, about 210 run-minutes in all.
+
+``.ci/run`` gives every configuration the same count in turn, signoff/curkey.toml first, so no more
+simulations run than there are cores or than memory holds. signoff/column.toml took 204 s alone with one
+simulation at a time on commit d9455f3 (DRC 7 s, LVS 2 s, extraction 2 s, its ten runs 202 s and its fault
+2 s). Its droop runs took 9.5 to 10.1 s and its coupling runs 24.9 to 33.8 s of ngspice time, so on two slots
+it needs about two minutes after signoff/curkey.toml.
+
+Each fault reruns its row at every corner of that row, in a patched copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Rerun
+     - Time
+   * - bias_enable_latched
+     - model_leakage
+     - model bench at ff_hot
+     - 169 s in CI on commit df70ef1
+   * - ctrl_read_enable_reset
+     - logic_bench
+     - logic bench
+     - about 81 s in CI (the bench's own time there); 49.3 s by hand, 802 failures
+   * - bist_descending_up
+     - bist_idempotent_words
+     - logic bench
+     - 75 s in CI on commit df70ef1; 51.8 s by hand, 192 of 384 detected
+   * - lbl_tg_swapped
+     - keeper_forced_off
+     - lbl at tt
+     - about 11 s
+   * - column_lbl_short (signoff/column.toml)
+     - LVS of the column
+     - Magic and netgen
+     - 2 s on commit d9455f3
+
+On two slots the faults take as long as the longest of them or the rest together, whichever is more. Two
+shorter aims were measured by hand on commit 19216f2. bias_after_write catches bias_enable_latched as well:
+bias_wake at ff_hot on the schematic bias and chain read 91.2 uA against the row's 0.1 uA (0.0017 uA without
+the fault) in 89.6 s, against 88.2 s without it. In the logic bench the march with its 3,441 injected faults
+takes 47 of the 49 s, and the model bench and the reset tests take 1.5 s, so the logic faults shorten only once
+the marches have a bench of their own.
+
 Second attempt
 ~~~~~~~~~~~~~~
 
