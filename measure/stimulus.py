@@ -28,6 +28,18 @@ def end_time(cycles):
     return edge_time(len(cycles))
 
 
+def stop_time(cycles):
+    """End of the simulated run.
+
+    Trailing idle cycles are there only to set the pins ahead of their edge, which the last read
+    sees, so the run stops at the first of their edges.
+    """
+    last = len(cycles)
+    while last > 0 and cycles[last - 1].op == "idle":
+        last -= 1
+    return edge_time(last)
+
+
 def _pin_levels(cycle, address_width=4):
     levels = {"RE": cycle.re, "WE": cycle.we, "REB": cycle.re_b}
     for bit in range(address_width):
@@ -176,7 +188,7 @@ def write_include(cycles, path, title, extra=()):
     for pin, level in DELAY_PINS:
         lines.append("vdrive_%s drive_%s 0 %s" % (pin.lower(), pin.lower(), level))
         lines.append("rdrive_%s drive_%s %s %d" % (pin.lower(), pin.lower(), pin, PIN_RESISTANCE))
-    lines.append(".param tstop=%.6gn" % (end_time(cycles) * 1e9))
+    lines.append(".param tstop=%.6gn" % (stop_time(cycles) * 1e9))
     lines += list(extra)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

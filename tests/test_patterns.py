@@ -128,3 +128,21 @@ def test_leakage_start_puts_the_chain_at_mid_rail():
     assert ".ic v(xmacro.xchain.tb_buffer)={vdd/2}" in lines
     assert ".ic v(xmacro.xchain_b.t_stage1)={vdd/2}" in lines
     assert len(lines) == 21
+
+
+def test_run_stops_at_the_edge_of_a_trailing_idle_cycle(tmp_path):
+    cycles = patterns.read_access_cycles()
+    assert cycles[-1].op == "idle"
+    last_read = max(index for index, _, _ in patterns.expected_reads(cycles))
+    assert stimulus.stop_time(cycles) == pytest.approx(stimulus.sample_time(last_read) + 0.2e-9)
+    assert stimulus.stop_time(cycles) == pytest.approx(stimulus.end_time(cycles) - stimulus.PERIOD)
+    path = tmp_path / "drive.spice"
+    stimulus.write_include(cycles, str(path), "read_access")
+    assert ".param tstop=130n" in path.read_text()
+
+
+def test_run_without_trailing_idle_cycle_keeps_its_end():
+    cycles = patterns.pattern_cycles()
+    assert stimulus.stop_time(cycles) == stimulus.end_time(cycles)
+    leakage = patterns.leakage_cycles()
+    assert stimulus.stop_time(leakage) == stimulus.end_time(leakage)
