@@ -106,12 +106,18 @@ option numdgt=6
 save v(xcol.xcell0.s) v(xcol.xcell0.sb) v(xcol.lbl0) v(xcol.lbl_b0) v(gbl) v(gbl_b) v(wwl0) v(t) v(trip_in) v(trip_out)
 let half = vdd/2
 
-dc vtrip 0 $&vdd 2m
+* trip point: a coarse sweep finds it, then the 2 mV grid around it
+dc vtrip 0 $&vdd 20m
+meas dc trip_coarse find v(trip_in) when v(trip_out)=$&half cross=1
+let trip_from = 2m*floor((trip_coarse - 40m)/2m)
+let trip_to = trip_from + 80m
+dc vtrip $&trip_from $&trip_to 2m
 meas dc trip find v(trip_in) when v(trip_out)=$&half cross=1
 set tripval = "$&trip"
 
-* at most 20 ps a step, since without a cap the print step bounds every step
-tran 5p 62n 0 20p
+* Steps of at most 40 ps, since without a cap the print step bounds every step. The run ends just after the
+* last read's keeper enable falls.
+tran 5p 58n 0 40p
 let sdiff = v(xcol.xcell0.s) - v(xcol.xcell0.sb)
 let lbl = v(xcol.lbl0)
 let lbl_b = v(xcol.lbl_b0)
