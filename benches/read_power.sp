@@ -51,7 +51,7 @@ cqb15 QB15 0 20f
 .csparam vdd={vdd}
 .csparam tstop={tstop}
 .options klu
-.tran 20p {tstop} 0 100p
+.tran 20p {tstop} 0 250p
 
 .control
 save i(vvdd)
