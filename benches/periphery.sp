@@ -189,8 +189,8 @@ copen open vss 10f
 option numdgt=6
 save v(clk) v(rq) v(rqb) v(t) v(tb) v(preb) v(open) v(wq) v(wdrv) v(le) v(rq_b) v(t_b) v(preb_b) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(rwlb0) v(rwlb1) v(rwlb2) v(rwlb3) v(rwlb4) v(rwlb5) v(rwlb6) v(rwlb7) v(rwlb8) v(rwlb9) v(rwlb10) v(rwlb11) v(rwlb12) v(rwlb13) v(rwlb14) v(rwlb15)
 let half = vdd/2
-* at most 20 ps a step, since without a cap the print step bounds every step
-tran 5p 43n 0 20p
+* at most 30 ps a step, since without a cap the print step bounds every step
+tran 5p 43n 0 30p
 
 * read of word 15
 meas tran clk1 when v(clk)=$&half rise=1
