@@ -366,8 +366,9 @@ ctb_after_write tb_after_write vss 127.5f
 option numdgt=6
 save v(rq0) v(t0) v(rq_b0) v(t_b0) v(rq1) v(t1) v(rq_b1) v(t_b1) v(rq2) v(t2) v(rq_b2) v(t_b2) v(rq3) v(t3) v(rq_b3) v(t_b3) v(rq4) v(t4) v(rq_b4) v(t_b4) v(rq5) v(t5) v(rq_b5) v(t_b5) v(rq6) v(t6) v(rq_b6) v(t_b6) v(rq7) v(t7) v(rq_b7) v(t_b7) v(rq8) v(t8) v(rq_b8) v(t_b8) v(rq9) v(t9) v(rq_b9) v(t_b9) i(vbias_supply) v(t_after_write)
 let half = vdd/2
-* at most 20 ps a step, since without a cap the print step bounds every step
-tran 5p 22n 0 20p
+* Steps of at most 25 ps, since without a cap the print step bounds every step. The run ends about 1 ns
+* after the last copy's second window closes at ss_cold (19.5 ns).
+tran 5p 20.5n 0 25p
 
 * first window after the wake, and the settled one two reads later
 meas tran first0 trig v(rq0) val=$&half rise=1 targ v(t0) val=$&half rise=1
@@ -394,8 +395,8 @@ meas tran first_b9 trig v(rq_b9) val=$&half rise=1 targ v(t_b9) val=$&half rise=
 meas tran settled_b trig v(rq_b9) val=$&half rise=2 targ v(t_b9) val=$&half rise=2
 
 * bias current after the write, from the last nanosecond
-meas tran after_write_current avg i(vbias_supply) from=21n to=22n
-meas tran t_after_write_max max v(t_after_write) from=21n to=22n
+meas tran after_write_current avg i(vbias_supply) from=19.5n to=20.5n
+meas tran t_after_write_max max v(t_after_write) from=19.5n to=20.5n
 
 * the wake of each port ends at the last offset whose window is off by more than 5%
 let offset = vector(10)
