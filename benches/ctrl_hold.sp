@@ -223,8 +223,9 @@ save v(clk) v(open) v(rst_n) v(lwe) v(lre) v(lreb)
 + v(la0) v(la1) v(la2) v(la3) v(ld0) v(ld1) v(ld2) v(ld3) v(ld4) v(ld5) v(ld6) v(ld7)
 + v(ld8) v(ld9) v(ld10) v(ld11) v(ld12) v(ld13) v(ld14) v(ld15)
 + v(pab0) v(pab1) v(pab2) v(pab3) v(preb) v(lab0) v(lab1) v(lab2) v(lab3)
-* at most 20 ps a step, since without a cap the print step bounds every step
-tran 5p 46n 0 20p
+* Steps of at most 30 ps, since without a cap the print step bounds every step. The run ends after the hold
+* window of the last edge (44.8 ns).
+tran 5p 45n 0 30p
 let half = vdd/2
 let limit = vdd/4
 let broken = 0
