@@ -409,9 +409,31 @@ class Run:
             self.process.wait()
 
 
-def ngspice(name, folder, text, running):
-    if sum(run.process.poll() is None for run in running) >= SIMULATIONS_AT_ONCE:
-        raise BenchError("more than %d simulations at once" % SIMULATIONS_AT_ONCE)
+def simulations_at_once():
+    """As many ngspice runs as the bench has cores, and never more than SIMULATIONS_AT_ONCE.
+
+    signoff gives a command bench one core and says so in OMP_NUM_THREADS, so under signoff the runs
+    go one after another. Run by hand, the bench takes the cores that it may run on.
+    """
+    cores = len(os.sched_getaffinity(0))
+    given = os.environ.get("OMP_NUM_THREADS", "").strip()
+    if given:
+        try:
+            cores = min(cores, int(given))
+        except ValueError:
+            raise BenchError("OMP_NUM_THREADS is %r, not a number of cores" % given) from None
+    return max(1, min(cores, SIMULATIONS_AT_ONCE))
+
+
+def wait_for_slot(running, limit):
+    """Block until fewer than limit of the started runs are still going."""
+    while sum(run.process.poll() is None for run in running) >= limit:
+        time.sleep(0.5)
+
+
+def ngspice(name, folder, text, running, limit=None):
+    limit = simulations_at_once() if limit is None else limit
+    wait_for_slot(running, limit)
     deck = os.path.join(folder, "%s.sp" % name)
     with open(deck, "w") as handle:
         handle.write(text)

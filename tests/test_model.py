@@ -564,3 +564,31 @@ def test_cosim_vectors_follow_the_module_port_order():
     assert list(bench.INPUT_PINS) == pins["input"]
     assert list(bench.OUTPUT_PINS) == pins["output"]
     assert "QB0" in pins["output"] and "AB3" in pins["input"]
+
+
+@pytest.mark.parametrize("given, expected", [("1", 1), ("2", 2), ("64", 3), ("", 3)])
+def test_model_bench_runs_no_more_simulations_than_its_cores(monkeypatch, given, expected):
+    bench = model_bench()
+    monkeypatch.setattr(bench.os, "sched_getaffinity", lambda pid: set(range(8)))
+    monkeypatch.setenv("OMP_NUM_THREADS", given)
+    assert bench.simulations_at_once() == expected
+
+
+def test_model_bench_takes_at_most_the_cores_it_may_run_on(monkeypatch):
+    bench = model_bench()
+    monkeypatch.setattr(bench.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
+    assert bench.simulations_at_once() == 2
+    monkeypatch.setenv("OMP_NUM_THREADS", "many")
+    with pytest.raises(bench.BenchError):
+        bench.simulations_at_once()
+
+
+def test_model_bench_starts_a_run_only_when_a_slot_is_free(tmp_path):
+    bench = model_bench()
+    running = [bench.Run("first", str(tmp_path), ["sleep", "1"])]
+    started = bench.time.time()
+    bench.wait_for_slot(running, 1)
+    assert running[0].process.poll() == 0
+    assert bench.time.time() - started > 0.5
+    bench.wait_for_slot(running, 1)
