@@ -455,6 +455,119 @@ decoder's enable and the NAND2, took 703 s of analysis for 62,296 iterations ear
 beside other work. So the memory that each run holds, not the cores, sets how many run at once, and every
 run that fits in memory adds its share.
 
+Shorter block and macro runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench below was cut to the simulated time and step that its figures need, and run before and after the
+change at one corner with ``signoff sim signoff/curkey.toml BENCH --corner CORNER -j 1``, beside at most one
+other simulation of ours on the shared machine. read_access, read_power and leakage simulate the extracted
+column; the other benches simulate schematic blocks. The time is ngspice's analysis time from ``rusage all``.
+The table gives the figures that the rows read and those that moved most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Time points
+     - Iterations
+     - Analysis (s)
+     - Figures, before and after
+   * - read_access
+     - ss_cold, -40 C
+     - 4,913 and 4,571
+     - 17,690 and 16,604
+     - 256.7 and 229.7
+     - every figure of both ports the same to five digits (t_access_ns 1.4736, t_access_ns_b 1.4127)
+   * - read_access
+     - ss_cold, 125 C
+     - 4,913 and 4,571
+     - 17,073 and 15,993
+     - 234.7 and 220.3
+     - the same (t_access_ns 1.4203, t_access_ns_b 1.3682)
+   * - read_power
+     - tt
+     - 3,448 and 2,448
+     - 16,542 and 13,343
+     - 481.6 and 380.4
+     - p_read_mw 0.72897 and 0.72740, p_read_both_mw 1.3934 and 1.3929
+   * - leakage
+     - ff_hot
+     - 3,753
+     - 18,107
+     - 559
+     - unchanged (i_leak_ua 3.6747)
+   * - cell_mismatch
+     - ss_cold, sample 1
+     - 3,302 and 1,651
+     - 9,537 and 5,058
+     - 13.6 and 3.5
+     - errors 0 and 0, write_margin_ns 4.6930 and 4.6969, read0_margin_mv 926.9 and 928.4
+   * - bias_wake
+     - fs_cold
+     - 1,287 and 1,010
+     - 4,393 and 3,562
+     - 63.1 and 49.7
+     - t_wake_ns 2.8233 and 2.8210, window_ns 1.2615 and 1.2628
+   * - bias_wake
+     - ff_hot
+     - 1,287 and 1,010
+     - 4,575 and 3,676
+     - 63.4 and 56.7
+     - t_wake_ns 0.9178 and 0.9087, bias_after_write_ua 0.0017032 both
+   * - periphery
+     - tt
+     - 2,232 and 1,515
+     - 7,136 and 5,045
+     - 29.6 and 21.6
+     - timing figures within 2.7 ps (preb_lead_ns 0.19696 and 0.19829)
+   * - periphery
+     - ff_hot, -40 C
+     - 2,236 and 1,529
+     - 7,235 and 5,236
+     - 16.3 and 13.4
+     - preb_lead_ns 0.14051 and 0.14044, preb_lead_b_ns 0.13725 and 0.13713, others within 1.5 ps
+   * - ctrl_hold
+     - sf_hot, -40 C
+     - 2,406 and 1,599
+     - 7,840 and 5,405
+     - 51.7 and 39.1
+     - hold_errors 0 and 0, setup_ns 0.68598 and 0.68578
+
+The changes were these:
+
+- read_access ends at 130 ns, the edge of its trailing idle cycle, because no figure reads past the sample
+  of its last read at 129.8 ns. The idle cycle stays in the sequence so that the pins before the stop are
+  unchanged, and the same rule ends read_power at 240 ns. The model bench drives its model and its
+  transistor read access with the same pins, so both of its runs end there too.
+- read_power steps at most 250 ps, as the macro does. Its power comes almost all from the edges, where the
+  steps are short anyway.
+- cell_mismatch found its trip point with a 2 mV sweep of the whole column, which took two thirds of each
+  run. A 20 mV sweep now finds the crossing and a 2 mV sweep on the same grid covers 40 mV either side of
+  it, so the trip point is unchanged. The transient ends at 58 ns and steps at most 40 ps.
+- bias_wake ends at 20.5 ns, about 1 ns after the last copy's second window at ss_cold, with the after-write
+  current averaged over 19.5 to 20.5 ns, and steps at most 25 ps. At 30 ps its wake time at ff_hot moved by
+  33 ps: there the first windows approach the settled one slowly, so a picosecond in a window moves the
+  interpolated wake by tens.
+- periphery steps at most 30 ps, and ctrl_hold steps at most 30 ps and ends at 45 ns, after the hold window
+  of its last edge. At 40 ps the precharge lead moved by 9 ps and the input setup by 13 ps.
+- leakage keeps its 200 ps step, because a longer one moved the all-ones leakage by several percent (see
+  "Leakage of the all-ones state moved with the time step" in failures/).
+
+In CI run-minutes, scaled from the last CI run by the iterations of each bench, read_access goes from about
+48 to 45, read_power from 9 to 7.3, cell_mismatch from 14 to about 4 (by its elapsed time, since its sweep
+counts no transient iterations), bias_wake from 9 to 7.2, periphery from 7 to 5 and ctrl_hold from 6 to 4.1,
+while leakage stays at 10. That is about 20 run-minutes of the 112 that these benches and the model took.
+
+The model bench now starts no more ngspice runs at once than the cores that it is given, and never more than
+three. signoff gives a command bench one core and sets OMP_NUM_THREADS to 1, so under signoff its runs go one
+after another. At ff_hot the bench took 2.0 minutes, the decoder deck (92 s) followed by the logic, column and
+model decks (8, 8 and 12 s), and printed the same figures as the bench before the change (model_leak_ua
+4.4832). At tt it took 351 s, the transistor read access (228 s) followed by the block decks and the model
+(123 s), against 249 s alone with three runs at once, and printed model_agreement 1.2974 % and
+model_agreement_b 0.6029 %, as in the last CI run. Its run-minutes stay near 9, on one core in place of up
+to three.
+
 CI time
 -------
 
