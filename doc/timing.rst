@@ -428,7 +428,8 @@ flow took 72 s and the logic bench a few seconds; the self-test's additions are 
 own configuration ran its DRC, LVS, extraction and ten droop and coupling runs of the 196-device column in
 216 s beside the macro's.
 
-Where the time points came from in that run (the shorter runs since are under "Shorter block and macro runs"):
+Where the time points came from in that run (the shorter runs since are given under "Shorter block and
+macro runs"):
 
 - critical and macro run 970 ns at a maximum step of 250 ps, which alone gives 3,880 points. The pin drive
   has eight distinct corner times a cycle in the critical bench and six in the macro bench, fixed by the
