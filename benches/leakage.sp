@@ -60,6 +60,8 @@ cqb15 QB15 0 20f
 .csparam zeros_from={zeros_from} zeros_to={zeros_to}
 .csparam ones_from={ones_from} ones_to={ones_to}
 .csparam high_from={high_from} high_to={high_to}
+* No device bypass: a bypassed device keeps a stale current, which moved the all-zeros leakage by 1.3 % at
+* ff_hot and turned the off bias's current in bias_wake negative.
 .options klu
 .tran 20p {tend} 0 200p
 

@@ -50,7 +50,9 @@ cqb15 QB15 0 20f
 
 .csparam vdd={vdd}
 .csparam tstop={tstop}
-.options klu
+* Device bypass (ngspice skips a device whose terminals have not moved) and a 100 uV node tolerance: the
+* bench took 22 % less time at tt with the same errors and checked bits.
+.options klu bypass=1 vntol=1e-4
 * Steps of at most 250 ps: on the critical view this took 7 % less time than 100 ps for the same errors and
 * checked bits, and 1 ns saved only 3 % more, because only the quiet part of each cycle steps longer.
 .tran 20p {tstop} 0 250p

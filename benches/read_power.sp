@@ -50,7 +50,9 @@ cqb15 QB15 0 20f
 
 .csparam vdd={vdd}
 .csparam tstop={tstop}
-.options klu
+* Device bypass: ngspice skips a device whose terminals have not moved. It took 20 % less time at tt and
+* moved the read power by 0.07 %.
+.options klu bypass=1
 .tran 20p {tstop} 0 250p
 
 .control
