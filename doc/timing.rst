@@ -455,6 +455,255 @@ decoder's enable and the NAND2, took 703 s of analysis for 62,296 iterations ear
 beside other work. So the memory that each run holds, not the cores, sets how many run at once, and every
 run that fits in memory adds its share.
 
+Solver settings of the critical view
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We probed ngspice's options on the critical view to bring its ten runs near 90 run-minutes. Each setting
+was added alone to the ``.options klu`` line of the deck that ``signoff sim signoff/curkey.toml critical``
+writes on commit d9455f3 (the blocks from their schematics, the column extracted), and the deck was run
+with ngspice-45 on one thread. The reference is a run of that deck at the defaults. The full runs cover
+all 96 cycles. The 200 ns slices cut the same deck at 200 ns, which holds the sixteen writes of the first
+pattern and three reads, and are compared with the same slice at the defaults. Every run had four to seven
+other simulations beside it on the 8-core machine, so the analysis times vary by about 10 % with the load
+and the iterations are the firmer measure.
+
+The edge shift is the largest move of any half-supply crossing of the 82 nets that the deck writes
+(outputs of both ports and every word line), and of the 10 % crossings of the critical column's write bit
+lines, where the write release margin is taken (``python3 -m measure.edges``). A setting is kept only if
+errors and checked bits are unchanged and no edge moves by more than 10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Run
+     - Newton iterations
+     - Accepted points
+     - Rejected points
+     - Analysis (s)
+     - Figures
+     - Edge shift (ps)
+   * - defaults
+     - full, ss_cold 1.62 V
+     - 89,112
+     - 11,513
+     - 2,198
+     - 1,161
+     - 0, 93, 0, 93, 4.43 mV, 0.6087 ns
+     - reference
+   * - ``bypass=1``
+     - full, ss_cold 1.62 V
+     - 90,184
+     - 11,522
+     - 2,245
+     - 835
+     - 0, 93, 0, 93, 4.43 mV, 0.6117 ns
+     - 41
+   * - ``abstol=1e-10``
+     - full, ss_cold 1.62 V
+     - 88,810
+     - 11,483
+     - 2,231
+     - 1,186
+     - 0, 93, 0, 93, 4.43 mV, 0.6089 ns
+     - 34
+   * - ``bypass=1 vntol=1e-4``
+     - full, ss_cold 1.62 V
+     - 87,309
+     - 11,513
+     - 2,246
+     - 759
+     - 0, 93, 0, 93, 4.55 mV, 0.6091 ns
+     - 41
+   * - defaults
+     - full, ff_hot 1.98 V
+     - 63,606
+     - 11,405
+     - 2,025
+     - 840
+     - 0, 93, 0, 93, 10.86 mV, 0.3678 ns
+     - reference
+   * - ``bypass=1 vntol=1e-4``
+     - full, ff_hot 1.98 V
+     - 61,817
+     - 11,437
+     - 2,037
+     - 633
+     - 0, 93, 0, 93, 10.74 mV, 0.3677 ns
+     - 17
+   * - defaults
+     - slice, ss_cold 1.62 V
+     - 18,005
+     - 2,334
+     - 401
+     - 259
+     -
+     - reference
+   * - ``itl4=30``
+     - slice, ss_cold 1.62 V
+     - 18,005
+     - 2,334
+     - 401
+     - 241
+     -
+     - 0
+   * - ``bypass=1``
+     - slice, ss_cold 1.62 V
+     - 18,011
+     - 2,327
+     - 410
+     - 161
+     -
+     - 41
+   * - ``vntol=1e-4``
+     - slice, ss_cold 1.62 V
+     - 16,959
+     - 2,306
+     - 411
+     - 216
+     -
+     - 42
+   * - ``abstol=1e-10``
+     - slice, ss_cold 1.62 V
+     - 17,318
+     - 2,303
+     - 401
+     - 229
+     -
+     - 34
+   * - ``reltol=2e-3``
+     - slice, ss_cold 1.62 V
+     - 14,785
+     - 1,808
+     - 170
+     - 192
+     -
+     - 240
+   * - ``trtol=14``
+     - slice, ss_cold 1.62 V
+     - 14,977
+     - 1,807
+     - 168
+     - 196
+     -
+     - 240
+   * - ``chgtol=1e-12``
+     - slice, ss_cold 1.62 V
+     - 12,617
+     - 1,526
+     - 35
+     - 166
+     -
+     - 333
+   * - ``xmu=0.45``
+     - slice, ss_cold 1.62 V
+     - 15,492
+     - 2,198
+     - 420
+     - 213
+     -
+     - 77
+   * - pins as tanh edges, no breakpoints
+     - slice, ss_cold 1.62 V
+     - 14,247
+     - 1,357
+     - 395
+     - 280
+     -
+     - 199
+   * - pin edges of 200 ps
+     - slice, ss_cold 1.62 V
+     - 17,248
+     - 2,179
+     - 474
+     - 225
+     -
+     - 90
+   * - ``reltol=1e-4``, 50 ps step
+     - slice, ss_cold 1.62 V
+     - 33,081
+     - 6,762
+     - 1,640
+     - 455
+     -
+     - 66
+
+The figures are errors, bits_checked, errors_b, bits_checked_b, unselected_wl_max_mv and
+write_release_margin_ns. Gear integration was not run again. In a 150 ns slice it took 26 % more points and
+34 % more time than trapezoidal integration (see "ngspice" in the tool notes).
+
+What the probe showed:
+
+- ``itl4=30`` changed nothing, to the last digit. So no time point is rejected because Newton failed to
+  converge within ten iterations, and every rejected point (about one in six) failed the truncation error
+  test.
+- The device load is 82 to 84 % of the analysis time. ``bypass=1``, which lets ngspice skip a device
+  whose terminal voltages have not moved, cut the load time of an iteration by 35 % at ss_cold, and by
+  29 % at ff_hot together with ``vntol=1e-4``, for the same iterations.
+- The settings that loosen the truncation error test (``reltol``, ``trtol``, ``chgtol``, ``xmu``) take
+  14 to 30 % fewer iterations, and move edges by 77 to 333 ps. ``vntol`` and ``abstol`` save 0.3 to 6 %.
+- Every setting that changes the sequence of steps moved one or more falling word lines, and the write
+  bit line edge that follows them, by 27 to 41 ps. These edges follow the clock's fall by about 1.1 ns,
+  when the step has grown back to its limit. In the default run WWL12 fell 6.078 ns after the clock edge of
+  its write at 130 ns, against 6.092 to 6.108 ns in every other write, while the bypass, abstol and vntol
+  runs put it with the others. Against the slice at ``reltol=1e-4`` and a 50 ps
+  step, the default run's falling word lines are 35 to 63 ps late and its rising word lines and outputs
+  within 20 ps. The default run is thus itself about 60 ps from a converged solution on those edges, and
+  any change of the steps moves them by up to about 40 ps. The 10 ps rule judged against the default run
+  therefore rejects every setting that changes the steps, including bypass, whose worst edge is no farther
+  from the converged slice than the default run's worst (63 ps).
+- The pin drive has eight corner times a cycle, shared by every pin (the setup limit, the clock's rise,
+  the hold-limit disturbance and the clock's fall, each a 100 ps ramp). Without breakpoints ngspice
+  stepped across the pin edges (see "Pin edges stepped over without breakpoints" in failures/), and a
+  slower edge moved the bit lines. So the breakpoints are needed where they are.
+
+Where the accepted points fall in a cycle of the default slice (19 cycles after reset, mostly writes), with
+the nets that set the steps there, judged by the largest third derivative at each step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after CLK rises (ns)
+     - Points a cycle
+     - What sets the step
+   * - 0 to 0.75
+     - 31
+     - CLK, OPEN, the pins disturbed at the hold limit, and the input delay cells and latches that follow
+   * - 0.75 to 4.75
+     - 19
+     - the 250 ps step limit, with the local bit lines and output latches of a read
+   * - 4.75 to 5.5
+     - 13
+     - CLK falling and the precharge generator
+   * - 5.5 to 7
+     - 18
+     - the falling word line, WDRV and the write drivers
+   * - 7 to 8.25
+     - 13
+     - the data latches, the write drivers' inputs and the predecoders
+   * - 8.25 to 8.75
+     - 11
+     - the pins at the setup limit and the input delay cells
+   * - 8.75 to 10
+     - 14
+     - the address latches, the predecoders, the bias blocks' write enable and the next clock corner
+
+The step limit alone would give 40 points a cycle; the edges of the pins and of the circuit give the other
+80.
+
+Nothing in the view lies off the figures' paths. The word-0 reads check all sixteen bits of both ports, so
+every data input latch, write driver, word-0 cell and output latch carries a checked bit. Every word line
+is judged by unselected_wl_max_mv, so both decoders stay whole. The control block (970 of the 3,392
+devices), the precharge generator, the bias blocks and the delay chains carry every read and write. The
+segment-1 stand-in lines are already merged, and the fifteen read and write gate loads are single devices.
+
+So no setting is kept, and benches/critical.sp keeps its defaults. The view cannot come near 90 run-minutes
+through ngspice's settings with every edge within 10 ps of the default run. In CI it stays at about 24
+minutes a run at ss_cold and fs_cold (both supplies) and about 16 minutes at tt, ff_hot and sf_hot, 191 run-
+minutes for the ten. If bypass and ``vntol=1e-4`` were judged against a converged run instead, the runs
+would take about 15.5 minutes at the cold corners and 12 minutes at the others (the ratios of the ss_cold
+and ff_hot runs above), about 134 run-minutes, still well above 90.
+
 CI time
 -------
 
