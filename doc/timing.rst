@@ -885,9 +885,9 @@ cores is still about 20 minutes of runs before the end.
 runs in that order and gives each the slot that is free first, the faults after the rows. The minutes of one
 run of each bench come from the tables and text of this section and of "Run time": the midpoint of a range,
 the critical view's cold corners at 1,425 to 1,446 s and its warm corners at the rest of its 194.9 minutes, and
-the model bench, logic bench, flow_bist and two faults as timed in the CI run on commit df70ef1. ``.ci/run``
-prints the prediction for its own count before signoff starts. Every run is taken at its time in an eight-core
-CI run, where runs barely slowed each other.
+the model bench, logic bench, flow_bist and two faults as timed in the CI run on commit df70ef1. Every run is
+taken at its time in an eight-core CI run, where runs barely slowed each other. The estimate is a planning aid
+and stays out of ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
