@@ -50,7 +50,10 @@ cqb15 QB15 0 20f
 
 .csparam vdd={vdd}
 .csparam tstop={tstop}
-.options klu
+* Device bypass skips the model of a device whose terminals have not moved. At tt it took 15 % less time
+* for the same iterations, errors and checked bits, with every output edge within 2 ps. It stays out of the
+* critical view, where it moved a falling word line by 27 ps at ss_cold.
+.options klu bypass=1
 * Steps of at most 250 ps: on the critical view this took 7 % less time than 100 ps for the same errors and
 * checked bits, and 1 ns saved only 3 % more, because only the quiet part of each cycle steps longer.
 .tran 20p {tstop} 0 250p

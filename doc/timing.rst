@@ -531,6 +531,46 @@ errors and checked bits are unchanged and no edge moves by more than 10 ps.
      - 633
      - 0, 93, 0, 93, 10.74 mV, 0.3677 ns
      - 17
+   * - ``bypass=1``
+     - full, ff_hot 1.98 V
+     - 63,908
+     - 11,427
+     - 2,039
+     - 628
+     - 0, 93, 0, 93, 10.85 mV, 0.3677 ns
+     - 3
+   * - ``reltol=1e-4``, 50 ps step
+     - full, ss_cold 1.62 V
+     - 169,899
+     - 34,046
+     - 8,626
+     - 2,159
+     - 0, 93, 0, 93, 3.94 mV, 0.6490 ns
+     - 67
+   * - defaults
+     - macro, tt 1.8 V
+     - 53,956
+     - 9,942
+     - 1,468
+     - 1,430
+     - 0, 768, 0, 768
+     - reference
+   * - ``bypass=1``
+     - macro, tt 1.8 V
+     - 54,145
+     - 9,942
+     - 1,519
+     - 1,211
+     - 0, 768, 0, 768
+     - 1.4
+   * - ``bypass=1 vntol=1e-4``
+     - macro, tt 1.8 V
+     - 52,279
+     - 9,946
+     - 1,498
+     - 1,115
+     - 0, 768, 0, 768
+     - 3.7
    * - defaults
      - slice, ss_cold 1.62 V
      - 18,005
@@ -629,8 +669,9 @@ errors and checked bits are unchanged and no edge moves by more than 10 ps.
      - 66
 
 The figures are errors, bits_checked, errors_b, bits_checked_b, unselected_wl_max_mv and
-write_release_margin_ns. Gear integration was not run again. In a 150 ns slice it took 26 % more points and
-34 % more time than trapezoidal integration (see "ngspice" in the tool notes).
+write_release_margin_ns (the macro prints the first four). The macro bench writes only its outputs, so its
+edge shift covers Q and QB alone. Gear integration was not run again. In a 150 ns slice it took 26 % more
+points and 34 % more time than trapezoidal integration (see "ngspice" in the tool notes).
 
 What the probe showed:
 
@@ -638,17 +679,16 @@ What the probe showed:
   converge within ten iterations, and every rejected point (about one in six) failed the truncation error
   test.
 - The device load is 82 to 84 % of the analysis time. ``bypass=1``, which lets ngspice skip a device
-  whose terminal voltages have not moved, cut the load time of an iteration by 35 % at ss_cold, and by
-  29 % at ff_hot together with ``vntol=1e-4``, for the same iterations.
+  whose terminal voltages have not moved, cut the load time of an iteration by 35 % at ss_cold and 30 %
+  at ff_hot, for the same iterations. At ff_hot it moved no edge by more than 3 ps.
 - The settings that loosen the truncation error test (``reltol``, ``trtol``, ``chgtol``, ``xmu``) take
   14 to 30 % fewer iterations, and move edges by 77 to 333 ps. ``vntol`` and ``abstol`` save 0.3 to 6 %.
 - Every setting that changes the sequence of steps moved one or more falling word lines, and the write
   bit line edge that follows them, by 27 to 41 ps. These edges follow the clock's fall by about 1.1 ns,
   when the step has grown back to its limit. In the default run WWL12 fell 6.078 ns after the clock edge of
   its write at 130 ns, against 6.092 to 6.108 ns in every other write, while the bypass, abstol and vntol
-  runs put it with the others. Against the slice at ``reltol=1e-4`` and a 50 ps
-  step, the default run's falling word lines are 35 to 63 ps late and its rising word lines and outputs
-  within 20 ps. The default run is thus itself about 60 ps from a converged solution on those edges, and
+  runs put it with the others. Against the slice at ``reltol=1e-4`` and a 50 ps step, the default run's
+  falling word lines are 35 to 63 ps late and its rising word lines and outputs within 20 ps. The default run is thus itself about 60 ps from a converged solution on those edges, and
   any change of the steps moves them by up to about 40 ps. The 10 ps rule judged against the default run
   therefore rejects every setting that changes the steps, including bypass, whose worst edge is no farther
   from the converged slice than the default run's worst (63 ps).
@@ -688,21 +728,61 @@ the nets that set the steps there, judged by the largest third derivative at eac
      - 14
      - the address latches, the predecoders, the bias blocks' write enable and the next clock corner
 
-The step limit alone would give 40 points a cycle; the edges of the pins and of the circuit give the other
+The step limit alone would give 40 points a cycle. The edges of the pins and of the circuit give the other
 80.
 
 Nothing in the view lies off the figures' paths. The word-0 reads check all sixteen bits of both ports, so
 every data input latch, write driver, word-0 cell and output latch carries a checked bit. Every word line
 is judged by unselected_wl_max_mv, so both decoders stay whole. The control block (970 of the 3,392
 devices), the precharge generator, the bias blocks and the delay chains carry every read and write. The
-segment-1 stand-in lines are already merged, and the fifteen read and write gate loads are single devices.
+segment-1 stand-in lines are already merged, and the gates of the fifteen lumped cells on a word line
+are already one device.
 
-So no setting is kept, and benches/critical.sp keeps its defaults. The view cannot come near 90 run-minutes
-through ngspice's settings with every edge within 10 ps of the default run. In CI it stays at about 24
-minutes a run at ss_cold and fs_cold (both supplies) and about 16 minutes at tt, ff_hot and sf_hot, 191 run-
-minutes for the ten. If bypass and ``vntol=1e-4`` were judged against a converged run instead, the runs
-would take about 15.5 minutes at the cold corners and 12 minutes at the others (the ratios of the ss_cold
-and ff_hot runs above), about 134 run-minutes, still well above 90.
+The full run at ``reltol=1e-4`` and a 50 ps step shows how far the default run is from a converged one
+over all 96 cycles at ss_cold. Its write release margin is 0.6490 ns against 0.6087 ns, and its highest
+unselected word line 3.94 mV against 4.43 mV. The largest shift of each kind of edge against that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at ss_cold, 1.62 V
+     - Outputs (ps)
+     - Word lines (ps)
+     - Write bit lines (ps)
+   * - defaults
+     - 31
+     - 67
+     - 38
+   * - ``bypass=1``
+     - 31
+     - 67
+     - 37
+   * - ``abstol=1e-10``
+     - 31
+     - 67
+     - 38
+   * - ``bypass=1 vntol=1e-4``
+     - 30
+     - 66
+     - 69
+
+So ``bypass=1`` leaves every kind of edge as far from the converged run as the defaults do, to 1 ps, while
+``vntol=1e-4`` moves a write bit line edge 31 ps farther.
+
+No setting is kept, and benches/critical.sp keeps its defaults, because none keeps every edge within 10 ps
+of the default run. The view therefore cannot come near 90 run-minutes through ngspice's settings. In CI it
+stays at about 24 minutes a run at ss_cold and fs_cold (both supplies) and about 16 minutes at tt, ff_hot and
+sf_hot, 191 run-minutes for the ten. ``bypass=1`` kept every edge within 3 ps at ff_hot but not at ss_cold. If
+the edges were judged against a converged run instead, it would be the one setting to keep, and it would
+bring the cold runs to about 17 minutes and the others to about 12 minutes (the ratios of the ss_cold and
+ff_hot runs above), about 140 run-minutes for the ten, still well above 90.
+
+The macro bench does keep ``bypass=1``. Its rows read only the outputs at the sampling instants, and at tt
+it printed the same errors and checked bits with every output edge within 1.4 ps, in 15 % less analysis
+time, which brings its CI run from about 31 to about 26 minutes.
+
+The default run's own error on the critical view's edges (up to 67 ps on the falling word lines, and 40 ps
+on the write release margin) is larger than the 10 ps to which a change of the bench may move an edge.
 
 CI time
 -------

@@ -11,9 +11,11 @@ and the write bit line that follows it by 41 ps.
 
 Cause. The falling word lines come about 1.1 ns after the clock's fall, when ngspice's step has grown
 back towards its 250 ps limit. Against a run at ``reltol=1e-4`` and a 50 ps step, the default run has them
-35 to 63 ps late, and where in that range an edge falls depends on the exact sequence of steps. Any
+up to 67 ps late, and where in that range an edge falls depends on the exact sequence of steps. Any
 setting that changes the steps therefore moves some of these edges by up to about 40 ps, even one such as
 ``abstol=1e-10`` that changes the iterations by 0.3 %.
 
-Fix. None of the settings is kept, and benches/critical.sp runs at the defaults. The table is under "Run
+Fix. None of the settings is kept, and benches/critical.sp runs at the defaults. Against the converged run,
+``bypass=1`` left every kind of edge as far off as the defaults do, to 1 ps, so it is the setting to keep
+if the rule is ever judged against a converged run rather than the default one. The table is under "Run
 time" in :doc:`../timing`.
