@@ -547,6 +547,14 @@ errors and checked bits are unchanged and no edge moves by more than 10 ps.
      - 2,159
      - 0, 93, 0, 93, 3.94 mV, 0.6490 ns
      - 67
+   * - ``reltol=1e-4``, 50 ps step
+     - full, ff_hot 1.98 V
+     - 159,158
+     - 34,885
+     - 7,336
+     - 2,051
+     - 0, 93, 0, 93, 10.53 mV, 0.3546 ns
+     - 26
    * - defaults
      - macro, tt 1.8 V
      - 53,956
@@ -738,36 +746,50 @@ devices), the precharge generator, the bias blocks and the delay chains carry ev
 segment-1 stand-in lines are already merged, and the gates of the fifteen lumped cells on a word line
 are already one device.
 
-The full run at ``reltol=1e-4`` and a 50 ps step shows how far the default run is from a converged one
-over all 96 cycles at ss_cold. Its write release margin is 0.6490 ns against 0.6087 ns, and its highest
-unselected word line 3.94 mV against 4.43 mV. The largest shift of each kind of edge against that run:
+The full runs at ``reltol=1e-4`` and a 50 ps step show how far the default runs are from converged ones
+over all 96 cycles. At ss_cold the converged write release margin is 0.6490 ns against 0.6087 ns, and the
+highest unselected word line 3.94 mV against 4.43 mV. At ff_hot they are 0.3546 ns against 0.3678 ns and
+10.53 mV against 10.86 mV. The largest shift of each kind of edge against the converged run of its corner:
 
 .. list-table::
    :header-rows: 1
 
-   * - Run at ss_cold, 1.62 V
+   * - Run
      - Outputs (ps)
      - Word lines (ps)
      - Write bit lines (ps)
-   * - defaults
+   * - defaults, ss_cold
      - 31
      - 67
      - 38
-   * - ``bypass=1``
+   * - ``bypass=1``, ss_cold
      - 31
      - 67
      - 37
-   * - ``abstol=1e-10``
+   * - ``abstol=1e-10``, ss_cold
      - 31
      - 67
      - 38
-   * - ``bypass=1 vntol=1e-4``
+   * - ``bypass=1 vntol=1e-4``, ss_cold
      - 30
      - 66
      - 69
+   * - defaults, ff_hot
+     - 23
+     - 26
+     - 21
+   * - ``bypass=1``, ff_hot
+     - 23
+     - 26
+     - 21
+   * - ``bypass=1 vntol=1e-4``, ff_hot
+     - 30
+     - 26
+     - 21
 
-So ``bypass=1`` leaves every kind of edge as far from the converged run as the defaults do, to 1 ps, while
-``vntol=1e-4`` moves a write bit line edge 31 ps farther.
+So ``bypass=1`` leaves every kind of edge as far from the converged run as the defaults do, to 1 ps, at
+both corners, while ``vntol=1e-4`` moves a write bit line edge 31 ps farther at ss_cold and an output edge
+7 ps farther at ff_hot.
 
 No setting is kept, and benches/critical.sp keeps its defaults, because none keeps every edge within 10 ps
 of the default run. The view therefore cannot come near 90 run-minutes through ngspice's settings. In CI it
@@ -782,7 +804,7 @@ it printed the same errors and checked bits with every output edge within 1.4 ps
 time, which brings its CI run from about 31 to about 26 minutes.
 
 The default run's own error on the critical view's edges (up to 67 ps on the falling word lines, and 40 ps
-on the write release margin) is larger than the 10 ps to which a change of the bench may move an edge.
+on the write release margin at ss_cold) is larger than the 10 ps to which a change of the bench may move an edge.
 
 CI time
 -------
