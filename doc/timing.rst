@@ -560,6 +560,48 @@ In CI run-minutes, scaled from the last CI run by the iterations of each bench, 
 counts no transient iterations), bias_wake from 9 to 7.2, periphery from 7 to 5 and ctrl_hold from 6 to 4.1,
 while leakage stays at 10. That is about 20 run-minutes of the 112 that these benches and the model took.
 
+Device bypass (``.options bypass=1``), with which ngspice skips a device whose terminals have not moved,
+takes a fifth off the benches with many devices and fine steps. It was run on the shortened decks above, one
+run at one corner against the same deck without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Iterations
+     - Analysis (s)
+     - Figures, without and with bypass
+   * - read_access
+     - ss_cold, -40 C
+     - 16,604 and 16,704
+     - 229.7 and 184.2
+     - every figure of both ports within 0.4 ps (t_access_ns 1.4736 and 1.4732)
+   * - read_access
+     - ff_hot, -40 C
+     - 17,854 and 17,960
+     - 253.6 and 204.1
+     - every figure within 0.2 ps (t_q_hold_ns 0.28227 and 0.28228)
+   * - read_power
+     - tt
+     - 13,343 and 13,329
+     - 380.4 and 305.6
+     - p_read_mw 0.72740 and 0.72691, p_read_both_mw 1.3929 and 1.3924
+   * - leakage
+     - ff_hot
+     - 18,107 and 17,919
+     - 559.2 and 442.6
+     - i_leak_ua 3.6747 and 3.6263 (the all-zeros state, 1.3 %)
+   * - bias_wake
+     - fs_cold
+     - 3,174 and 3,251
+     - 53.9 and 44.7
+     - t_wake_ns 2.8301 and 2.8400, bias_after_write_ua 0.000024 and -0.000198
+
+So read_access, read_power and the macro (see "Solver settings of the critical view") keep it. The leakage,
+bias_wake and the short block benches, where it saved nothing or moved a small current, do not (the failure
+note "Device bypass on the benches of small currents").
+
 The model bench now starts no more ngspice runs at once than the cores that it is given, and never more than
 three. signoff gives a command bench one core and sets OMP_NUM_THREADS to 1, so under signoff its runs go one
 after another. At ff_hot the bench took 2.0 minutes, the decoder deck (92 s) followed by the logic, column and
@@ -919,6 +961,16 @@ less analysis time (bypass alone: 1.4 ps and 15 %), which brings its CI run from
 
 The default run's own error on the critical view's edges (up to 67 ps on the falling word lines, and 40 ps
 on the write release margin at ss_cold) is larger than the 10 ps to which a change of the bench may move an edge.
+
+A deck that resolves those edges was tried on the 200 ns slice at ss_cold, 1.62 V. A dummy source with a
+corner every 50 ps from 0.7 to 2.2 ns and from 5.3 to 6.9 ns after each clock edge, where the outputs switch
+and the word lines fall, makes ngspice step at most 50 ps there. At the defaults that slice came within 12 ps
+of the converged slice on every edge, against 67 ps for the deck as it stands, and bypass moved none of its
+edges by more than 8.2 ps, so the pair would pass the 10 ps rule. But the breakpoints cost 43 % more
+iterations (25,759 against 18,005), and the slice with both took 240 s against 241 to 259 s for the deck as it
+stands, so the pair saves no time. With the word-line window alone the default slice came within 21 ps of
+the converged one, at 22 % more iterations, and bypass then moved port B's output edge by 16.8 ps. These
+slices ran with ngspice on one thread beside the two-core CI run, on copies of the deck of commit d9455f3.
 
 CI time
 -------
