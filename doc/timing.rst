@@ -962,15 +962,54 @@ less analysis time (bypass alone: 1.4 ps and 15 %), which brings its CI run from
 The default run's own error on the critical view's edges (up to 67 ps on the falling word lines, and 40 ps
 on the write release margin at ss_cold) is larger than the 10 ps to which a change of the bench may move an edge.
 
-A deck that resolves those edges was tried on the 200 ns slice at ss_cold, 1.62 V. A dummy source with a
-corner every 50 ps from 0.7 to 2.2 ns and from 5.3 to 6.9 ns after each clock edge, where the outputs switch
-and the word lines fall, makes ngspice step at most 50 ps there. At the defaults that slice came within 12 ps
-of the converged slice on every edge, against 67 ps for the deck as it stands, and bypass moved none of its
-edges by more than 8.2 ps, so the pair would pass the 10 ps rule. But the breakpoints cost 43 % more
-iterations (25,759 against 18,005), and the slice with both took 240 s against 241 to 259 s for the deck as it
-stands, so the pair saves no time. With the word-line window alone the default slice came within 21 ps of
-the converged one, at 22 % more iterations, and bypass then moved port B's output edge by 16.8 ps. These
-slices ran with ngspice on one thread beside the two-core CI run, on copies of the deck of commit d9455f3.
+A deck that resolves those edges was tried too. A dummy source with a corner every 50 ps from 5.3 to 6.9 ns
+after each clock edge, where the word lines fall and the write bit lines are released at both corners, makes
+ngspice step at most 50 ps there. In the 200 ns slice at ss_cold, 1.62 V, the default run then came within
+21 ps of the converged slice, and with a second window over the outputs' edges (0.7 to 2.2 ns) within 12 ps,
+with bypass moving no edge by more than 8.2 ps. The whole runs with the word-line window alone settled it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Newton iterations
+     - Analysis (s)
+     - Largest edge move, bypass against the same deck without it (ps)
+     - Largest edge move against the converged run (ps)
+   * - ss_cold 1.62 V, deck as it stands
+     - 89,112
+     - 1,161
+     -
+     - 66.8 (a read word line)
+   * - ss_cold 1.62 V, word-line window
+     - 121,444
+     - 1,518
+     - 17.7 (QB15), 11.0 on a write bit line
+     - 31.6 (Q15)
+   * - ss_cold 1.62 V, word-line window and bypass
+     - 122,021
+     - 1,152
+     -
+     -
+   * - ff_hot 1.98 V, deck as it stands
+     - 63,606
+     - 840
+     -
+     - 26.3 (a read word line)
+   * - ff_hot 1.98 V, word-line window
+     - 92,167
+     - 1,200
+     - 4.7
+     - 23.3 (QB15)
+   * - ff_hot 1.98 V, word-line window and bypass
+     - 95,209
+     - 971
+     -
+     -
+
+The window costs 36 to 45 % more iterations over the whole run, more than bypass saves, and with it bypass
+still moved a write bit line by 11 ps at ss_cold, so neither is kept. These runs used ngspice on one thread
+beside the two-core CI run, on copies of the deck of commit d9455f3.
 
 CI time
 -------
