@@ -19,3 +19,7 @@ Fix. None of the settings is kept, and benches/critical.sp runs at the defaults.
 ``bypass=1`` left every kind of edge as far off as the defaults do, to 1 ps, so it is the setting to keep
 if the rule is ever judged against a converged run rather than the default one. The table is under "Run
 time" in :doc:`../timing`.
+
+A window of breakpoints every 50 ps over the falling word lines brought the default run closer to the
+converged one, but cost 36 to 45 % more iterations than bypass saves, and bypass still moved a write bit
+line by 11 ps at ss_cold, so that was not kept either.
