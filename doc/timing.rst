@@ -1014,6 +1014,207 @@ beside the two-core CI run, on copies of the deck of commit d9455f3.
 CI time
 -------
 
+On two cores
+~~~~~~~~~~~~
+
+CI lands only if ``.ci/run`` ends within 120 minutes on the submitting machine, and that machine may have
+two cores and 24 GiB. The work is therefore budgeted in run-minutes, about 210, so that ``taskset -c 0,1 bash
+.ci/run`` in a clean clone ends within 110 minutes with the drawn leaves' configuration inside it. Under
+taskset ``nproc`` reports 2, so ``.ci/run`` gives signoff two simulations at a time and runs
+signoff/column.toml after signoff/curkey.toml with the same two.
+
+The whole run of ``.ci/run`` under ``taskset -c 0,1`` in a clean clone with an empty HOME, on commit 6d1e030,
+took 123 minutes (7,397 s): 27 s for the packages, the build and the tests, 7,254 s for ``signoff run`` on
+signoff/curkey.toml, of which 7,141 s went to the rows and 112 s to the four planted faults, and 116 s for
+signoff/column.toml. Both configurations ended SIGNOFF PASS, with 79 of 79 rows, 2 of 2 goals and 4 of 4
+faults in signoff/curkey.toml and 3 of 3 rows and 1 of 1 fault in signoff/column.toml, and signoff/pending was
+empty. At most two ngspice processes of the run were alive at once (sampled every 20 s), and the least memory
+available was 10.0 GB. The other six cores ran the slices and whole critical runs described under "Solver
+settings of the critical view", pinned away from cores 0 and 1. This was the first recorded attempt at the
+110 minutes, and it missed them by 13 minutes.
+
+The rows took 237.5 run-minutes: 233.8 minutes of ngspice (``rusage all`` of every run) and 3.7 minutes of
+the logic bench and both flows. On two slots that is 118.8 minutes with perfect packing, and the rows ended at
+119.0, so the order lost nothing. The faults and the column's configuration added 3.8 minutes of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Kit devices
+     - Time points of one run, before and after
+     - Peak memory (MB), before and after
+     - Run-minutes, before (8 cores)
+     - Run-minutes, after (2 cores)
+     - Budget (run-minutes)
+   * - critical
+     - 10
+     - 3,392
+     - 10,613 to 12,294, and 10,608 to 12,294
+     - 2,254 and 2,254
+     - 191
+     - 149.0
+     - 90
+   * - read_access
+     - 10
+     - 3,392
+     - 4,913 to 4,972, and 4,571 to 4,630
+     - 2,254 and 2,251
+     - 48
+     - 29.9
+     - 30
+   * - macro
+     - 1
+     - 5,731
+     - 9,942 and 9,946
+     - 3,906 and 3,906
+     - 31
+     - 19.1
+     - 19
+   * - leakage
+     - 1
+     - 5,731
+     - 3,753 and 3,753
+     - 3,902 and 3,902
+     - 10
+     - 8.8
+     - 9
+   * - read_power
+     - 1
+     - 5,731
+     - 3,448 and 2,450
+     - 3,902 and 3,902
+     - 9
+     - 5.2
+     - 5
+   * - model (command bench, tt and ff_hot)
+     - 2
+     - up to 3,392 a deck
+     - see "Run time"
+     - 2,389 and 2,251
+     - 9
+     - 6.2
+     - 6
+   * - bias_wake
+     - 5
+     - 2,856
+     - 1,287 and 1,010
+     - 2,235 and 2,235
+     - 9
+     - 5.1
+     - 5
+   * - periphery
+     - 15
+     - 1,017
+     - 2,232 to 2,236, and 1,515 to 1,529
+     - 727 and 727
+     - 7
+     - 4.2
+     - 4
+   * - ctrl_hold
+     - 6
+     - 1,402
+     - 2,406 and 1,599 to 1,602
+     - 917 and 916
+     - 6
+     - 2.9
+     - 3
+   * - cell_mismatch
+     - 40
+     - 218
+     - 3,302 and 1,651 to 1,654
+     - 177 and 177
+     - 14
+     - 2.7
+     - 3
+   * - droop, lbl, out_latch
+     - 11
+     - 95 to 200
+     - unchanged
+     - under 170
+     - 1
+     - 0.9
+     - 1
+   * - logic_bench, flow, flow_bist
+     - 3
+     - not simulated in ngspice
+     -
+     -
+     - 4.2
+     - 3.7
+     - 4
+   * - planted faults, wall time
+     - 4
+     -
+     -
+     -
+     - 2.8
+     - 1.9
+     - 2
+   * - signoff/column.toml, wall time
+     - 10 runs
+     - 196
+     -
+     -
+     - 3.4 (beside)
+     - 1.9
+     - 2
+   * - packages, build and tests, wall time
+     -
+     -
+     -
+     -
+     - 0.2
+     - 0.5
+     - 1
+   * - drawn leaves' configuration, estimate
+     - about 25
+     -
+     -
+     -
+     -
+     -
+     - 25
+   * - total
+     -
+     -
+     -
+     -
+     - about 350
+     - 245
+     - 210
+
+"Before" is the CI run on commit df70ef1, eight simulations at a time on eight cores, for the run-minutes.
+Its time points and memory are those of the table under "Run time" (the CI run on commit d8e57ca), whose decks
+are those of df70ef1 but for the critical view and read_access, which lost 224 devices on commit 180a712 and
+have the figures of "Second attempt" below. "After" is the two-core run on commit 6d1e030
+(``python3 -m measure.run_cost``). The logic bench, the flows and the model bench are timed by their command
+logs. The wall times of the faults and of the column's configuration are on two slots.
+
+Part of the drop in minutes is the machine and not the benches. The critical view kept its iterations to the
+run (59,600 to 91,730, against about 60,000 to 92,000 before) and still took 22 % fewer minutes, because two
+simulations on an otherwise quiet machine run faster than eight side by side with hand runs. The benches that
+changed are judged by their iterations and time points under "Shorter block and macro runs". The estimate for
+the drawn leaves' configuration is five leaves, each with its DRC, LVS and extraction (seconds each, as for
+the column) and one row from its shortest bench at the five corners (about 12 run-minutes, from the out_latch,
+periphery and bias_wake runs above), and the extracted leaves in every bench that reaches them, which add
+wire capacitance and no devices (about 5 % more on the long benches, about 10 run-minutes).
+
+What remains is the critical view. It is 149 of the 245 run-minutes, and the rest of the work is 96. With
+today's work two cores need it at about 124 run-minutes to end within 110 minutes, and at about 99 once the
+drawn leaves' configuration is added. "Solver settings of the critical view" shows that no setting takes it
+there with every edge within 10 ps of the default run, and that nothing in the view lies off a figure's path.
+The one lever measured that keeps its errors, checked bits and row figures is device bypass (28 % less time
+at ss_cold, 25 % at ff_hot), which moved single write-release edges by up to 41 ps against the default run
+but left every edge as far from the converged run as the default run is. Judged against the converged run it
+would bring this run to about 110 run-minutes and CI to about 104 minutes on two cores, before the drawn
+leaves. The next attempts start there: a reference for the critical view's edges that is itself within 10 ps
+of convergence, or a lighter view that keeps every checked bit.
+
+Eight cores
+~~~~~~~~~~~
+
 The whole run of ``.ci/run`` in a clean clone with an empty HOME, on commit df70ef1, took 48 minutes
 (2861 s), within the 50 minutes aimed at: 13 s for the build and the tests, 204 s for ``signoff run`` on
 signoff/column.toml beside signoff/curkey.toml, and 2842 s for ``signoff run`` on signoff/curkey.toml, of
@@ -1270,34 +1471,14 @@ showed it:
 Before and after
 ----------------
 
-The table below gives the worst value of every row before this work (the CI run on commit 31d2a1f) and
-after it (the CI run on commit d8e57ca), each over every corner, supply, temperature and sample that the
-row names, with the limit as it now stands (``make datasheet-compare``). Error counts and checked bits are
-the same in both. The levers of the run time alone moved no access time by more than 2 ps, no leakage and
-no count: each was measured on one bench at one corner before it was kept (read_access at tt, -40 C, went
-from 0.8978 to 0.8996 ns with the 30 ps step, against 0.8956 ns at 10 ps, and at ss_cold from 1.4506 to
-1.4492 ns; the tt critical run kept its errors and checked bits with the 250 ps step; steps of 40 ps and
-more on read_access read the access time 9 to 24 ps late and were dropped).
-
-The figures that moved more were moved by the design changes made in the same work:
-
-- Access time, +23 ps on port A and +38 ps on port B at ss_cold, -40 C: the decoder takes the clock-qualified
-  read enable two inverters later (+163 ps), so that the precharge turns off at least 0.1 ns ahead of the
-  word lines, and the 2 um NAND2 pull-ups take 105 ps (96 ps) off the global bit line and 37 ps (34 ps) off
-  the latch, which now sees a sharper edge. T rises later by the same decoder delay, so the time from T to
-  the falling clock shrank by 171 ps, and the window ratio by 2 to 3 %.
-- The precharge lead, +88 ps: the purpose of that change.
-- Read power, +2.6 % for port A alone and for both ports: the two inverters on each port's clock-qualified
-  read enable and the wider NAND2s switch every read.
-- The model's agreement, 0.53 % to 0.81 %: the model follows the transistors within 8 ps at tt (0.945
-  against 0.953 ns), taking its stage delays from the same block runs.
-- bias_wake, -52 ps at fs_cold: the bench now carries the array's load on T and TB (the failure note "Delay-bias
-  and periphery benches loaded T lighter than the array").
-- keeper_forced_off and keeper_hold, -4.4 %: the lbl bench's line carries the gates of the wider NAND2
-  pull-ups.
-- droop +0.3 % and coupling +1.3 %: the NAND2's trip point rises with the wider pull-ups.
-- precharge_idle_b, 0.0045 to 0.0058 mV: a few microvolts on a line that must not move at all.
-- unselected_word_lines -1.4 %, input setup +4 and +6 ps, output_latch +4 ps: the step caps of 250 ps and
-  20 ps, within the resolution of those benches.
+The table below gives the worst value of every row before the work on two cores (the CI run on commit
+df70ef1) and after it (the two-core CI run on commit 6d1e030), each over every corner, supply, temperature and
+sample that the row names, with the limit as it now stands (``make datasheet-compare``). Error counts and
+checked bits are the same in both, and every access time and stage is within 1 ps. The read power of port A
+alone fell by 0.3 % (0.7290 to 0.7269 mW), from the 250 ps step and the device bypass of read_power (0.2 % and
+0.07 % in the runs at tt under "Run time"). The leakage is the same to four digits. The input setup moved by
+3 ps and the clock-to-open time by 1 ps with the shorter ctrl_hold and periphery steps, and port B's idle
+precharge by 0.4 uV, on a line that must not move at all. The model's agreement went from 1.297 to 1.300 % on
+port A and from 0.603 to 0.599 % on port B, as its transistor read access moved under bypass.
 
 .. include:: datasheet_compare.rst
