@@ -184,7 +184,7 @@ named in the table of rows below, on the extracted column unless the source says
      - Source
    * - read access time, CLK to Q (port A)
      - at most 3.5 ns
-     - 1.474 ns
+     - 1.473 ns
      - ss_cold, -40 C
      - extracted column
    * - read access time, CLK to QB (port B)
@@ -214,12 +214,12 @@ named in the table of rows below, on the extracted column unless the source says
      - extracted column
    * - read power, 100 MHz, alternating data, port A alone
      - at most 0.8 mW
-     - 0.729 mW
+     - 0.727 mW
      - tt
      - 16 extracted columns
    * - read power, both ports
      - at most 1.6 mW
-     - 1.393 mW
+     - 1.392 mW
      - tt
      - 16 extracted columns
    * - leakage, clock stopped low, RE and REB low

@@ -61,24 +61,24 @@ The bit column (sixteen 10T cells, both ports' local bit lines with their forced
 drawn in Magic, 9.10 by 71.16 um with a 10T cell of 23.5 um2, and passes DRC in the kit's KLayout deck and in
 Magic's full rules, and LVS against its schematic. Every bench that reaches the column simulates its extracted
 netlist, and the other blocks are simulated on their schematics with wire loads taken from the drawn column.
-Every figure below is from one whole run of `.ci/run` in a clean clone with an empty HOME on commit df70ef1
-(`signoff run` on `signoff/column.toml` and `signoff/curkey.toml`, both SIGNOFF PASS), but the march on the
-transistors, whose row names its own run. The worst value is over the corners that the row names.
+Every figure below is from one whole run of `.ci/run` on two cores (`taskset -c 0,1`) in a clean clone with an
+empty HOME on commit 6d1e030 (`signoff run` on `signoff/curkey.toml` and `signoff/column.toml`, both SIGNOFF
+PASS), but the march on the transistors, whose row names its own run. The worst value is over the corners that the row names.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Read access time, clock to latched Q (port A) | at most 3.5 ns | 1.474 ns | ss_cold, -40 C | extracted column | met |
+| Read access time, clock to latched Q (port A) | at most 3.5 ns | 1.473 ns | ss_cold, -40 C | extracted column | met |
 | Read access time, clock to latched QB (port B) | at most 3.5 ns | 1.413 ns | ss_cold, -40 C | extracted column | met |
 | Output hold, clock to the first move of Q and of QB | at least 0.1 ns | 0.282 ns | ff_hot, -40 C | extracted column | met |
 | Global bit line stage, port A / port B | at most 0.35 ns | 0.232 / 0.209 ns | ss_cold, -40 C | extracted column | met |
-| Precharge off before the read word lines, port A / port B | at least 0.1 ns | 0.141 / 0.137 ns | ff_hot, -40 C | schematic | met |
+| Precharge off before the read word lines, port A / port B | at least 0.1 ns | 0.140 / 0.137 ns | ff_hot, -40 C | schematic | met |
 | All bits written and read, critical row and column, every corner, port A / port B | 0 errors, 93 bits | 0 errors, 93 bits / 0 errors, 93 bits | every corner, 1.62 and 1.98 V | extracted column | met |
 | Whole macro at 100 MHz, three patterns, port A / port B | 0 errors, 768 bits | 0 errors, 768 bits / 0 errors, 768 bits | tt | 16 extracted columns | met |
 | Droop of a line that must stay high, 50 ns | at most 150 mV | 8.04 mV | ff_hot (column alone: 8.62 mV, tt) | extracted column | met |
 | Coupling: line that must stay high beside the other port's falling line | at most 150 mV | 7.24 mV | tt (every corner) | extracted column | met |
 | Mismatch, single-cell write and read through both ports, 40 samples | no failure | no failure | ss_cold | extracted column | met |
-| Read power, 100 MHz, alternating data, port A reading, port B idle | at most 0.8 mW | 0.729 mW | tt | 16 extracted columns | met |
-| Read power, both ports reading alternating data | at most 1.6 mW | 1.393 mW | tt | 16 extracted columns | met |
+| Read power, 100 MHz, alternating data, port A reading, port B idle | at most 0.8 mW | 0.727 mW | tt | 16 extracted columns | met |
+| Read power, both ports reading alternating data | at most 1.6 mW | 1.392 mW | tt | 16 extracted columns | met |
 | Macro leakage, clock stopped, RE and REB low | at most 20 uA | 3.68 uA | ff_hot | 16 extracted columns | met |
 | Macro leakage, stretch | at most 5 uA | 3.68 uA | ff_hot | 16 extracted columns | met |
 | Delay-bias wake-up, worse of both biases | at most 5 ns | 2.82 ns | fs_cold | schematic | met |
@@ -103,8 +103,9 @@ ns of 1.20, local bit line 0.21 (0.19) of 0.65, global bit line 0.23 (0.21) of 0
 off at least 0.1 ns before any read word line rises, and the NAND2's pull-ups are 2 um, so that the global bit
 line stage keeps a fifth of its budget for the wiring of the drawn output latches. The forced-off window is at
 least 3.55 times the local bit line stage. The leakage with the clock stopped high after a read, a hand run,
-is 3.11 uA at ff_hot, and 3.58 uA after a write with RE and REB high. The whole of `.ci/run` took 48 minutes
-on this 8-core machine, within the 50 minutes aimed at; "Timing and run time" says where the time goes. In
+is 3.11 uA at ff_hot, and 3.58 uA after a write with RE and REB high. The whole of `.ci/run` took 123 minutes
+on two cores, against the 110 minutes aimed at (an open item), and 245 run-minutes, of which the critical view
+took 149; "Timing and run time" says where the time goes. In
 doc/, "Timing and run time" has the stages, the wire loads, the read waveform, the read mismatch and the run
 times, "The drawn bit column" the cell and its drawing record, "Crossings of the corners" the hand runs where
 a process meets the other end of a range, "Design review" the faults found in the plan and what covers each,
@@ -142,7 +143,7 @@ tests and then `signoff run` on every configuration in `signoff/`.
 | layout/ | the Magic script that draws the bit column (`make layout` writes build/layout/curkey_column.gds) |
 | rtl/ | the input latches and reset in SystemVerilog, synthesised by Yosys to sky130_fd_sc_hd cells, the real-number model of the macro with both read ports, and the March C- self-test collar |
 | benches/ | ngspice decks for the benches of `signoff/curkey.toml`, the command benches of the model, the logic and the flow with the logic testbenches (the self-test's with its fault injection), and the configurations of the hand runs (reference, read mismatch, keeper comparison, leakage after a write, the march on the transistors) |
-| measure/ | measurement code: waveforms, crossings, patterns, pin drive, mismatch spread, the model's interface and block figures, the keeper comparison, logic and timing reports, and the cost of each bench's runs |
+| measure/ | measurement code: waveforms, crossings, patterns, pin drive, mismatch spread, the model's interface and block figures, the keeper comparison, logic and timing reports, the cost of each bench's runs, the wall-time estimate of a signoff run on few cores, and the edge-by-edge comparison of two critical-view runs |
 | scripts/ | the netlist writer for the synthesised logic, the plot scripts and the datasheet's plots, its table of rows and the before-and-after table of rows (`make datasheet-plots`, `make datasheet-rows`, `make datasheet-compare`) |
 | flow/ | the stock OpenROAD flow's configurations, constraints and hooks for curkey_ctrl and curkey_bist |
 | tests/ | tests of the measurement and netlist code, their inputs, and the planted faults |
