@@ -1029,7 +1029,8 @@ signoff/curkey.toml, of which 7,141 s went to the rows and 112 s to the four pla
 signoff/column.toml. Both configurations ended SIGNOFF PASS, with 79 of 79 rows, 2 of 2 goals and 4 of 4
 faults in signoff/curkey.toml and 3 of 3 rows and 1 of 1 fault in signoff/column.toml, and signoff/pending was
 empty. At most two ngspice processes of the run were alive at once (sampled every 20 s), and the least memory
-available was 10.0 GB. The other six cores ran the slices and whole critical runs described under "Solver
+available was 10.0 GB. The stock flow runs OpenROAD with two threads in its slot, so for about three
+minutes three threads shared the two cores. The other six cores ran the slices and whole critical runs described under "Solver
 settings of the critical view", pinned away from cores 0 and 1. This was the first recorded attempt at the
 110 minutes, and it missed them by 13 minutes.
 
