@@ -12,8 +12,8 @@ import heapq
 import itertools
 import math
 import sys
-import tomllib
 
+from .config import tables
 from .wave import MeasureError
 
 RUN_COLUMNS = ["phase", "run", "minutes"]
@@ -117,33 +117,12 @@ def wall_time(runs, slots):
 
 
 # Runs of a configuration
-def _load(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError("cannot read %s: %s" % (path, error)) from error
-
-
 def configuration(path):
     """Corners, benches, rows and faults of a signoff configuration, the included files' rows first."""
-    data = _load(path)
-    included = data.get("include", [])
-    if isinstance(included, str):
-        included = [included]
-    corners, benches, rows, faults = [], {}, [], []
-    for part in [configuration(name) for name in included] + [None]:
-        if part is None:
-            corners += [corner["name"] for corner in data.get("corner", [])]
-            benches.update({bench["name"]: bench for bench in data.get("bench", [])})
-            rows += data.get("spec", [])
-            faults += data.get("fault", [])
-        else:
-            corners += part["corners"]
-            benches.update(part["benches"])
-            rows += part["rows"]
-            faults += part["faults"]
-    return {"corners": corners, "benches": benches, "rows": rows, "faults": faults}
+    found = tables(path, ("corner", "bench", "spec", "fault"))
+    return {"corners": [corner["name"] for corner in found["corner"]],
+            "benches": {bench["name"]: bench for bench in found["bench"]},
+            "rows": found["spec"], "faults": found["fault"]}
 
 
 def row_runs(row, config):

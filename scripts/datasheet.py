@@ -6,13 +6,18 @@ import csv
 import io
 import math
 import sys
-import tomllib
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.lines  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
+
+# The measurement package sits at the repository's root, above this script's folder
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.config import tables as config_tables  # noqa: E402
+from measure.wave import MeasureError  # noqa: E402
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 FIGURE_SIZE = (5, 3.5)
@@ -122,25 +127,12 @@ def series(values, row, axis, path):
 
 # configurations
 
-def _tables(path, seen=()):
+def _tables(path):
     """The [[spec]] and [[corner]] tables of a configuration and of the files it includes, included ones first."""
-    if path in seen:
-        raise DatasheetError("%s includes itself" % path)
     try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError("cannot read %s: %s" % (path, error)) from error
-    included = config.get("include", [])
-    if isinstance(included, str):
-        included = [included]
-    tables = {"spec": [], "corner": []}
-    for other in included:
-        for key, found in _tables(other, seen + (path,)).items():
-            tables[key] += found
-    for key in tables:
-        tables[key] += config.get(key, [])
-    return tables
+        return config_tables(path, ("spec", "corner"))
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from error
 
 
 def load_config(path):
