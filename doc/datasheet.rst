@@ -212,12 +212,13 @@ named in the table of rows below, on the extracted column unless the source says
      - 7.24 mV
      - tt
      - extracted column
-   * - read power, 100 MHz, alternating data, port A alone
+   * - read power, 100 MHz, port A alone reading words 0 and 1 in turn (alternating data, A0 the only
+       address bit that toggles)
      - at most 0.8 mW
      - 0.727 mW
      - tt
      - 16 extracted columns
-   * - read power, both ports
+   * - read power, both ports reading words 0 and 1, each the other word
      - at most 1.6 mW
      - 1.392 mW
      - tt
@@ -262,6 +263,11 @@ named in the table of rows below, on the extracted column unless the source says
      - 0, setup 0.058 ns, hold 0.079 ns
      - slow (setup), fast (hold) Liberty
      - routed layout of curkey_bist
+
+Read power grows with the address bits that toggle between reads, and port A reading words 0 and 15 in turn,
+every address bit toggling, exceeds the 0.8 mW of the specification at tt in a hand run, not in CI, that
+simulates the control logic's kit cells from their drawn layout, with the junction areas that the kit's cell
+netlists in ``read_power`` leave out.
 
 The model (rtl/curkey_model.sv) is a real-number SystemVerilog model of the macro for system simulation. It
 takes its stage delays, forced-off windows and leakages from block runs at one corner, which the model bench

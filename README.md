@@ -77,8 +77,8 @@ PASS), but the march on the transistors, whose row names its own run. The worst 
 | Droop of a line that must stay high, 50 ns | at most 150 mV | 8.04 mV | ff_hot (column alone: 8.62 mV, tt) | extracted column | met |
 | Coupling: line that must stay high beside the other port's falling line | at most 150 mV | 7.24 mV | tt (every corner) | extracted column | met |
 | Mismatch, single-cell write and read through both ports, 40 samples | no failure | no failure | ss_cold | extracted column | met |
-| Read power, 100 MHz, alternating data, port A reading, port B idle | at most 0.8 mW | 0.727 mW | tt | 16 extracted columns | met |
-| Read power, both ports reading alternating data | at most 1.6 mW | 1.392 mW | tt | 16 extracted columns | met |
+| Read power, 100 MHz, port A reading words 0 and 1 in turn (alternating data, A0 the only address bit that toggles), port B idle | at most 0.8 mW | 0.727 mW | tt | 16 extracted columns | met |
+| Read power, both ports reading words 0 and 1, each the other word | at most 1.6 mW | 1.392 mW | tt | 16 extracted columns | met |
 | Macro leakage, clock stopped, RE and REB low | at most 20 uA | 3.68 uA | ff_hot | 16 extracted columns | met |
 | Macro leakage, stretch | at most 5 uA | 3.68 uA | ff_hot | 16 extracted columns | met |
 | Delay-bias wake-up, worse of both biases | at most 5 ns | 2.82 ns | fs_cold | schematic | met |
